@@ -1,0 +1,36 @@
+# Karvane build
+
+PYTHON ?= python3
+BUILD ?= build
+
+.PHONY: all gmid cosim test loop signoff clean
+
+all: gmid cosim
+
+# gm/ID tables
+gmid: $(BUILD)/gmid/.done
+
+$(BUILD)/gmid/.done: scripts/gmid_tables.py
+	$(PYTHON) scripts/gmid_tables.py --out $(BUILD)/gmid
+	touch $@
+
+# Calibration logic for d_cosim
+cosim: $(BUILD)/cosim/karvane_cal_cosim.so
+
+$(BUILD)/cosim/karvane_cal_cosim.so: logic/karvane_cal.sv logic/karvane_cal_cosim.sv scripts/build_cosim.sh
+	bash scripts/build_cosim.sh $(BUILD)/cosim
+
+# Measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole loop at typical, with the line spectrum
+loop: cosim
+	signoff sim signoff/karvane.toml sqndr --corner tt
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/karvane doc/line_spectrum.png
+
+signoff: all
+	signoff run signoff/karvane.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,11 @@
+* Second integrator
+
+.include ota2.sp
+.include cmfb2.sp
+.include integrator2_network.sp
+
+.subckt integrator2 INP INN FBP FBN SUMP SUMN OUTP OUTN RESP RESN RESET IB_OTA IB_CMFB VDD VSS
+Xnetwork INP INN FBP FBN SUMP SUMN OUTP OUTN RESP RESN RESET VDD VSS integrator2_network
+Xota SUMP SUMN OUTP OUTN CMC IB_OTA VDD VSS ota2
+Xcmfb OUTP OUTN CMC IB_CMFB VDD VSS cmfb2
+.ends integrator2

@@ -1,0 +1,1 @@
+"""Karvane measurement code."""
