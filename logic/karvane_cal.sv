@@ -1,0 +1,215 @@
+// Karvane calibration logic
+
+module karvane_cal #(
+    parameter int STARTUP_CLOCKS    = 8,
+    parameter int SETTLE_CLOCKS     = 40,
+    parameter int STEP_RESET_CLOCKS = 2,
+    parameter int INTEGRATE_CLOCKS  = 32,
+    parameter int FINISH_CLOCKS     = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cal,
+    input  logic       comp,
+    output logic       reset_int,
+    output logic       short_input,
+    output logic       force_bridge,
+    output logic [4:0] trim,
+    output logic       sign,
+    output logic       round,
+    output logic       done
+);
+
+    // The sum bounds every count, so the counter fits whichever count is changed.
+    localparam int COUNT_WIDTH = $clog2(STARTUP_CLOCKS + SETTLE_CLOCKS + STEP_RESET_CLOCKS
+                                        + INTEGRATE_CLOCKS + FINISH_CLOCKS);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        STARTUP,
+        RUN,
+        SETTLE,
+        STEP_RESET,
+        INTEGRATE,
+        FINISH
+    } state_t;
+
+    state_t                 state, state_next;
+    logic [COUNT_WIDTH-1:0] count, count_next;
+    logic [4:0]             trial, trial_next;
+
+    logic       en_meta, en_sync;
+    logic       cal_meta, cal_sync, cal_last;
+    logic       cal_rise;
+
+    logic [4:0] work_trim, work_trim_next;
+    logic       work_sign, work_sign_next;
+    logic [4:0] held_trim, held_trim_next;
+    logic       held_sign, held_sign_next;
+
+    logic       reset_int_next, short_input_next, force_bridge_next;
+    logic [4:0] trim_next;
+    logic       sign_next, round_next, done_next;
+    logic       searching_next;
+
+    // Synchronize the pins
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta  <= 1'b0;
+            en_sync  <= 1'b0;
+            cal_meta <= 1'b0;
+            cal_sync <= 1'b0;
+            cal_last <= 1'b0;
+        end else begin
+            en_meta  <= en;
+            en_sync  <= en_meta;
+            cal_meta <= cal;
+            cal_sync <= cal_meta;
+            cal_last <= cal_sync;
+        end
+    end
+
+    assign cal_rise = cal_sync && !cal_last;
+
+    // Sequence the modes and the search
+    always_comb begin
+        state_next     = state;
+        count_next     = count + 1'b1;
+        trial_next     = trial;
+        work_trim_next = work_trim;
+        work_sign_next = work_sign;
+        held_trim_next = held_trim;
+        held_sign_next = held_sign;
+        done_next      = done;
+
+        if (!en_sync) begin
+            state_next = IDLE;
+            count_next = '0;
+            done_next  = 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    state_next = STARTUP;
+                    count_next = '0;
+                end
+
+                STARTUP: begin
+                    if (count == COUNT_WIDTH'(STARTUP_CLOCKS - 1)) begin
+                        state_next = RUN;
+                        count_next = '0;
+                    end
+                end
+
+                RUN: begin
+                    count_next = '0;
+                    if (cal_rise) begin
+                        state_next     = SETTLE;
+                        trial_next     = '0;
+                        work_trim_next = '0;
+                        work_sign_next = 1'b0;
+                        done_next      = 1'b0;
+                    end
+                end
+
+                SETTLE: begin
+                    if (count == COUNT_WIDTH'(SETTLE_CLOCKS - 1)) begin
+                        state_next = STEP_RESET;
+                        count_next = '0;
+                    end
+                end
+
+                STEP_RESET: begin
+                    if (count == COUNT_WIDTH'(STEP_RESET_CLOCKS - 1)) begin
+                        state_next = INTEGRATE;
+                        count_next = '0;
+                    end
+                end
+
+                // Decide the bit on the last integrate clock
+                // A trial bit is kept while COMP still agrees with the sign, because the trim has not yet overshot.
+                INTEGRATE: begin
+                    if (count == COUNT_WIDTH'(INTEGRATE_CLOCKS - 1)) begin
+                        count_next = '0;
+                        if (trial == '0) begin
+                            work_sign_next = comp;
+                        end else if (comp != work_sign) begin
+                            work_trim_next = work_trim & ~trial;
+                        end
+
+                        if (trial == 5'b00001) begin
+                            state_next     = FINISH;
+                            held_trim_next = work_trim_next;
+                            held_sign_next = work_sign_next;
+                        end else begin
+                            state_next     = STEP_RESET;
+                            trial_next     = (trial == '0) ? 5'b10000 : trial >> 1;
+                            work_trim_next = work_trim_next | trial_next;
+                        end
+                    end
+                end
+
+                FINISH: begin
+                    if (count == COUNT_WIDTH'(FINISH_CLOCKS - 1)) begin
+                        state_next = RUN;
+                        count_next = '0;
+                        done_next  = 1'b1;
+                    end
+                end
+
+                default: begin
+                    state_next = IDLE;
+                    count_next = '0;
+                end
+            endcase
+        end
+    end
+
+    // Decode the outputs of the next state
+    always_comb begin
+        searching_next    = state_next == SETTLE || state_next == STEP_RESET || state_next == INTEGRATE;
+        reset_int_next    = state_next != RUN && state_next != INTEGRATE;
+        short_input_next  = searching_next;
+        force_bridge_next = searching_next || state_next == STARTUP;
+        round_next        = (state_next == STEP_RESET || state_next == INTEGRATE) && trial_next != '0;
+        trim_next         = searching_next ? work_trim_next : held_trim_next;
+        sign_next         = searching_next ? work_sign_next : held_sign_next;
+    end
+
+    // Register state and outputs
+    // Every output is a flop so that no decode glitch reaches the analog switches.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            count        <= '0;
+            trial        <= '0;
+            work_trim    <= '0;
+            work_sign    <= 1'b0;
+            held_trim    <= '0;
+            held_sign    <= 1'b0;
+            reset_int    <= 1'b1;
+            short_input  <= 1'b0;
+            force_bridge <= 1'b0;
+            trim         <= '0;
+            sign         <= 1'b0;
+            round        <= 1'b0;
+            done         <= 1'b0;
+        end else begin
+            state        <= state_next;
+            count        <= count_next;
+            trial        <= trial_next;
+            work_trim    <= work_trim_next;
+            work_sign    <= work_sign_next;
+            held_trim    <= held_trim_next;
+            held_sign    <= held_sign_next;
+            reset_int    <= reset_int_next;
+            short_input  <= short_input_next;
+            force_bridge <= force_bridge_next;
+            trim         <= trim_next;
+            sign         <= sign_next;
+            round        <= round_next;
+            done         <= done_next;
+        end
+    end
+
+endmodule
