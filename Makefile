@@ -3,9 +3,9 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all gmid cosim test loop signoff clean
+.PHONY: all gmid cosim stimuli test loop signoff clean
 
-all: gmid cosim
+all: gmid cosim stimuli
 
 # gm/ID tables
 gmid: $(BUILD)/gmid/.done
@@ -20,12 +20,19 @@ cosim: $(BUILD)/cosim/karvane_cal_cosim.so
 $(BUILD)/cosim/karvane_cal_cosim.so: logic/karvane_cal.sv logic/karvane_cal_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh $(BUILD)/cosim
 
+# DAC stimuli for the benches
+stimuli: $(BUILD)/stimuli/.done
+
+$(BUILD)/stimuli/.done: scripts/stimuli.py
+	$(PYTHON) scripts/stimuli.py --out $(BUILD)/stimuli
+	touch $@
+
 # Measurement tests
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Whole loop at typical, with the line spectrum
-loop: cosim
+loop: cosim stimuli
 	signoff sim signoff/karvane.toml sqndr --corner tt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/karvane doc/line_spectrum.png
 

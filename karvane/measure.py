@@ -10,7 +10,7 @@ class MeasurementError(ValueError):
     """A record that cannot give the figure asked of it."""
 
 
-def _record(time, value, least=8):
+def _record(time, value, least=8, uniform=True):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -22,7 +22,7 @@ def _record(time, value, least=8):
     step = np.diff(time)
     if np.any(step <= 0):
         raise MeasurementError("time must increase")
-    if np.ptp(step) > 1e-6 * step.mean():
+    if uniform and np.ptp(step) > 1e-6 * step.mean():
         raise MeasurementError("samples must be uniformly spaced")
     return time, value
 
@@ -79,11 +79,22 @@ def gain_error_db(output_amplitude, input_amplitude, nominal_gain=2.0):
     return 20 * np.log10(output_amplitude / (nominal_gain * input_amplitude))
 
 
+def time_mean(time, value, start=None, stop=None):
+    """Mean over time of a record with any sampling, trapezoidal, between start and stop."""
+    time, value = _record(time, value, least=2, uniform=False)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("averaging window reaches outside the record")
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
 def average_power(time, voltage, current):
     """Mean of voltage times current over the record, trapezoidal."""
-    time, voltage = _record(time, voltage)
-    _, current = _record(time, current)
-    return float(np.trapezoid(voltage * current, time) / (time[-1] - time[0]))
+    time, voltage = _record(time, voltage, uniform=False)
+    _, current = _record(time, current, uniform=False)
+    return time_mean(time, voltage * current)
 
 
 def efficiency_pct(line_amplitude, line_ohms, supply_watts):
@@ -97,15 +108,20 @@ def efficiency_pct(line_amplitude, line_ohms, supply_watts):
 
 
 def triangular_mean(time, value, start, clocks=128, clock_hz=LOOP_CLOCK_HZ):
-    """Mean under a triangular window of two rectangles of a number of clocks each, from start."""
-    time, value = _record(time, value)
+    """Mean under a triangular window of two rectangles of a number of clocks each, from start.
+
+    The record may be sampled unevenly, as a simulator writes it, and is integrated as
+    straight lines between its samples, so a pulse train keeps its exact duty cycle.
+    """
+    time, value = _record(time, value, least=2, uniform=False)
     span = 2 * clocks / clock_hz
-    if start < time[0] or start + span > time[-1] + 1e-15:
+    stop = start + span
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
         raise MeasurementError("triangular window reaches outside the record")
-    inside = (time >= start) & (time <= start + span)
-    position = (time[inside] - start) / span
-    weight = 1 - np.abs(2 * position - 1)
-    return float(np.sum(weight * value[inside]) / np.sum(weight))
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [start + span / 2], [stop]])
+    grid = np.unique(grid)
+    weight = 1 - np.abs(2 * (grid - start) / span - 1)
+    return float(np.trapezoid(weight * np.interp(grid, time, value), grid) / (span / 2))
 
 
 def loop_gain(vx_voltage_run, vy_voltage_run, iy_current_run):

@@ -73,3 +73,112 @@ def sqndr():
     frequency = 4 / (2048 * CLOCK_S)
     span = window(time, time[0], 2048 * CLOCK_S)
     report("sqndr_db", measure.sqndr_db(time[span], line[span], frequency))
+
+
+def tone():
+    line = read_record(folder() / "tone_line.txt")
+    supply = read_record(folder() / "tone_supply.txt")
+    time, voltage = column(line, "time"), column(line, "line")
+    span = window(time, time[0], 2 / 100e3)
+    amplitude = measure.fundamental(time[span], voltage[span], 100e3)
+    start, stop = time[span][0], time[span][0] + 2 / 100e3
+    supply_time = column(supply, "time")
+    watts = [measure.time_mean(supply_time, column(supply, name), start, stop) for name in ("pvdd", "pvddh")]
+    report("gain_error_db", measure.gain_error_db(amplitude, 0.5, RESISTOR_GAIN))
+    report("efficiency_pct", measure.efficiency_pct(amplitude, LINE_OHMS, watts))
+    report("vdd_power_mw", 1000 * watts[0])
+    report("vddh_power_mw", 1000 * watts[1])
+    report("line_amplitude_v", amplitude)
+
+
+def fullscale():
+    record = read_record(folder() / "fullscale_nodes.txt")
+    outputs = [column(record, name) for name in ("out1p", "out1n", "out2p", "out2n")]
+    supply = column(record, "supply")
+    report("headroom_mv", measure.headroom_mv(0.0, float(supply.min()), *outputs))
+    report("int1_swing_pp_v", float(np.ptp(outputs[0] - outputs[1])))
+    report("int2_swing_pp_v", float(np.ptp(outputs[2] - outputs[3])))
+
+
+def ripple():
+    record = read_record(folder() / "ripple_line.txt")
+    time, line = column(record, "time"), column(record, "line")
+    span = window(time, time[0], 2048 * CLOCK_S)
+    ripple_volts = 0.05
+    report("rejection_db", 20 * np.log10(ripple_volts / measure.fundamental(time[span], line[span], 138e3)))
+    report("floor_db", 20 * np.log10(ripple_volts / measure.neighbour_floor(time[span], line[span], 138e3)))
+
+
+def rising_edge(time, value, threshold, after=0.0):
+    """First time after a given time at which value rises through threshold."""
+    above = value > threshold
+    crossings = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
+    if len(crossings) == 0:
+        raise RecordError("an expected logic edge never came")
+    return float(time[crossings[0] + 1])
+
+
+def calibration():
+    record = read_record(folder() / "calibration_nodes.txt")
+    time = column(record, "time")
+    bridge = column(record, "outp") - column(record, "outn")
+    line = column(record, "linep") - column(record, "linen")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    short = rising_edge(time, column(record, "short"), vdd / 2)
+    done = rising_edge(time, column(record, "done"), vdd / 2, after=short)
+
+    # Untrimmed closed loop, before the search
+    untrimmed = measure.triangular_mean(time, bridge, short - 270 * CLOCK_S) / RESISTOR_GAIN
+    # FORCE with the code at zero, once the line current has decayed
+    forced = measure.time_mean(time, bridge, short + 16 * CLOCK_S, short + 40 * CLOCK_S) / RESISTOR_GAIN
+    # Trimmed closed loop, after DONE
+    trimmed = measure.triangular_mean(time, bridge, done + 32 * CLOCK_S) / RESISTOR_GAIN
+    line_dc = measure.triangular_mean(time, line, done + 32 * CLOCK_S)
+
+    code = sum(int(column(record, f"trim{bit}")[-1] > vdd / 2) << bit for bit in range(5))
+    sign = -1 if column(record, "sign")[-1] > vdd / 2 else 1
+    report("offset_untrimmed_mv", 1000 * abs(untrimmed))
+    report("force_error_mv", 1000 * forced)
+    report("offset_mv", 1000 * abs(trimmed))
+    report("line_dc_mv", 1000 * abs(line_dc))
+    report("trim_code", sign * code)
+
+
+def loop():
+    for mode in ("dm", "cm"):
+        record = read_record(folder() / f"probe_{mode}.txt")
+        frequency = column(record, "frequency")
+        parts = [column(record, f"re_{name}") + 1j * column(record, f"im_{name}") for name in ("vx", "vy", "iy")]
+        report(f"pm_{mode}_deg", measure.phase_margin_deg(frequency, measure.loop_gain(*parts)))
+
+
+def cost():
+    text = (folder() / "run.log").read_text(errors="replace") if (folder() / "run.log").is_file() else ""
+    seconds = re.findall(r"(?m)^Transient analysis time = ([0-9.eE+-]+)", text)
+    points = re.findall(r"(?m)^Transient timepoints = ([0-9]+)", text)
+    if not seconds or not points:
+        raise RecordError("run.log has no transient analysis time")
+    report("cpu_s_per_clock", float(seconds[-1]) / 50)
+    report("timepoints_per_clock", float(points[-1]) / 50)
+
+
+BENCHES = {"sqndr": sqndr, "tone": tone, "fullscale": fullscale, "ripple": ripple,
+           "calibration": calibration, "loop": loop, "cost": cost}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m karvane.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    print(f"post: {arguments[0]} figures from {folder()}")
+    try:
+        BENCHES[arguments[0]]()
+    except (RecordError, measure.MeasurementError) as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,38 @@
+* Karvane offset calibration bench
+
+.include ../build/stimuli/calibration.sp
+.include loop_harness.sp
+.param mc_mm_switch=1
+
+* Supplies through 0.2 ohm
+Vvdd vddsrc 0 {vdd}
+Rvdd vddsrc VDD 0.2
+Vvddh vddhsrc 0 {vddh}
+Rvddh vddhsrc VDDH 0.2
+
+* CAL rises from closed-loop operation after 420 clocks
+.param tcal=23.77717u
+
+* Whole run of 1000 clocks
+.save v(OUTP) v(OUTN) v(LINEP) v(LINEN) v(SHORT) v(DONE) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(SIGN)
+.tran 7.07654n 56.61232u
+
+.control
+set num_threads=1
+run
+let outp = v(OUTP)
+let outn = v(OUTN)
+let linep = v(LINEP)
+let linen = v(LINEN)
+let short = v(SHORT)
+let done = v(DONE)
+let trim4 = v(TRIM4)
+let trim3 = v(TRIM3)
+let trim2 = v(TRIM2)
+let trim1 = v(TRIM1)
+let trim0 = v(TRIM0)
+let sign = v(SIGN)
+set wr_singlescale
+set wr_vecnames
+wrdata calibration_nodes.txt outp outn linep linen short done trim4 trim3 trim2 trim1 trim0 sign
+.endc

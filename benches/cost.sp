@@ -1,0 +1,20 @@
+* Karvane simulation cost bench
+
+.include ../build/stimuli/tone.sp
+.include loop_harness.sp
+
+* Supplies through 0.2 ohm
+Vvdd vddsrc 0 {vdd}
+Rvdd vddsrc VDD 0.2
+Vvddh vddhsrc 0 {vddh}
+Rvddh vddhsrc VDDH 0.2
+
+* Fifty clocks from power-up
+.save v(LINEP) v(LINEN)
+.tran 7.07654n 2.830616u
+
+.control
+set num_threads=1
+run
+rusage all
+.endc

@@ -1,0 +1,24 @@
+* Karvane supply ripple bench
+
+.include ../build/stimuli/ripple.sp
+.include loop_harness.sp
+
+* Supplies through 0.2 ohm, 50 mV at 138 kHz on VDDH
+Vvdd vddsrc 0 {vdd}
+Rvdd vddsrc VDD 0.2
+Vvddh vddhsrc 0 DC {vddh} SIN({vddh} 50m 138k)
+Rvddh vddhsrc VDDH 0.2
+
+* Record of 2048 clocks, 16 ripple cycles, after 120 to settle
+.save v(LINEP) v(LINEN)
+.tran 7.07654n 122.73151u 6.79348u
+
+.control
+set num_threads=1
+run
+linearize v(LINEP) v(LINEN)
+let line = v(LINEP) - v(LINEN)
+set wr_singlescale
+set wr_vecnames
+wrdata ripple_line.txt line
+.endc

@@ -1,0 +1,27 @@
+* Karvane line tone bench
+
+.include ../build/stimuli/tone.sp
+.include loop_harness.sp
+
+* Supplies through 0.2 ohm
+Vvdd vddsrc 0 {vdd}
+Rvdd vddsrc VDD 0.2
+Vvddh vddhsrc 0 {vddh}
+Rvddh vddhsrc VDDH 0.2
+
+* Record of 354 clocks after 120 to settle
+.save v(LINEP) v(LINEN) v(vddsrc) v(vddhsrc) i(Vvdd) i(Vvddh)
+.tran 7.07654n 26.83424u 6.79348u
+
+.control
+set num_threads=1
+run
+let pvdd = -v(vddsrc)*i(Vvdd)
+let pvddh = -v(vddhsrc)*i(Vvddh)
+set wr_singlescale
+set wr_vecnames
+wrdata tone_supply.txt pvdd pvddh
+linearize v(LINEP) v(LINEN)
+let line = v(LINEP) - v(LINEN)
+wrdata tone_line.txt line
+.endc

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation from the
+specification, the plan and the kit's corner files. Each finding below was shown
+with a failing case, and the plan was changed. A second reading of the plan added
+the last row. The right column names the bench or run that covers each finding,
+and says where that part is still pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At fast_hot the modulation index is only 0.28, and a second-order loop with
+       its zeros at DC leaves -68 dBc of in-band quantization noise, so the SNDR
+       budget could not close at 64 dB.
+     - high
+     - A resonator from the second integrator into the first summing nodes moves
+       the zeros near 88 kHz. The budget allows -70 dBc for quantization.
+     - Row sqndr_tt and row sqndr (transistors). Row sndr (model), pending.
+   * - 2
+     - A 30 kHz tone is 3.5 cycles in 2048 clocks, so a sine fit leaks the line's
+       out-of-band noise into the band and reads near the limit.
+     - high
+     - A coherent 34.5 kHz tone (4 cycles), a sine fit and a Hann-windowed
+       residual.
+     - sqndr bench, and the pytest cases of the estimator.
+   * - 3
+     - With a 512-clock record the ripple bin holds almost as much shaped
+       quantization noise as 40 dB of rejection allows.
+     - high
+     - A 2048-clock record with 16 ripple cycles, and floor_db for the
+       neighbouring bins.
+     - ripple bench, rejection_db and floor_db at every corner.
+   * - 4
+     - The trimmed offset budget dropped terms of the 32-clock search and let a
+       truncating search leave up to one LSB, for 2.4 to 3.5 mV in all.
+     - high
+     - The search rounds through a half-LSB unit, and each block has a 3 sigma
+       offset limit. The budget sums to 1.5 mV.
+     - calibration bench, four mismatch samples at each corner.
+   * - 5
+     - In FORCE a pulse-width difference between the legs is calibrated out, and
+       closed loop then shows it as an offset of the other sign.
+     - high
+     - Leg mismatch is held under 20 ps and carried in the budget.
+     - calibration bench, force_error_mv with mismatch on every block.
+   * - 6
+     - With VDDH up and VDD absent the shifters float, so the legs can land
+       opposite or conduct through.
+     - high
+     - A VDDH-domain hold keeps both legs low while VDD is absent, and both gate
+       drives of a leg come from one VDDH node.
+     - power_sequence_vddh and power_sequence_vdd benches (project rows).
+   * - 7
+     - At the low RC corner with VDDH at 3.6 V the first integrator swings about
+       0.64 V per output, leaving 170 mV at VDD 1.71 V.
+     - high
+     - C1 stays at 14 pF, and the second integrator grows to 6.6 pF with Rfb2
+       at 120 kOhm so that its swing stays inside the rails too.
+     - Row swing at every corner. The crossing at ff, 85 C, low passives and
+       VDD 1.71 V is pending.
+   * - 8
+     - A signal present during CAL passes the 200 ohm short and lands the code
+       anywhere.
+     - medium
+     - The DAC must be at zero while CAL runs, as a stated precondition.
+     - Logic bench case of CAL during signal, pending.
+   * - 9
+     - An aborted search left a trial code on the DAC, and without a reset the
+       code was unknown after power-up.
+     - medium
+     - RST_N clears the code. The search runs in a working register copied out
+       only at DONE, and a falling EN resets only the state machine.
+     - Logic bench and Icarus reset test, pending. The calibration bench runs
+       RST_N, EN and CAL under d_cosim.
+   * - 10
+     - A 4,000-clock record at 0.42 s per clock would exceed the bench time-out.
+     - medium
+     - Records stay at 2048 clocks or fewer, and the cost is measured first.
+     - cost bench (cpu_s_per_clock), recorded in the README.
+   * - 11
+     - When CAL rises from closed loop, about 2.3 mA is left in the line
+       inductors. In each dead time it moves the leg edges by about 1 ns, which
+       can flip the sign decision and leave the full raw offset.
+     - high
+     - The logic holds the integrators in reset for 40 clocks with SHORT and
+       FORCE asserted before the sign step. The calibration bench starts CAL
+       from closed-loop operation.
+     - calibration bench (offset_mv, trim_code).

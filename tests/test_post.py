@@ -1,0 +1,102 @@
+"""Tests of the bench figure scripts on records with known answers."""
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from karvane import measure, post
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_read_record_by_name():
+    record = post.read_record(CASES / "record_good.txt")
+    assert list(record) == ["time", "line"]
+    assert record["line"][2] == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("name", ["record_garbled.txt", "record_short_row.txt", "record_empty.txt", "absent.txt"])
+def test_bad_records_fail(name):
+    with pytest.raises(post.RecordError):
+        post.read_record(CASES / name)
+
+
+def test_missing_column_fails():
+    with pytest.raises(post.RecordError):
+        post.column(post.read_record(CASES / "record_good.txt"), "supply")
+
+
+def test_rising_edge_after_a_time():
+    time = np.arange(10.0)
+    value = np.array([0, 1, 0, 0, 0, 1, 1, 0, 1, 1], dtype=float)
+    assert post.rising_edge(time, value, 0.5) == 1.0
+    assert post.rising_edge(time, value, 0.5, after=2.0) == 5.0
+    with pytest.raises(post.RecordError):
+        post.rising_edge(time, value, 2.0)
+
+
+def test_cost_from_run_log(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "run_log_cost.txt", tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.cost()
+    printed = capsys.readouterr().out
+    assert "cpu_s_per_clock = 0.25" in printed
+    assert "timepoints_per_clock = 100" in printed
+
+
+def test_cost_without_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(post.RecordError):
+        post.cost()
+
+
+def write_record(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+
+
+def test_ripple_figures(tmp_path, monkeypatch, capsys):
+    step = post.CLOCK_S / 8
+    time = 120 * post.CLOCK_S + np.arange(8 * 2048 + 1) * step
+    bin_hz = 1 / (2048 * post.CLOCK_S)
+    line = 1.0 + 0.5e-3 * np.sin(2 * np.pi * 138e3 * time) + 0.05e-3 * np.sin(2 * np.pi * 17 * bin_hz * time)
+    write_record(tmp_path / "ripple_line.txt", {"time": time, "line": line})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.ripple()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["rejection_db"]) == pytest.approx(40.0, abs=0.01)
+    assert float(figures["floor_db"]) == pytest.approx(60.0, abs=0.01)
+
+
+def test_calibration_windows_and_signs(tmp_path, monkeypatch, capsys):
+    clock = post.CLOCK_S
+    time = np.arange(0, 1000 * clock, clock / 8)
+    short = np.where(time > 420 * clock, 1.8, 0.0)
+    done = np.where(time > 680 * clock, 1.8, 0.0)
+    bridge = np.where(time < 420 * clock, 8e-3, np.where(time < 680 * clock, -2e-3, -1e-3))
+    zero = np.zeros_like(time)
+    high = np.full_like(time, 1.8)
+    write_record(tmp_path / "calibration_nodes.txt", {
+        "time": time, "outp": bridge, "outn": zero, "linep": bridge * 0.9, "linen": zero,
+        "short": short, "done": done, "trim4": zero, "trim3": high, "trim2": zero, "trim1": zero,
+        "trim0": high, "sign": high})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post.calibration()
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    assert figures["offset_untrimmed_mv"] == pytest.approx(4.0)
+    assert figures["force_error_mv"] == pytest.approx(-1.0)
+    assert figures["offset_mv"] == pytest.approx(0.5)
+    assert figures["line_dc_mv"] == pytest.approx(0.9)
+    assert figures["trim_code"] == -9
+
+
+def test_time_mean_keeps_duty_cycle_of_uneven_samples():
+    time = np.array([0.0, 0.9, 1.0, 1.1, 4.0, 4.1, 4.3, 10.0])
+    value = np.array([0.0, 0.0, 1.0, 1.0, 1.0, 0.0, 0.0, 0.0])
+    # trapezoids: rising 0.9..1.0 gives 0.05, flat 1.0..4.0 gives 3.0, falling 4.0..4.1 gives 0.05
+    assert measure.time_mean(time, value) == pytest.approx(3.1 / 10)
