@@ -79,10 +79,11 @@ def tone():
     line = read_record(folder() / "tone_line.txt")
     supply = read_record(folder() / "tone_supply.txt")
     time, voltage = column(line, "time"), column(line, "line")
-    span = window(time, time[0], 2 / 100e3)
-    amplitude = measure.fundamental(time[span], voltage[span], 100e3)
-    start, stop = time[span][0], time[span][0] + 2 / 100e3
     supply_time = column(supply, "time")
+    span = window(time, time[np.searchsorted(time, supply_time[0])], 2 / 100e3)
+    amplitude = measure.fundamental(time[span], voltage[span], 100e3)
+    start = time[span][0]
+    stop = start + 2 / 100e3
     watts = [measure.time_mean(supply_time, column(supply, name), start, stop) for name in ("pvdd", "pvddh")]
     report("gain_error_db", measure.gain_error_db(amplitude, 0.5, RESISTOR_GAIN))
     report("efficiency_pct", measure.efficiency_pct(amplitude, LINE_OHMS, watts))

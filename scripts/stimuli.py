@@ -8,6 +8,9 @@ from pathlib import Path
 CLOCK_HZ = 17.664e6
 DAC_HZ = CLOCK_HZ / 2
 RAMP_S = 20e-9
+# DAC updates fall a quarter clock after the loop clock edges, because breakpoints that
+# nearly coincide with the clock's stop ngspice with a timestep too small.
+OFFSET_S = 0.25 / CLOCK_HZ
 COMMON_MODE = 0.9
 FULL_SCALE = 1.0
 
@@ -35,11 +38,11 @@ def pwl(name, node, values):
     points = [(0.0, values[0])]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            start = index / DAC_HZ
+            start = index / DAC_HZ + OFFSET_S
             points += [(start, values[index - 1]), (start + RAMP_S, values[index])]
     if len(points) == 1:
         return f"{name} {node} 0 DC {values[0]:.9g}\n"
-    body = "\n".join(f"+ {time:.6e} {value:.9g}" for time, value in points)
+    body = "\n".join(f"+ {time:.9e} {value:.9g}" for time, value in points)
     return f"{name} {node} 0 PWL(\n{body} )\n"
 
 
