@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all gmid cosim stimuli test loop signoff clean
+.PHONY: all deps gmid cosim stimuli test loop signoff clean
 
 all: gmid cosim stimuli
 
@@ -27,14 +27,18 @@ $(BUILD)/stimuli/.done: scripts/stimuli.py
 	$(PYTHON) scripts/stimuli.py --out $(BUILD)/stimuli
 	touch $@
 
+# Python packages of the scripts and tests
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+
 # Measurement tests
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Whole loop at typical, with the line spectrum
-loop: cosim stimuli
+loop: deps cosim stimuli
 	signoff sim signoff/karvane.toml sqndr --corner tt
-	$(PYTHON) scripts/plot_spectrum.py build/signoff/karvane doc/line_spectrum.png
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/karvane.sim.sqndr/spec/sqndr/tt doc/line_spectrum.png --label "(schematic, tt)"
 
 signoff: all
 	signoff run signoff/karvane.toml

@@ -46,12 +46,14 @@ Icmc 0 CMCX dc 0 ac {icm}
 Xcomp OUTPY OUTNY 0 Q QB VDD 0 comparator
 
 * Operating point paths
-* The integrators have no DC feedback without the bridge, so 1 MOhm across each
-* capacitor holds the outputs near their common mode. Its pole lies near 10 kHz.
-Rdc1p SUM1P OUT1N 1meg
-Rdc1n SUM1N OUT1P 1meg
-Rdc2p SUMP OUTNY 1meg
-Rdc2n SUMN OUTPY 1meg
+* The integrators have no DC feedback without the bridge. A differential transconductance
+* of 1 uS from each integrator's outputs back to its summing nodes holds the outputs apart
+* by no more than the offset, and leaves the common mode to the CMFB as C1 does. A resistor
+* in its place also couples the output common mode into the input pair and folds the DC curve.
+Gdc1p SUM1P 0 OUT1P OUT1N 1u
+Gdc1n SUM1N 0 OUT1N OUT1P 1u
+Gdc2p SUMP 0 OUTPY OUTNY 1u
+Gdc2n SUMN 0 OUTNY OUTPY 1u
 
 .control
 set num_threads=1
@@ -59,13 +61,13 @@ set num_threads=1
 * Differential loop
 alterparam vdm=1
 reset
-ac dec 40 1k 3G
+ac dec 40 1 3G
 let vx = (v(OUTPX) - v(OUTNX)) / 2
 let vy = (v(OUTPY) - v(OUTNY)) / 2
 alterparam vdm=0
 alterparam idm=1
 reset
-ac dec 40 1k 3G
+ac dec 40 1 3G
 let iy = (i(Vdmp) - i(Vdmn)) / 2
 let re_vx = real(ac1.vx)
 let im_vx = imag(ac1.vx)
@@ -81,13 +83,13 @@ wrdata probe_dm.txt re_vx im_vx re_vy im_vy re_iy im_iy
 alterparam idm=0
 alterparam vcm=1
 reset
-ac dec 40 1k 3G
+ac dec 40 1 3G
 let vx = v(CMCX)
 let vy = v(CMCY)
 alterparam vcm=0
 alterparam icm=1
 reset
-ac dec 40 1k 3G
+ac dec 40 1 3G
 let iy = i(Vcmc)
 let re_vx = real(ac3.vx)
 let im_vx = imag(ac3.vx)
