@@ -84,7 +84,8 @@ and says where that part is still pending.
      - A 4,000-clock record at 0.42 s per clock would exceed the bench time-out.
      - medium
      - Records stay at 2048 clocks or fewer, and the cost is measured first.
-     - cost bench (cpu_s_per_clock), recorded in the README.
+     - cost bench (cpu_s_per_clock), recorded in the simulation cost note of
+       doc/.
    * - 11
      - When CAL rises from closed loop, about 2.3 mA is left in the line
        inductors. In each dead time it moves the leg edges by about 1 ns, which
