@@ -16,12 +16,16 @@ Rvddh vddhsrc VDDH 0.2
 .save v(LINEP) v(LINEN) i(Vvddh)
 .tran 7.07654n 19.66u
 
-.meas tran peak_vddh_a max par('abs(i(Vvddh))') from=0 to=13.9u
-.meas tran peak_line_v max par('abs(v(LINEP)-v(LINEN))') from=0 to=13.9u
-.meas tran peak_shoot_through_ma param='1000*peak_vddh_a'
-.meas tran line_dc_mv param='1000*peak_line_v'
-
 .control
 set num_threads=1
 run
+
+* Peaks before EN
+let supply_current = abs(i(Vvddh))
+let line_voltage = abs(v(LINEP) - v(LINEN))
+meas tran peak_vddh_a max supply_current from=0 to=13.9u
+meas tran peak_line_v max line_voltage from=0 to=13.9u
+let peak_shoot_through_ma = 1000 * peak_vddh_a
+let line_dc_mv = 1000 * peak_line_v
+print peak_shoot_through_ma line_dc_mv
 .endc

@@ -21,14 +21,16 @@ XC1N2 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 XC1N3 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * Reset switches
-* Reset shorts the outputs together and the summing nodes together, so C1 loses its
-* differential charge while both common modes stay where the CMFB and the resistors hold them.
+* Each switch shorts one capacitor, so in reset the OTA works as a follower with
+* every internal node at its operating point. Shorting the outputs together instead
+* left the OTA's first stage saturated, and the outputs jumped by about 180 mV when
+* the reset let go.
 XMRSTINVN RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRSTINVP RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRSTON OUTP RESET OUTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRSTOP OUTP RESETB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRSTSN SUMP RESET SUMN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRSTSP SUMP RESETB SUMN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRSTPN SUMP RESET OUTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 300 ohm, 4 ns against 14 pF
+XMRSTPP SUMP RESETB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRSTNN SUMN RESET OUTP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched
+XMRSTNP SUMN RESETB OUTP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Trim reference, 2 uA in, 40 units wide for a 50 nA LSB unit
 XMREF IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58

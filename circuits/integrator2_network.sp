@@ -28,13 +28,13 @@ XRRAN OUTP MIDN VSS sky130_fd_pr__res_high_po w=1 l=152.8
 XRRBN MIDN RESN VSS sky130_fd_pr__res_high_po w=1 l=152.8
 XRRS MIDP MIDN VSS sky130_fd_pr__res_high_po w=1 l=10.6
 
-* Reset switches
+* Reset switches, one across each capacitor
 XMRSTINVN RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRSTINVP RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRSTON OUTP RESET OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRSTOP OUTP RESETB OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRSTSN SUMP RESET SUMN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRSTSP SUMP RESETB SUMN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSTPN SUMP RESET OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSTPP SUMP RESETB OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSTNN SUMN RESET OUTP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSTNP SUMN RESETB OUTP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Wire estimates
 Cwire_sump SUMP VSS 20f
