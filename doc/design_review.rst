@@ -49,7 +49,9 @@ and says where that part is still pending.
      - In FORCE a pulse-width difference between the legs is calibrated out, and
        closed loop then shows it as an offset of the other sign.
      - high
-     - Leg mismatch is held under 20 ps and carried in the budget.
+     - Leg mismatch is held under 20 ps and carried in the budget. The padding
+       delay of the switching path sits outside the FORCE path, and the dead
+       time is sensed from the bridge gates instead of a delay line.
      - calibration bench, force_error_mv with mismatch on every block.
    * - 6
      - With VDDH up and VDD absent the shifters float, so the legs can land
