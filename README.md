@@ -14,7 +14,27 @@ Karvane is a switching line driver for the upstream transmitter of an ADSL custo
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one sign-off run, `signoff run signoff/karvane.toml` in CI on the circuits of commit dc40b1a. Every figure is from the schematic (transistors with junction areas and estimated wire loads). Nothing is drawn yet, and the model is not built yet. The offset rows hold four mismatch samples at each corner and give the worst.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| In-band SQNDR at the line, -6 dBFS 34.5 kHz (sqndr_tt, sqndr) | at least 64 dB | 67.9 | 66.5 | 67.4 |
+| Line gain error, -6 dBFS 100 kHz (line_gain) | within 1 dB | -0.38 | -0.34 | -0.40 |
+| Ripple rejection, 50 mV 138 kHz on VDDH (ripple_rejection) | at least 40 dB | 41.9 | 40.2 | 47.5 |
+| Offset after calibration (offset) | at most 2 mV | 1.46 | 4.32, unmet | 1.52 |
+| Offset before calibration (offset_untrimmed) | printed | 6.72 | 6.98 | 7.52 |
+| Line DC after calibration (line_dc) | at most 5 mV | 2.83 | 8.96, unmet | 2.23 |
+| Efficiency, -6 dBFS 100 kHz (efficiency) | at least 30 % | 59.1 | 64.5 | 51.0 |
+| 1.8 V domain power (vdd_power) | at most 4 mW at tt | 1.20 | | |
+| Integrator headroom at 0 dBFS (swing) | at least 250 mV | 443 | 482 | 94.7, unmet |
+| First integrator phase margin, differential and common mode | at least 45 degrees | 78.7, 71.7 | 82.1, 73.8 | 76.0, 69.9 |
+| Second integrator phase margin, differential and common mode | at least 45 degrees | 76.2, 75.2 | 80.1, 77.2 | 71.6, 72.3 |
+| Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.13 |
+| Line voltage before EN, both supply orders | at most 5 mV | below 0.001 | below 0.001 | below 0.001 |
+
+SNDR, MTPR and the model's agreement with the transistors come from the model, which is not built yet. signoff/pending lists these and every other row that is unmet or not yet built, with its reason. The line spectrum of the same run at tt is doc/line_spectrum.png.
+
+![Line spectrum at tt](doc/line_spectrum.png)
 
 ## Using it
 
