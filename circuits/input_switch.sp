@@ -3,12 +3,14 @@
 .subckt input_switch INP INN SHORT VDD VSS
 
 * Gate drive
-XMINVN SHORTB SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMINVP SHORTB SHORT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMINVN SHORTB SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 0.3 pF of switch gate
+XMINVP SHORTB SHORT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Transmission gate, under 200 ohm at 0.9 V common mode at slow_cold
-XMN INP SHORT INN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP INP SHORTB INN VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Low-threshold devices, because a standard-threshold gate at 0.9 V is almost off at ss,
+* -40 C and VDD 1.71 V.
+XMN INP SHORT INN VSS sky130_fd_pr__nfet_01v8_lvt w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMP INP SHORTB INN VDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.36 as=24.36 pd=168.6 ps=168.6
 
 * Wire estimates
 Cwire_inp INP VSS 5f

@@ -10,27 +10,28 @@ XRINN INN SUMN VSS sky130_fd_pr__res_high_po w=1 l=57.3
 XRFBP FBP SUMP VSS sky130_fd_pr__res_high_po w=1 l=122
 XRFBN FBN SUMN VSS sky130_fd_pr__res_high_po w=1 l=122
 
-* Integrating capacitors, 14 pF per side in four 3.5 pF units
-XC1P0 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XC1P1 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XC1P2 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XC1P3 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XC1N0 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XC1N1 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XC1N2 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XC1N3 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+* Integrating capacitors, 21 pF per side in four 5.25 pF units
+* C1 is 1.5 times the 14 pF of the first cut, with R2 scaled to match, because at fast_hot
+* the 14 pF swing reached the OTA's output limit and the loop burst at 0 dBFS.
+XC1P0 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
+XC1P1 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
+XC1P2 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
+XC1P3 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
+XC1N0 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
+XC1N1 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
+XC1N2 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
+XC1N3 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=51.4 l=51.4
 
 * Reset switches
 * Each switch shorts one capacitor, so in reset the OTA works as a follower with
-* every internal node at its operating point. Shorting the outputs together instead
-* left the OTA's first stage saturated, and the outputs jumped by about 180 mV when
-* the reset let go.
-XMRSTINVN RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRSTINVP RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRSTPN SUMP RESET OUTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 300 ohm, 4 ns against 14 pF
-XMRSTPP SUMP RESETB OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRSTNN SUMN RESET OUTP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched
-XMRSTNP SUMN RESETB OUTP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* every internal node at its operating point. Low-threshold devices are used because a
+* standard-threshold gate near 1 V is almost off at ss, -40 C and VDD 1.71 V (320 kOhm um).
+XMRSTINVN RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the two 24 um switch gates
+XMRSTINVP RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSTPN SUMP RESET OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 700 ohm at slow_cold, 15 ns against 21 pF
+XMRSTPP SUMP RESETB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMRSTNN SUMN RESET OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched
+XMRSTNP SUMN RESETB OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Trim reference, 2 uA in, 40 units wide for a 50 nA LSB unit
 XMREF IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
