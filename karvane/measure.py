@@ -124,6 +124,17 @@ def triangular_mean(time, value, start, clocks=128, clock_hz=LOOP_CLOCK_HZ):
     return float(np.trapezoid(weight * np.interp(grid, time, value), grid) / (span / 2))
 
 
+def code_error_lsb(code, untrimmed_mv, lsb_mv=1.0):
+    """Kept trim code against the code that cancels the untrimmed offset, in LSB.
+
+    A positive offset is trimmed by a negative code (SIGN high), so the ideal code is
+    -untrimmed_mv / lsb_mv.
+    """
+    if lsb_mv <= 0 or not (np.isfinite(code) and np.isfinite(untrimmed_mv)):
+        raise MeasurementError("code, offset and LSB must be finite, and the LSB positive")
+    return float(code + untrimmed_mv / lsb_mv)
+
+
 def loop_gain(vx_voltage_run, vy_voltage_run, iy_current_run):
     """Loop gain from a two-run probe.
 

@@ -12,6 +12,7 @@ from karvane import measure
 CLOCK_S = 1 / measure.LOOP_CLOCK_HZ
 LINE_OHMS = 100.0
 RESISTOR_GAIN = 2.0
+TRIM_LSB_MV = 1.0
 
 
 class RecordError(RuntimeError):
@@ -139,10 +140,12 @@ def calibration():
     code = sum(int(column(record, f"trim{bit}")[-1] > vdd / 2) << bit for bit in range(5))
     sign = -1 if column(record, "sign")[-1] > vdd / 2 else 1
     report("offset_untrimmed_mv", 1000 * abs(untrimmed))
+    report("offset_untrimmed_signed_mv", 1000 * untrimmed)
     report("force_error_mv", 1000 * forced)
     report("offset_mv", 1000 * abs(trimmed))
     report("line_dc_mv", 1000 * abs(line_dc))
     report("trim_code", sign * code)
+    report("code_error_lsb", measure.code_error_lsb(sign * code, 1000 * untrimmed, TRIM_LSB_MV))
 
 
 def loop():

@@ -137,6 +137,24 @@ def probe_runs(loop, source, load):
     return vx, vy, vy2 / load
 
 
+def test_code_error_of_exact_trim_is_zero_for_either_sign():
+    assert measure.code_error_lsb(-7, 7.0) == pytest.approx(0.0)
+    assert measure.code_error_lsb(12, -12.0) == pytest.approx(0.0)
+
+
+def test_code_error_sign_and_lsb():
+    # a code of the offset's own sign doubles the error
+    assert measure.code_error_lsb(3, 3.0) == pytest.approx(6.0)
+    assert measure.code_error_lsb(-3, 6.0, lsb_mv=2.0) == pytest.approx(0.0)
+    assert measure.code_error_lsb(-3, 6.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("arguments", [(1, float("nan")), (float("inf"), 1.0), (1, 1.0, 0.0), (1, 1.0, -1.0)])
+def test_code_error_rejects_garbled_input(arguments):
+    with pytest.raises(measure.MeasurementError):
+        measure.code_error_lsb(*arguments)
+
+
 def test_loop_gain_of_loaded_unilateral_loop():
     loop, source, load = 50.0, 1e3, 4e3
     gain = measure.loop_gain(*probe_runs(loop, source, load))

@@ -93,6 +93,8 @@ def test_calibration_windows_and_signs(tmp_path, monkeypatch, capsys):
     assert figures["offset_mv"] == pytest.approx(0.5)
     assert figures["line_dc_mv"] == pytest.approx(0.9)
     assert figures["trim_code"] == -9
+    assert figures["offset_untrimmed_signed_mv"] == pytest.approx(4.0)
+    assert figures["code_error_lsb"] == pytest.approx(-5.0)
 
 
 def test_time_mean_keeps_duty_cycle_of_uneven_samples():
