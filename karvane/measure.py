@@ -170,7 +170,9 @@ def phase_margin_deg(frequency, gain):
     phase = np.unwrap(np.angle(gain))
     share = np.log(magnitude[index - 1]) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
     crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return float(180 + np.degrees(crossing))
+    # Fold the unwrapped phase into one turn, so that a phase that rose past zero on the
+    # way to the crossing reads as the margin it leaves, not 360 degrees more.
+    return float((np.degrees(crossing) + 360) % 360 - 180)
 
 
 def headroom_mv(low_rail, high_rail, *waveforms):

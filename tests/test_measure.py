@@ -180,6 +180,17 @@ def test_phase_margin_of_two_pole_loop():
     assert 45 < expected < 60
 
 
+def test_phase_margin_folds_a_phase_that_rose_past_a_turn():
+    frequency = np.logspace(2, 10, 4001)
+    gain = two_pole(frequency, 1000.0, 1e4, 1e7)
+    expected = measure.phase_margin_deg(frequency, gain)
+    # a whole turn of phase lead below the crossing leaves the same margin
+    lead = np.exp(1j * np.clip(np.log10(frequency / 1e3), 0, 1) * 2 * np.pi)
+    assert measure.phase_margin_deg(frequency, gain * lead) == pytest.approx(expected, abs=0.2)
+    lag = np.exp(-1j * np.radians(30) * np.clip(np.log10(frequency / 1e4) / 2, 0, 1))
+    assert measure.phase_margin_deg(frequency, gain * lag) == pytest.approx(expected - 30, abs=0.2)
+
+
 def test_phase_margin_rejects_positive_feedback_and_no_crossing():
     frequency = np.logspace(2, 10, 400)
     with pytest.raises(measure.MeasurementError):
