@@ -10,12 +10,12 @@ Rvdd vddsrc VDD 0.2
 Vvddh vddhsrc 0 {vddh}
 Rvddh vddhsrc VDDH 0.2
 
-* CAL rises from closed-loop operation after 420 clocks
-.param tcal=23.77717u
+* CAL rises from closed-loop operation after 330 clocks
+.param tcal=18.68207u
 
-* Whole run of 1000 clocks
+* Whole run of 910 clocks
 .save v(OUTP) v(OUTN) v(LINEP) v(LINEN) v(SHORT) v(DONE) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(SIGN)
-.tran 7.07654n 56.61232u
+.tran 7.07654n 51.51721u
 
 .control
 set num_threads=1
