@@ -28,11 +28,4 @@ XMLOADREFERENCE reference_drain reference_drain VDD VDD sky130_fd_pr__pfet_01v8 
 XMMIRROR CMC reference_drain VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 x the reference branch, 20 uA into CMC
 XMCMC CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as each ota1 sink
 
-* wire loads
-Cwire_tail tail VSS 3f
-Cwire_sense sense VSS 5f
-Cwire_reference reference VSS 3f
-Cwire_sense_drain sense_drain VSS 2f
-Cwire_reference_drain reference_drain VSS 4f
-
 .ends cmfb1

@@ -38,7 +38,6 @@ XMREF IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps
 
 * Gate filter, 20k against the unit gates, so summing-node kicks stay off the reference
 XRGATE IB GREF VSS sky130_fd_pr__res_high_po w=1 l=60.4
-Cwire_gref GREF VSS 20f
 
 * Trim bits, binary weighted
 * Each bit is one device of its full area rather than 2^k unit copies. One draw over the
@@ -90,13 +89,5 @@ XMBP BUS SIGN SUMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMBN BUS SGB SUMN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHP HBUS SGB SUMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHN HBUS SIGN SUMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Wire estimates
-Cwire_sump SUMP VSS 30f
-Cwire_sumn SUMN VSS 30f
-Cwire_outp OUTP VSS 40f
-Cwire_outn OUTN VSS 40f
-Cwire_bus BUS VSS 10f
-Cwire_hbus HBUS VSS 5f
 
 .ends integrator1_network

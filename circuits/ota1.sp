@@ -40,17 +40,4 @@ XRZERON stagen zeron VSS sky130_fd_pr__res_high_po w=1.41 l=2.3 $ matched to XRZ
 XCMILLERP zerop OUTP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, unity gain near 65 MHz with 0.42 mS
 XCMILLERN zeron OUTN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
-* wire loads
-Cwire_tail tail VSS 3f
-Cwire_foldp foldp VSS 4f
-Cwire_foldn foldn VSS 4f
-Cwire_stagep stagep VSS 5f
-Cwire_stagen stagen VSS 5f
-Cwire_zerop zerop VSS 2f
-Cwire_zeron zeron VSS 2f
-Cwire_pbias pbias VSS 10f
-Cwire_pcascode pcascode VSS 4f
-Cwire_cascode_top cascode_top VSS 2f
-Cwire_reference_mid reference_mid VSS 2f
-
 .ends ota1
