@@ -20,6 +20,7 @@ Rvddh vddhsrc VDDH 0.2
 .control
 set num_threads=1
 run
+rusage all
 let outp = v(OUTP)
 let outn = v(OUTN)
 let linep = v(LINEP)

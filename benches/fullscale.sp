@@ -16,6 +16,7 @@ Rvddh vddhsrc VDDH 0.2
 .control
 set num_threads=1
 run
+rusage all
 let out1p = v(xdut.out1p)
 let out1n = v(xdut.out1n)
 let out2p = v(xdut.out2p)

@@ -19,6 +19,7 @@ Rvddh vddhsrc VDDH 0.2
 .control
 set num_threads=1
 run
+rusage all
 
 * Peaks before EN
 let supply_current = abs(i(Vvddh))

@@ -16,6 +16,7 @@ Rvddh vddhsrc VDDH 0.2
 .control
 set num_threads=1
 run
+rusage all
 linearize v(LINEP) v(LINEN)
 let line = v(LINEP) - v(LINEN)
 set wr_singlescale

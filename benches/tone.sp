@@ -16,6 +16,7 @@ Rvddh vddhsrc VDDH 0.2
 .control
 set num_threads=1
 run
+rusage all
 let pvdd = -v(vddsrc)*i(Vvdd)
 let pvddh = -v(vddhsrc)*i(Vvddh)
 set wr_singlescale

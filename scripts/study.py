@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Window and convergence studies"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# name: (bench deck, lines added before run, maximum step or None)
+VARIANTS = {
+    "sqndr_reltol": ("sqndr", ["option reltol=1e-4"], None),
+    "sqndr_gear": ("sqndr", ["option method=gear"], None),
+    "sqndr_step": ("sqndr", [], "1n"),
+}
+
+# Crossings of the specification's ranges beyond the three sign-off corners
+CROSSINGS = {
+    "fast_hot_low_vdd": {"process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low", "vddh": 3.6},
+    "typical_high_passives": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "high", "cap": "high", "vddh": 3.3},
+    "typical_low_passives": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "low", "cap": "low", "vddh": 3.3},
+}
+
+
+def variant_deck(source, options, maximum_step):
+    """A copy of a bench deck with absolute includes and other simulator settings."""
+    lines = []
+    for line in source.read_text().splitlines():
+        include = re.match(r"\.include\s+(\S+)", line)
+        if include:
+            line = f".include {(source.parent / include.group(1)).resolve()}"
+        elif line.startswith(".tran") and maximum_step:
+            line = f"{line} {maximum_step}"
+        elif line.strip() == "run":
+            lines += options
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    config = ['# Study benches, written by scripts/study.py', 'include = "signoff/karvane.toml"', ""]
+
+    # Write one deck per simulator setting
+    for name, (bench, options, maximum_step) in VARIANTS.items():
+        deck = folder / f"{name}.sp"
+        text = variant_deck(ROOT / "benches" / f"{bench}.sp", options, maximum_step)
+        deck.write_text(f"* {name} study deck, written by scripts/study.py\n" + text.split("\n", 1)[1])
+        config += ["[[bench]]", f'name = "{name}"', f'deck = "{deck.relative_to(ROOT)}"',
+                   f'post = "python3 -m karvane.post {bench}"', "minutes = 240", ""]
+        print(f"study: wrote {deck.relative_to(ROOT)}")
+
+    # Add the crossings as corners
+    for name, corner in CROSSINGS.items():
+        config += ["[[corner]]", f'name = "{name}"', f'process = "{corner["process"]}"', f'vdd = {corner["vdd"]}',
+                   f'temp = {corner["temp"]}', f'res = "{corner["res"]}"', f'cap = "{corner["cap"]}"',
+                   f'params = {{vddh = {corner["vddh"]}}}', ""]
+
+    (folder / "study.toml").write_text("\n".join(config))
+    print(f"study: wrote {(folder / 'study.toml').relative_to(ROOT)}")
+
+
+def figures(folder):
+    """Every figure that a post script printed under a run folder, by run."""
+    found = []
+    for log in sorted(folder.rglob("post.log")):
+        values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text(errors="replace")))
+        if not values:
+            raise SystemExit(f"study: {log} holds no figure")
+        found.append((str(log.parent.relative_to(folder)), values))
+    return found
+
+
+def cost(folder):
+    """CPU seconds and clocks of every transient run under a sign-off folder."""
+    clock_s = 1 / 17.664e6
+    print("| Bench | Run | Clocks | CPU s | CPU s per clock | Accepted points per clock |")
+    print("|---|---|---|---|---|---|")
+    for log in sorted(Path(folder).rglob("run.log")):
+        text = log.read_text(errors="replace")
+        seconds = re.findall(r"(?m)^Transient analysis time = ([0-9.eE+-]+)", text)
+        points = re.findall(r"(?m)^Accepted timepoints = ([0-9]+)", text)
+        deck = (log.parent / "run.sp").read_text(errors="replace") if (log.parent / "run.sp").is_file() else ""
+        stop = re.findall(r"(?m)^\.tran\s+\S+\s+(\S+)", deck)
+        if not stop:
+            continue
+        if not seconds or not points:
+            raise SystemExit(f"study: {log} has a transient but no CPU time")
+        clocks = float(stop[0].rstrip("u")) * 1e-6 / clock_s if stop[0].endswith("u") else float(stop[0]) / clock_s
+        run = log.parent.relative_to(folder)
+        print(f"| {run.parent.name} | {run.name} | {clocks:.0f} | {float(seconds[-1]):.0f} | "
+              f"{float(seconds[-1]) / clocks:.2f} | {int(points[-1]) / clocks:.0f} |")
+
+
+def table(folders, names):
+    print("| Run | " + " | ".join(names) + " |")
+    print("|---|" + "---|" * len(names))
+    for folder in folders:
+        for run, values in figures(Path(folder)):
+            cells = [values.get(name, "missing") for name in names]
+            print(f"| {Path(folder).name}/{run} | " + " | ".join(cells) + " |")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("prepare").add_argument("--out", type=Path, default=ROOT / "build" / "study")
+    listing = commands.add_parser("table")
+    listing.add_argument("folders", nargs="+")
+    listing.add_argument("--figures", required=True)
+    commands.add_parser("cost").add_argument("folder", type=Path)
+    arguments = parser.parse_args()
+    if arguments.command == "prepare":
+        prepare(arguments.out.resolve())
+    elif arguments.command == "cost":
+        cost(arguments.folder)
+    else:
+        table(arguments.folders, arguments.figures.split(","))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
