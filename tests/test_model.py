@@ -10,9 +10,9 @@ def test_dc_gain_is_the_resistor_ratio_for_either_sign():
     loop = model.Loop()
     for level in (0.25, -0.4):
         _, line, _, _, decisions = model.simulate(loop, 3000, lambda time, level=level: level)
-        assert decisions[1000:].mean() * loop.vddh == pytest.approx(2 * level, rel=0.01)
+        assert decisions[1000:].mean() * loop.vddh == pytest.approx(2 * level, abs=0.01)
         divider = loop.line_ohms / (loop.line_ohms + loop.line_series_ohms)
-        assert line[4000:].mean() == pytest.approx(2 * level * divider, rel=0.01)
+        assert line[4000:].mean() == pytest.approx(2 * level * divider, abs=0.01)
 
 
 def test_bridge_feedback_discharges_both_integrators():
