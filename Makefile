@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all deps gmid cosim stimuli test loop layout layout_figure signoff clean
+.PHONY: all deps gmid cosim stimuli test loop layout layout_figure signoff clean study windows convergence crossings calibration_seeds
 
 all: gmid cosim stimuli layout
 
@@ -50,6 +50,40 @@ layout_figure: layout
 
 signoff: all
 	signoff run signoff/karvane.toml
+
+# Studies outside sign-off, each run once and recorded in doc/
+STUDY = $(BUILD)/study
+PHASES = 0,5.661232e-07,1.1322464e-06,1.6983696e-06
+CORES ?= 4
+
+study: all
+	$(PYTHON) scripts/study.py prepare --out $(STUDY)
+
+windows: study
+	for corner in tt slow_cold; do \
+		for bench in sqndr ripple; do \
+			signoff sim signoff/karvane.toml $$bench --corner $$corner --at tclock=$(PHASES) -j $(CORES) \
+				--out $(STUDY)/runs/$${bench}_$$corner || exit 1; \
+		done; \
+	done
+
+convergence: study
+	for bench in sqndr_reltol sqndr_gear sqndr_step; do \
+		signoff sim $(STUDY)/study.toml $$bench --corner tt --at tclock=$(PHASES) -j $(CORES) \
+			--out $(STUDY)/runs/$${bench}_tt || exit 1; \
+	done
+
+crossings: study
+	signoff sim $(STUDY)/study.toml int1_loop int2_loop fullscale tone power_sequence_vddh power_sequence_vdd \
+		--corner fast_hot_low_vdd,typical_high_passives,typical_low_passives -j $(CORES) --out $(STUDY)/runs/crossings
+
+calibration_seeds: all
+	for seed in 11 12; do \
+		for corner in tt slow_cold; do \
+			signoff sim signoff/karvane.toml calibration --corner $$corner --seed $$seed -j $(CORES) \
+				--out $(STUDY)/runs/calibration_$${corner}_seed$$seed || exit 1; \
+		done; \
+	done
 
 clean:
 	rm -rf $(BUILD)
