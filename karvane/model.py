@@ -29,6 +29,14 @@ class Loop:
     line_capacitance: float = 2.2e-9
     line_ohms: float = 100.0
 
+    # Comparator and bridge errors
+    # The on-resistances are differential, both conducting switches of each bridge state in
+    # series. Both legs open dead_time before the excess delay ends.
+    hysteresis: float = 0.0
+    dead_time: float = 0.0
+    on_ohms_positive: float = 0.0
+    on_ohms_negative: float = 0.0
+
     def at_passives(self, resistance, capacitance):
         """The same loop with every resistor and capacitor scaled, as at a process corner."""
         return replace(self, rin=self.rin * resistance, rfb1=self.rfb1 * resistance,
@@ -91,17 +99,29 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
     """Run the loop for a number of clocks.
 
     source(time) gives the differential DAC voltage, held over each sub-step. ripple(time),
-    if given, is added to VDDH. The comparator decides sign(v2 - dither) on each clock edge
-    and the bridge follows after the excess delay. Returns times, line voltage, v1, v2 and
-    the decisions.
+    if given, is added to VDDH. The comparator decides sign(v2 - dither + hysteresis times
+    the held decision) on each clock edge and the bridge follows after the excess delay,
+    through the on-resistance of the state it takes. Returns times, line voltage, v1, v2
+    and the decisions.
     """
     a, b = state_matrices(loop)
     if not 0 <= loop.delay < CLOCK_S:
         raise ValueError("excess delay must lie within one clock")
+    if not 0 <= loop.dead_time <= loop.delay:
+        raise ValueError("dead time must lie within the excess delay")
     sub = CLOCK_S / steps_per_clock
-    if loop.delay > 0:
-        before = discretize(a, b, loop.delay)
-    rest = [discretize(a, b, sub - loop.delay)] + [discretize(a, b, sub)] * (steps_per_clock - 1)
+
+    # Discretize each bridge state with its on-resistance
+    systems = {}
+    for state_level, ohms in ((1.0, loop.on_ohms_positive), (-1.0, loop.on_ohms_negative)):
+        a_level = a.copy()
+        a_level[:, 2] -= ohms * b[:, 1]
+        before = discretize(a_level, b, loop.delay) if loop.delay > 0 else None
+        held = discretize(a_level, b, loop.delay - loop.dead_time) if loop.dead_time > 0 else None
+        rest = [discretize(a_level, b, sub - loop.delay)] + [discretize(a_level, b, sub)] * (steps_per_clock - 1)
+        systems[state_level] = before, held, rest
+    if loop.dead_time > 0:
+        gap = discretize(a, b, loop.dead_time)
     generator = np.random.default_rng(seed)
 
     state = np.zeros(4)
@@ -115,13 +135,20 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
     for clock in range(clocks):
         start = clock * CLOCK_S
         dither = loop.threshold_dither * (2 * generator.random() - 1)
-        new_level = 1.0 if state[1] > dither else -1.0
+        new_level = 1.0 if state[1] > dither - loop.hysteresis * level else -1.0
         decisions[clock] = new_level
         supply = loop.vddh + (ripple(start) if ripple else 0.0)
-        if loop.delay > 0:
+        before, held, _ = systems[level]
+        if loop.dead_time > 0 and new_level != level:
+            state = held[0] @ state + held[1] @ np.array([source(start), level * supply])
+
+            # Open both legs: the body diodes then drive the bridge against the line current
+            clamp = -np.sign(state[2]) * supply
+            state = gap[0] @ state + gap[1] @ np.array([source(start), clamp])
+        elif loop.delay > 0:
             state = before[0] @ state + before[1] @ np.array([source(start), level * supply])
         level = new_level
-        for index, (transition, gain) in enumerate(rest):
+        for index, (transition, gain) in enumerate(systems[level][2]):
             moment = start + (loop.delay if index == 0 else index * sub)
             supply = loop.vddh + (ripple(moment) if ripple else 0.0)
             state = transition @ state + gain @ np.array([source(moment), level * supply])
