@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by hand calculation from the
 specification, the plan and the kit's corner files. Each finding below was shown
 with a failing case, and the plan was changed. A second reading of the plan added
-the last row. The right column names the bench or run that covers each finding,
+row 11, and a review of the first whole loop on transistors added rows 12 to 16. The right column names the bench or run that covers each finding,
 and says where that part is still pending.
 
 .. list-table::
@@ -66,8 +66,8 @@ and says where that part is still pending.
      - high
      - C1 stays at 14 pF, and the second integrator grows to 6.6 pF with Rfb2
        at 120 kOhm so that its swing stays inside the rails too.
-     - Row swing at every corner. The crossing at ff, 85 C, low passives and
-       VDD 1.71 V is pending.
+     - Row swing at every corner, and the project row swing_fast_low_vdd at ff,
+       85 C, low passives and VDD 1.71 V. Row 15 enlarged both capacitors.
    * - 8
      - A signal present during CAL passes the 200 ohm short and lands the code
        anywhere.
@@ -97,3 +97,49 @@ and says where that part is still pending.
        FORCE asserted before the sign step. The calibration bench starts CAL
        from closed-loop operation.
      - calibration bench (offset_mv, trim_code).
+   * - 12
+     - SQNDR and ripple rejection are each judged on one 2048-clock window. In the
+       ideal loop eight windows of the sqndr stimulus spread over 66.6 to 71.2 dB,
+       and on transistors four starting phases of the ripple bench at tt gave
+       35.7 to 44.0 dB against the 40 dB row.
+     - high
+     - Four starting phases of each bench were run at tt and slow_cold and kept as
+       a table. The ripple content at 138 kHz was traced in the loop model to
+       quantization noise in the band-edge bin and, at slow_cold, to a collapse
+       of the comparator's gain for the ripple. The remedy found (comparator
+       dither with a longer record) is an architecture change and is not built.
+     - Window table in the record-window note, and the supply ripple note.
+       Margin shortfalls listed in signoff/pending.
+   * - 13
+     - The sqndr figure moves with the simulator settings, by about 2 dB between
+       the sign-off settings and tighter ones, which is half of the margin.
+     - medium
+     - A convergence study at tt over starting phases with reltol 1e-4, Gear and
+       a 1 ns maximum step against the sign-off settings.
+     - The simulator settings section of the simulation cost note.
+   * - 14
+     - The calibration search kept wrong trial bits. At slow_cold the
+       standard-threshold reset switches were almost open (about 30 kOhm near
+       1 V), so the 2-clock step reset left 15 to 30 mV on the first integrator.
+     - high
+     - Low-threshold reset switches in both integrators and in the input short,
+       sized for under 700 ohm and 1.4 kOhm at slow_cold. The calibration bench
+       prints the code error in LSB.
+     - calibration bench (offset_mv, code_error_lsb) at every corner, and two
+       further mismatch seeds at tt and slow_cold in the calibration note.
+   * - 15
+     - At fast_hot the 0 dBFS swing of both integrators reached the OTA output
+       limit, the loop burst, and the headroom fell to 94.7 mV.
+     - high
+     - C1 is 21 pF and C2 8.6 pF, with R2 and the resonator scaled to keep the
+       noise transfer function.
+     - Row swing at every corner and the project row swing_fast_low_vdd at
+       fast_hot with VDD at 1.71 V.
+   * - 16
+     - The sign-off run took 45 minutes on 8 cores, and a 2-core machine would
+       need well over an hour against CI's limit.
+     - medium
+     - The calibration bench starts CAL after 330 clocks instead of 420. Every
+       whole-loop deck writes its CPU time, and the cost of each bench at each
+       corner is kept in a table.
+     - CPU table of the simulation cost note.

@@ -38,17 +38,19 @@ SNDR, MTPR and the model's agreement with the transistors come from the model, w
 
 ## Using it
 
-The project needs ngspice, Verilator (for `vlnggen`), the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. The list of rows that are still unmet or not yet built is signoff/pending.
+The project needs ngspice, Verilator (for `vlnggen`), Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and gdstk, and `signoff`, the sign-off command that judges every row of the specification and the drawn cells. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. The list of rows that are still unmet or not yet built is signoff/pending.
 
 Run the whole loop at typical and plot the line spectrum (doc/line_spectrum.png):
 
     make loop
 
-Run the tests of the measurement code:
+Run the tests of the measurement code and the loop model:
 
     make test
 
-`make all` builds the gm/ID tables, the cosimulation library of the calibration logic and the DAC stimuli, and `make signoff` runs the whole sign-off at every corner, which takes about an hour on 8 cores. `bash .ci/run` does what CI does.
+`make all` builds the gm/ID tables, the cosimulation library of the calibration logic, the DAC stimuli and the first integrator's layout (build/layout/). `make signoff` runs the sign-off of the whole loop at every corner, and `signoff run signoff/integrator.toml` checks the drawn first integrator (DRC, LVS, extraction and its phase margin). `bash .ci/run` does what CI does.
+
+The studies that sign-off does not repeat are make targets, each run once and recorded in doc/: `make windows` (four starting phases of the sqndr and ripple benches at tt and slow_cold), `make convergence` (the sqndr bench under tighter simulator settings), `make crossings` (each block's shortest bench at the corner crossings) and `make calibration_seeds` (the calibration bench with two more mismatch seeds).
 
 ## Layout of the project
 
@@ -57,7 +59,8 @@ Run the tests of the measurement code:
 | circuits/ | One subcircuit per block, and the netlists of the integrators and the top level |
 | logic/ | Calibration logic and its cosimulation wrapper |
 | benches/ | ngspice decks of the whole loop and the stability benches |
-| karvane/ | Measurement code (sine fit, SQNDR, gain, efficiency, offset, phase margin) |
-| scripts/ | gm/ID tables, DAC stimuli, cosimulation build, spectrum plot |
-| signoff/ | Sign-off configuration, locked limits and the pending list |
-| doc/ | Design review, calibration, gm/ID tables, simulation cost and design failures |
+| karvane/ | Measurement code (sine fit, SQNDR, gain, efficiency, offset, phase margin) and the loop model |
+| scripts/ | gm/ID tables, DAC stimuli, cosimulation build, first integrator layout, studies, spectrum plot |
+| signoff/ | Sign-off configurations (whole loop, drawn first integrator), locked limits and the pending list |
+| tests/ | Tests of the measurement code and the model, their cases, and the planted faults |
+| doc/ | Design review, calibration, layout, crossings, record windows, ripple, simulation cost and design failures |
