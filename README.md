@@ -14,25 +14,26 @@ Karvane is a switching line driver for the upstream transmitter of an ADSL custo
 
 ## Results
 
-The figures below come from one sign-off run, `signoff run signoff/karvane.toml` in CI on the circuits of commit dc40b1a. Every figure is from the schematic (transistors with junction areas and estimated wire loads). Nothing is drawn yet, and the model is not built yet. The offset rows hold four mismatch samples at each corner and give the worst.
+The figures below come from one sign-off run, `signoff run signoff/karvane.toml` in a fresh clone of commit e03797b run with `bash .ci/run`. Every whole-loop figure and the first integrator's phase margins come from transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout, capacitance only, and every other block as a schematic with junction areas and estimated wire loads. The second integrator's phase margins come from its schematic. The offset rows hold four mismatch samples at each corner and give the worst.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| In-band SQNDR at the line, -6 dBFS 34.5 kHz (sqndr_tt, sqndr) | at least 64 dB | 67.9 | 66.5 | 67.4 |
-| Line gain error, -6 dBFS 100 kHz (line_gain) | within 1 dB | -0.38 | -0.34 | -0.40 |
-| Ripple rejection, 50 mV 138 kHz on VDDH (ripple_rejection) | at least 40 dB | 41.9 | 40.2 | 47.5 |
-| Offset after calibration (offset) | at most 2 mV | 1.46 | 4.32, unmet | 1.52 |
-| Offset before calibration (offset_untrimmed) | printed | 6.72 | 6.98 | 7.52 |
-| Line DC after calibration (line_dc) | at most 5 mV | 2.83 | 8.96, unmet | 2.23 |
-| Efficiency, -6 dBFS 100 kHz (efficiency) | at least 30 % | 59.1 | 64.5 | 51.0 |
-| 1.8 V domain power (vdd_power) | at most 4 mW at tt | 1.20 | | |
-| Integrator headroom at 0 dBFS (swing) | at least 250 mV | 443 | 482 | 94.7, unmet |
-| First integrator phase margin, differential and common mode | at least 45 degrees | 78.7, 71.7 | 82.1, 73.8 | 76.0, 69.9 |
-| Second integrator phase margin, differential and common mode | at least 45 degrees | 76.2, 75.2 | 80.1, 77.2 | 71.6, 72.3 |
+| In-band SQNDR at the line, -6 dBFS 34.5 kHz (sqndr_tt, sqndr) | at least 64 dB | 67.0 | 63.4, unmet | 66.1 |
+| Line gain error, -6 dBFS 100 kHz (line_gain) | within 1 dB | -0.29 | -0.26 | -0.34 |
+| Ripple rejection, 50 mV 138 kHz on VDDH (ripple_rejection) | at least 40 dB | 38.0, unmet | 44.4 | 48.4 |
+| Offset after calibration, worst of four samples (offset) | at most 2 mV | 2.41, unmet | 4.73, unmet | 3.25, unmet |
+| Offset before calibration, worst of four samples (offset_untrimmed) | printed | 4.46 | 4.69 | 3.62 |
+| Line DC after calibration, worst of four samples (line_dc) | at most 5 mV | 5.20, unmet | 8.99, unmet | 5.96, unmet |
+| Efficiency, -6 dBFS 100 kHz (efficiency) | at least 30 % | 60.0 | 64.9 | 50.1 |
+| 1.8 V domain power (vdd_power) | at most 4 mW at tt | 1.20 |  |  |
+| Integrator headroom at 0 dBFS (swing) | at least 250 mV | 598 | 595 | 462 |
+| Integrator headroom at 0 dBFS, fast_hot with VDD at 1.71 V (swing_fast_low_vdd) | at least 250 mV | | | 400 |
 | Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.13 |
 | Line voltage before EN, both supply orders | at most 5 mV | below 0.001 | below 0.001 | below 0.001 |
+| First integrator phase margin, differential and common mode, extracted | at least 45 degrees | 67.9, 68.9 | 71.6, 71.1 | 64.9, 66.9 |
+| Second integrator phase margin, differential and common mode | at least 45 degrees | 77.2, 75.4 | 81.0, 77.0 | 72.7, 72.7 |
 
-SNDR, MTPR and the model's agreement with the transistors come from the model, which is not built yet. signoff/pending lists these and every other row that is unmet or not yet built, with its reason. The line spectrum of the same run at tt is doc/line_spectrum.png.
+SNDR, MTPR and the model's agreement with the transistors come from the model, which is not built yet. signoff/pending lists these and every other row that is unmet or not yet built, with its reason. The drawn first integrator is checked by `signoff run signoff/integrator.toml` (the first integrator layout guide has its figures). The sqndr and ripple figures are single 2048-clock windows, and the record-window note keeps their spread over starting phases. The line spectrum at tt below comes from an earlier run on the first-cut schematic.
 
 ![Line spectrum at tt](doc/line_spectrum.png)
 

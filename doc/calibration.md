@@ -48,6 +48,54 @@ The round unit shifts the DAC by half an LSB during the magnitude steps, so the 
 
 DONE stays high until the next search starts, EN falls or RST_N is asserted.
 
+## Accuracy of the search
+
+The search decides each bit on the second integrator's output after 32 clocks of integration from a reset, with the bridge in FORCE. Besides the input-referred offset that it should cancel, the decision sees terms that closed-loop operation does not have, and these set the trimmed offset. With C1 at 21 pF (τ1 = 20 kOhm × 21 pF = 420 ns) and τ2 = 16.7 kOhm × 8.6 pF = 143 ns, the weights of the plan's offset budget become:
+
+| Term | Weight against the input | 3 sigma limit on the block | Residual |
+|---|---|---|---|
+| Rounding | ±½ LSB | | 0.5 mV |
+| ota2 offset integrated by integrator 2 | 2τ1(1 + τ2/(Rfb2·C2))/32T = 0.53 | 2 mV | 1.06 mV |
+| ota1 offset seen directly at the integrator 1 output | 2τ1/32T = 0.46 | 3 mV | 1.39 mV |
+| Comparator offset | 2τ1τ2/(32T)² = 0.037 | 20 mV | 0.73 mV |
+| Leg pulse-width mismatch in FORCE | 0.03 mV/ps | 20 ps | 0.6 mV |
+| Short in place of the 2 kOhm source | | | 0.2 mV |
+| Root sum of squares | | | 2.1 mV |
+
+The capacitors were enlarged by 1.5 and 1.3 times for the integrator swing at fast_hot, and that raised the three OTA and comparator weights by the same factors, so the budget now sits at the 2 mV row instead of 1.5 mV. The ota1 and ota2 offsets dominate. A wider input pair in both OTAs (twice the area lowers each offset by √2) or the closed-loop refinement of the last bit would bring it back below 1.5 mV. Neither has been built.
+
+Before the low-threshold reset switches, the 2-clock step reset left 15 to 30 mV on the first integrator at slow_cold, and sample 4 of the sign-off seed kept code 3 against an untrimmed offset of 7 mV (4.32 mV trimmed). The design failure note on switches near mid-supply at slow_cold has the details.
+
+The calibration bench prints the code error in LSB: the kept code plus the signed untrimmed offset in LSB of 1 mV, so a code that cancels the offset exactly reads 0. The untrimmed offset is measured in closed loop and the search works in FORCE, so the code error also holds the FORCE terms above.
+
+| Run | Sample | Untrimmed (mV) | FORCE error (mV) | Code | Code error (LSB) | Trimmed offset (mV) | Line DC (mV) |
+|---|---|---|---|---|---|---|---|
+
+| Sign-off seed at slow_cold, schematic, CAL after 420 clocks | 1 | -3.37 | -0.06 | 4 | 0.63 | 0.08 | 0.22 |
+| | 2 | 0.58 | 1.40 | -3 | -2.42 | 0.87 | 1.52 |
+| | 3 | 6.78 | -0.17 | -7 | -0.22 | 0.55 | 1.33 |
+| | 4 | 2.62 | -0.38 | -3 | -0.38 | 0.48 | 0.89 |
+| Sign-off seed at slow_cold, first integrator extracted | 3 | -0.86 | -0.66 | -3 | -3.86 | 2.48, miss | 5.13, miss |
+| | 4 | 1.91 | -1.04 | 1 | 2.91 | 2.84, miss | 5.18, miss |
+| Seed 11 at slow_cold, first integrator extracted | 1 | 1.94 | -0.20 | -1 | 0.94 | 1.27 | 2.38 |
+| | 2 | 0.14 | -0.38 | 3 | 3.14 | 1.82 | 3.66 |
+| Sign-off seed at tt, sign-off run of e03797b | 1 | 1.90 | 0.15 | -6 | -4.10 | 2.41, miss | 5.20, miss |
+|  | 2 | 4.46 | -0.60 | -9 | -4.54 | 1.63 | 3.30 |
+|  | 3 | -0.82 | 0.26 | -1 | -1.82 | 1.69 | 2.96 |
+|  | 4 | 1.70 | 0.46 | 0 | 1.70 | 1.78 | 3.48 |
+| Sign-off seed at slow_cold, sign-off run of e03797b | 1 | 1.88 | -1.49 | -10 | -8.12 | 4.73, miss | 8.99, miss |
+|  | 2 | 4.69 | 0.05 | -10 | -5.31 | 2.47, miss | 4.02 |
+|  | 3 | -0.86 | -0.66 | -3 | -3.86 | 2.48, miss | 5.13, miss |
+|  | 4 | 1.91 | -1.04 | 1 | 2.91 | 2.84, miss | 5.18, miss |
+| Sign-off seed at fast_hot, sign-off run of e03797b | 1 | 1.71 | 0.08 | -6 | -4.29 | 3.25, miss | 5.96, miss |
+|  | 2 | 3.62 | 0.58 | -7 | -3.38 | 0.77 | 3.05 |
+|  | 3 | -2.21 | -1.10 | -1 | -3.21 | 2.99, miss | 5.41, miss |
+|  | 4 | 2.48 | -1.52 | 0 | 2.48 | 1.79 | 2.83 |
+
+The first four rows come from `signoff sim signoff/karvane.toml calibration --corner slow_cold`, run after the switch change and before the first integrator was drawn. The last twelve rows are the sign-off run itself. The extracted rows come from the same command after the drawn cells were put into the configuration, and with `--seed 11`, with the bench starting CAL after 330 clocks. The extracted layout draws other mismatch than the schematic, because its input pairs and trim units are separate devices, so its samples are not the schematic's samples. Samples 1 and 2 of the sign-off seed and samples 3 and 4 of seed 11 at slow_cold, and both seeds at tt and seed 12, were started and passed the bench's time limit on an oversubscribed machine or were stopped for lack of CPU time, and signoff/pending lists them.
+
+The worst trimmed offset, 2.84 mV, misses both the 2 mV row and the 1 mV aimed at. In the failing samples the code error is about 3 to 4 LSB while the FORCE error is under 1.1 mV, so the search was misled by the OTA terms of the table above, which the enlarged C1 made 1.5 times heavier.
+
 ## Special cases
 
 | Event | Result |
