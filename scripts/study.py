@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from karvane.model import CLOCK_S  # noqa: E402
 
 # name: (bench deck, lines added before run, maximum step or None)
 VARIANTS = {
@@ -74,7 +76,6 @@ def figures(folder):
 
 def cost(folder):
     """CPU seconds and clocks of every transient run under a sign-off folder."""
-    clock_s = 1 / 17.664e6
     print("| Bench | Run | Clocks | CPU s | CPU s per clock | Accepted points per clock |")
     print("|---|---|---|---|---|---|")
     for log in sorted(Path(folder).rglob("run.log")):
@@ -87,7 +88,7 @@ def cost(folder):
             continue
         if not seconds or not points:
             raise SystemExit(f"study: {log} has a transient but no CPU time")
-        clocks = float(stop[0].rstrip("u")) * 1e-6 / clock_s if stop[0].endswith("u") else float(stop[0]) / clock_s
+        clocks = float(stop[0].rstrip("u")) * 1e-6 / CLOCK_S if stop[0].endswith("u") else float(stop[0]) / CLOCK_S
         run = log.parent.relative_to(folder)
         print(f"| {run.parent.name} | {run.name} | {clocks:.0f} | {float(seconds[-1]):.0f} | "
               f"{float(seconds[-1]) / clocks:.2f} | {int(points[-1]) / clocks:.0f} |")
