@@ -195,3 +195,33 @@ def neighbour_floor(time, value, frequency):
     time, value = _record(time, value)
     bin_hz = 1 / (len(time) * (time[1] - time[0]))
     return max(fundamental(time, value, frequency - bin_hz), fundamental(time, value, frequency + bin_hz))
+
+
+def mtpr_db(time, value, spacing, loaded, empty):
+    """Multitone power ratio: mean power of the loaded tones against the power in the empty tone's slot.
+
+    Tones sit at whole multiples of spacing, and the record must hold a whole number of
+    spacing periods, so every tone falls on a bin of the rectangular-window spectrum. The
+    empty slot is the band of one spacing centred on its tone, as a DMT receiver's bin sees it.
+    """
+    time, value = _record(time, value)
+    loaded = [int(tone) for tone in loaded]
+    if not loaded:
+        raise MeasurementError("no loaded tone given")
+    if int(empty) in loaded:
+        raise MeasurementError(f"tone {empty} is both loaded and empty")
+    step = time[1] - time[0]
+    periods = spacing * len(time) * step
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasurementError(f"record holds {periods:.4f} periods of the tone spacing, not a whole number")
+    periods = int(round(periods))
+    spectrum = np.fft.rfft(value - value.mean())
+    power = 2 * np.abs(spectrum) ** 2 / len(value) ** 2
+    if (max(loaded + [int(empty)]) + 1) * periods >= len(power):
+        raise MeasurementError("a tone lies above the Nyquist frequency")
+    tones = np.array([power[tone * periods] for tone in loaded])
+    half = periods // 2
+    slot = power[int(empty) * periods - half:int(empty) * periods + periods - half]
+    if np.sum(slot) <= 0:
+        raise MeasurementError("the empty slot holds no power")
+    return float(10 * np.log10(tones.mean() / np.sum(slot)))

@@ -231,3 +231,55 @@ def test_neighbour_floor_both_orders():
 def test_garbled_records_fail(time, value):
     with pytest.raises(measure.MeasurementError):
         measure.fundamental(time, value, 0.1)
+
+
+def _multitone(amplitudes, spacing, count, step, extra=None):
+    time = np.arange(count) * step
+    value = sum(amplitude * np.cos(2 * np.pi * tone * spacing * time + tone)
+                for tone, amplitude in amplitudes.items())
+    if extra is not None:
+        value = value + extra(time)
+    return time, value
+
+
+def test_mtpr_of_a_known_leak_into_the_empty_slot():
+    spacing, step = 4312.5, 1 / 17.664e6
+    tones = {tone: 0.1 for tone in range(6, 32) if tone != 18}
+    leak = lambda time: 0.001 * np.sin(2 * np.pi * 18 * spacing * time)
+    time, value = _multitone(tones, spacing, 4 * 4096, step, leak)
+    assert measure.mtpr_db(time, value, spacing, list(tones), 18) == pytest.approx(40.0, abs=0.01)
+
+
+def test_mtpr_counts_the_whole_slot_of_white_noise():
+    spacing, step = 4312.5, 1 / 17.664e6
+    generator = np.random.default_rng(4)
+    tones = {tone: 0.1 for tone in range(6, 32) if tone != 18}
+    density = 1e-5
+    noise = lambda time: density * np.sqrt(0.5 / step) * generator.standard_normal(len(time))
+    time, value = _multitone(tones, spacing, 64 * 4096, step, noise)
+    expected = 10 * np.log10(0.1**2 / 2 / (density**2 * spacing))
+    assert measure.mtpr_db(time, value, spacing, list(tones), 18) == pytest.approx(expected, abs=1.0)
+
+
+def test_mtpr_takes_the_mean_of_unequal_tones_in_either_order():
+    spacing, step = 4312.5, 1 / 17.664e6
+    leak = lambda time: 0.001 * np.sin(2 * np.pi * 18 * spacing * time)
+    for low, high in ((0.05, 0.2), (0.2, 0.05)):
+        time, value = _multitone({17: low, 19: high}, spacing, 4096, step, leak)
+        expected = 10 * np.log10((low**2 + high**2) / 2 / 0.001**2)
+        assert measure.mtpr_db(time, value, spacing, [17, 19], 18) == pytest.approx(expected, abs=0.01)
+
+
+def test_mtpr_refuses_a_broken_record():
+    spacing, step = 4312.5, 1 / 17.664e6
+    time, value = _multitone({17: 0.1}, spacing, 4096, step)
+    with pytest.raises(measure.MeasurementError):
+        measure.mtpr_db(time[:-100], value[:-100], spacing, [17], 18)
+    with pytest.raises(measure.MeasurementError):
+        measure.mtpr_db(time, value, spacing, [17, 18], 18)
+    with pytest.raises(measure.MeasurementError):
+        measure.mtpr_db(time, value, spacing, [], 18)
+    garbled = value.copy()
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.mtpr_db(time, garbled, spacing, [17], 18)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from karvane import model
+from karvane import measure, model
 
 
 def test_dc_gain_is_the_resistor_ratio_for_either_sign():
@@ -16,7 +16,7 @@ def test_dc_gain_is_the_resistor_ratio_for_either_sign():
 
 
 def test_bridge_feedback_discharges_both_integrators():
-    a, b = model.state_matrices(model.Loop())
+    a, b, _ = model.state_matrices(model.Loop())
     assert b[0, 1] < 0 and b[1, 1] < 0
     assert b[0, 0] > 0 and a[1, 0] > 0
     # the resonator closes a negative loop between the integrators
@@ -67,7 +67,8 @@ def test_hysteresis_holds_the_decision_within_its_band():
 def test_on_resistance_of_each_bridge_state_lies_inside_the_loop():
     level = 0.4
     for positive, negative in ((20.0, 0.0), (0.0, 20.0), (10.0, 10.0)):
-        loop = model.Loop(on_ohms_positive=positive, on_ohms_negative=negative)
+        loop = model.Loop(ron_p_high=positive / 2, ron_n_low=positive / 2,
+                          ron_p_low=negative / 2, ron_n_high=negative / 2)
         _, line, _, _, decisions = model.simulate(loop, 3000, lambda time: level)
         current = 2 * level / (loop.line_ohms + loop.line_series_ohms)
         high = (1 + decisions[1000:].mean()) / 2
@@ -80,3 +81,117 @@ def test_on_resistance_of_each_bridge_state_lies_inside_the_loop():
 def test_dead_time_longer_than_the_delay_fails():
     with pytest.raises(ValueError):
         model.simulate(model.Loop(delay=5e-9, dead_time=6e-9), 10, lambda time: 0.0)
+
+
+def test_equal_leg_timing_matches_the_common_delay():
+    common = model.Loop(delay=9e-9, dead_time=2e-9)
+    legs = model.Loop(leg_timing=tuple((name, (9e-9, 2e-9)) for name in model.EDGES))
+    source = lambda time: 0.3 * np.sin(2 * np.pi * 34.5e3 * time)
+    *_, first = model.simulate(common, 1500, source)
+    *_, second = model.simulate(legs, 1500, source)
+    assert np.array_equal(first, second)
+
+
+def test_a_late_leg_moves_the_line_by_its_share_of_the_clock():
+    level = 0.3
+    late = 6e-9
+    timing = {name: (10e-9, 0.0) for name in model.EDGES}
+    timing["p_rise"] = (10e-9 + late, 0.0)
+    loop = model.Loop(leg_timing=tuple(timing.items()))
+    _, line, _, _, decisions = model.simulate(loop, 3000, lambda time: level)
+    rises = np.sum((decisions[1001:] > 0) & (decisions[1000:-1] < 0)) / len(decisions[1001:])
+    # leg P alone loses the late time on its rise, half the bridge swing
+    lost = loop.vddh * late / model.CLOCK_S * rises
+    assert decisions[1001:].mean() * loop.vddh == pytest.approx(2 * level + lost, abs=0.01)
+
+
+def test_finite_amplifiers_keep_the_dc_gain():
+    level = 0.3
+    loop = model.Loop(ota1_gain=300.0, ota1_ugf=60e6, ota2_gain=200.0, ota2_ugf=80e6)
+    _, line, _, _, _ = model.simulate(loop, 3000, lambda time: level)
+    divider = loop.line_ohms / (loop.line_ohms + loop.line_series_ohms)
+    assert line[4000:].mean() == pytest.approx(2 * level * divider, rel=0.01)
+
+
+def test_finite_amplifiers_approach_the_ideal_loop():
+    source = lambda time: 0.3 * np.sin(2 * np.pi * 34.5e3 * time)
+    ideal = model.simulate(model.Loop(), 600, source)
+    strong = model.simulate(model.Loop(ota1_gain=1e5, ota1_ugf=5e9, ota2_gain=1e5, ota2_ugf=5e9), 600, source)
+    assert np.array_equal(ideal[4][:400], strong[4][:400])
+    assert np.max(np.abs(ideal[3][:1600] - strong[3][:1600])) < 0.01
+
+
+def test_state_matrices_of_finite_amplifiers_settle_the_summing_node():
+    a, _, (v1, v2, _, _) = model.state_matrices(model.Loop(ota1_gain=100.0, ota2_gain=100.0))
+    # a held capacitor voltage q leaves the output at q gain / (gain + 1)
+    assert -a[v1, 0] / a[v1, v1] == pytest.approx(100 / 101)
+
+
+def test_input_noise_reaches_the_line_at_twice_its_density():
+    density = 10e-6
+    loop = model.Loop(int1_noise_density=density)
+    times, line, _, _, _ = model.simulate(loop, 36864, lambda time: 0.0, seed=3)
+    measured = np.sqrt(measure.band_power(times[4096:], line[4096:]))
+    divider = loop.line_ohms / (loop.line_ohms + loop.line_series_ohms)
+    expected = 2 * divider * density * np.sqrt(measure.BAND_HZ[1] - measure.BAND_HZ[0])
+    assert measured == pytest.approx(expected, rel=0.12)
+
+
+def test_noise_draws_repeat_with_the_seed():
+    loop = model.Loop(int1_noise_density=1e-6, int2_noise_density=1e-6)
+    first = model.simulate(loop, 300, lambda time: 0.0, seed=5)[1]
+    again = model.simulate(loop, 300, lambda time: 0.0, seed=5)[1]
+    other = model.simulate(loop, 300, lambda time: 0.0, seed=6)[1]
+    assert np.array_equal(first, again) and not np.array_equal(first, other)
+
+
+def test_leg_timing_beyond_a_clock_fails():
+    timing = tuple((name, (60e-9, 0.0)) for name in model.EDGES)
+    with pytest.raises(ValueError):
+        model.simulate(model.Loop(leg_timing=timing), 10, lambda time: 0.0)
+
+
+LSB_CURRENT = 1e-3 / 20e3
+
+
+def test_closed_loop_offset_of_the_first_amplifier():
+    loop = model.Loop()
+    rin = loop.rin + model.DAC_SOURCE_OHMS
+    factor = 1 + rin / loop.rfb1 + rin / loop.rres
+    for offset in (2e-3, -3e-3):
+        assert model.closed_loop_offset(loop, model.Offsets(ota1=offset)) == pytest.approx(-factor * offset)
+    assert model.closed_loop_offset(loop, model.Offsets(ota2=5e-3)) == 0.0
+
+
+def test_search_rounds_an_error_current_to_the_nearest_code_of_either_sign():
+    loop = model.Loop()
+    # an Rfb1 mismatch acts the same in the search and in closed loop, so only rounding is left
+    per_unit = model.closed_loop_offset(loop, model.Offsets(rfb1_mismatch=1.0))
+    # a positive offset is trimmed by a negative code
+    for wanted_mv, code in ((4.4, -4), (4.6, -5), (-4.4, 4), (-4.6, 5), (0.2, 0), (30.6, -31)):
+        offsets = model.Offsets(rfb1_mismatch=wanted_mv * 1e-3 / per_unit)
+        found, residual = model.trimmed_offset(loop, offsets, LSB_CURRENT)
+        assert found == code
+        assert abs(residual) <= 0.5e-3 + 1e-9
+
+
+def test_search_residual_follows_each_offset_linearly_with_its_sign():
+    loop = model.Loop()
+    for field in ("ota1", "ota2", "comparator", "force_mismatch"):
+        unit = 1e-12 if field == "force_mismatch" else 1e-3
+        one = model.search_residual(loop, model.Offsets(**{field: unit}))
+        assert one != 0
+        assert model.search_residual(loop, model.Offsets(**{field: 2 * unit})) == pytest.approx(2 * one)
+        assert model.search_residual(loop, model.Offsets(**{field: -unit})) == pytest.approx(-one)
+    assert model.search_residual(loop, model.Offsets(rfb1_mismatch=1e-3)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_force_mismatch_residual_is_half_the_bridge_error():
+    loop = model.Loop()
+    skew = 10e-12
+    span = 32 * model.CLOCK_S
+    # the search nulls the forced bridge error through both integrators; the error is absent in closed loop
+    forced = loop.vddh * skew / model.CLOCK_S
+    current = forced / loop.rfb1 + forced * 2 * loop.r2 * loop.c1 / (loop.rfb2 * span)
+    expected = current * (loop.rin + model.DAC_SOURCE_OHMS)
+    assert abs(model.search_residual(loop, model.Offsets(force_mismatch=skew))) == pytest.approx(expected, rel=0.02)
