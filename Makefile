@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all deps gmid cosim stimuli test loop layout layout_figure signoff clean study windows convergence crossings calibration_seeds
+.PHONY: all deps gmid cosim stimuli test loop layout layout_figure logic_bench flow signoff clean study windows convergence crossings calibration_seeds
 
 all: gmid cosim stimuli layout
 
@@ -47,6 +47,14 @@ layout:
 layout_figure: layout
 	klayout -zz -rd cells="$(foreach cell,ota1 cmfb1 integrator1_network,$(BUILD)/layout/$(cell).gds)" \
 		-rd png=doc/integrator1_layout.png -rd width=1600 -rd height=1000 -r scripts/layout_figure.py
+
+# Calibration logic bench and reset test
+logic_bench:
+	bash scripts/logic_bench.sh
+
+# Calibration logic through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 signoff: all
 	signoff run signoff/karvane.toml

@@ -1,0 +1,507 @@
+// Karvane calibration logic testbench
+
+module karvane_cal_tb;
+
+    // Mode lengths in clocks
+    localparam int SYNC_CLOCKS       = 2;
+    localparam int STARTUP_CLOCKS    = 8;
+    localparam int SETTLE_CLOCKS     = 40;
+    localparam int STEP_RESET_CLOCKS = 2;
+    localparam int INTEGRATE_CLOCKS  = 32;
+    localparam int FINISH_CLOCKS     = 8;
+    localparam int SEARCH_CLOCKS     = SETTLE_CLOCKS + 6 * (STEP_RESET_CLOCKS + INTEGRATE_CLOCKS);
+
+    localparam real HALF_PERIOD_NS = 28.305;
+    localparam int  CLOCK_LIMIT    = 400000;
+    localparam int  REPORT_LIMIT   = 40;
+    localparam int  MAX_CODE       = 31;
+    localparam int  RANDOM_OFFSETS = 200;
+
+    // The 200 ohm short against the 2 kohm source lets this share of the input reach the summing nodes
+    localparam real SHORT_LEAK = 200.0 / 2200.0;
+
+    typedef struct packed {
+        logic       reset_int;
+        logic       short_input;
+        logic       force_bridge;
+        logic [4:0] trim;
+        logic       sign;
+        logic       round;
+        logic       done;
+    } pins_t;
+
+    typedef enum int {TIE_RANDOM, TIE_HIGH, TIE_LOW} tie_t;
+    typedef enum int {NO_ABORT, EN_FALLS, RST_N_FALLS} abort_t;
+
+    logic       clk   = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       en    = 1'b0;
+    logic       cal   = 1'b0;
+    logic       comp  = 1'b0;
+    logic       reset_int, short_input, force_bridge, sign, round, done;
+    logic [4:0] trim;
+    pins_t      pins;
+
+    karvane_cal dut (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .en           (en),
+        .cal          (cal),
+        .comp         (comp),
+        .reset_int    (reset_int),
+        .short_input  (short_input),
+        .force_bridge (force_bridge),
+        .trim         (trim),
+        .sign         (sign),
+        .round        (round),
+        .done         (done)
+    );
+
+    assign pins = {reset_int, short_input, force_bridge, trim, sign, round, done};
+
+    // Clock and watchdog
+    int clock_count = 0;
+
+    always #(HALF_PERIOD_NS) clk = ~clk;
+
+    always @(posedge clk) begin
+        clock_count <= clock_count + 1;
+        if (clock_count >= CLOCK_LIMIT)
+            $fatal(1, "watchdog: the bench did not end within %0d clocks", CLOCK_LIMIT);
+    end
+
+    // Seeded streams
+    logic [31:0] noise_state  = 32'h2545_f491;
+    logic [31:0] offset_state = 32'h9e37_79b9;
+
+    function automatic logic [31:0] xorshift(input logic [31:0] state);
+        logic [31:0] value = state;
+        value ^= value << 13;
+        value ^= value >> 17;
+        value ^= value << 5;
+        return value;
+    endfunction
+
+    // Analog side
+    // COMP is high for a positive residual, and SIGN high subtracts TRIM less half an LSB while ROUND is high.
+    real  offset_mv     = 0.0;
+    real  input_mv      = 0.0;
+    real  integrator_mv = 0.0;
+    tie_t tie           = TIE_RANDOM;
+
+    function automatic real residual_mv();
+        real dac_mv  = real'(trim) - (round ? 0.5 : 0.0);
+        real seen_mv = offset_mv + SHORT_LEAK * input_mv;
+        return sign ? seen_mv - dac_mv : seen_mv + dac_mv;
+    endfunction
+
+    // Decide on the loop clock edge, half a period before the logic samples COMP
+    // Outside the search the loop runs closed or the integrators are held, so COMP is drawn at random.
+    always @(negedge clk) begin
+        noise_state = xorshift(noise_state);
+        if (reset_int || !short_input) begin
+            integrator_mv = 0.0;
+            comp <= noise_state[16];
+        end else begin
+            integrator_mv = integrator_mv + residual_mv();
+            if (integrator_mv > 0.0)
+                comp <= 1'b1;
+            else if (integrator_mv < 0.0)
+                comp <= 1'b0;
+            // Resolve an exact tie as the case asks, so that both neighbours of a half-LSB offset are reached
+            else
+                comp <= tie == TIE_HIGH ? 1'b1 : tie == TIE_LOW ? 1'b0 : noise_state[16];
+        end
+    end
+
+    // Expected state of the logic
+    logic [4:0] held_trim  = '0;
+    logic       held_sign  = 1'b0;
+    logic       calibrated = 1'b0;
+
+    int checks   = 0;
+    int failures = 0;
+    int searches = 0;
+    int cal_toggles[$];
+
+    function automatic pins_t held_pins(input logic reset_level, input logic force_level, input logic done_level);
+        return '{reset_int: reset_level, short_input: 1'b0, force_bridge: force_level,
+                 trim: held_trim, sign: held_sign, round: 1'b0, done: done_level};
+    endfunction
+
+    function automatic pins_t idle_pins();
+        return held_pins(1'b1, 1'b0, 1'b0);
+    endfunction
+
+    function automatic pins_t startup_pins();
+        return held_pins(1'b1, 1'b1, 1'b0);
+    endfunction
+
+    function automatic pins_t run_pins();
+        return held_pins(1'b0, 1'b0, calibrated);
+    endfunction
+
+    function automatic pins_t search_pins(input logic reset_level, input logic [4:0] work_trim,
+                                          input logic work_sign, input logic round_level);
+        return '{reset_int: reset_level, short_input: 1'b1, force_bridge: 1'b1,
+                 trim: work_trim, sign: work_sign, round: round_level, done: 1'b0};
+    endfunction
+
+    function automatic string describe(input pins_t value);
+        return $sformatf("reset %b short %b force %b trim %0d sign %b round %b done %b",
+                         value.reset_int, value.short_input, value.force_bridge,
+                         value.trim, value.sign, value.round, value.done);
+    endfunction
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= REPORT_LIMIT)
+            $display("FAIL clock %0d, %s", clock_count, message);
+        else if (failures == REPORT_LIMIT + 1)
+            $display("further failures are counted but not printed");
+    endtask
+
+    // Prediction of the outputs
+    pins_t expected;
+    string expected_label = "power-on";
+
+    task automatic compare();
+        checks++;
+        if (pins !== expected)
+            fail($sformatf("%s: %s, expected %s", expected_label, describe(pins), describe(expected)));
+    endtask
+
+    // Compare the outputs with the prediction after every clock edge
+    always @(posedge clk) begin
+        #1;
+        compare();
+    end
+
+    // Predict the next clock, step to it and apply the planned CAL edges
+    // The thread acts 2 ns after the edge, so the comparison 1 ns after the edge sees this prediction.
+    task automatic next_clock(input string label, input pins_t prediction);
+        expected_label = label;
+        expected       = prediction;
+        @(posedge clk);
+        #2;
+        while (cal_toggles.size() > 0 && cal_toggles[0] <= clock_count) begin
+            cal = ~cal;
+            void'(cal_toggles.pop_front());
+        end
+    endtask
+
+    task automatic expect_clocks(input string label, input int count, input pins_t prediction);
+        repeat (count)
+            next_clock(label, prediction);
+    endtask
+
+    task automatic progress(input string message);
+        $display("%s", message);
+        $fflush();
+    endtask
+
+    // Search bookkeeping
+    abort_t search_abort;
+    int     search_abort_clock;
+    int     search_clock;
+    int     search_stop_clock;
+    logic   search_stopped;
+
+    task automatic search_step(input string label, input pins_t prediction);
+        if (search_stopped)
+            return;
+        next_clock(label, prediction);
+        search_clock++;
+        if (search_clock == search_abort_clock && search_abort == EN_FALLS) begin
+            en = 1'b0;
+            search_stop_clock = search_clock + SYNC_CLOCKS;
+        end
+        if (search_clock == search_abort_clock && search_abort == RST_N_FALLS)
+            search_stopped = 1'b1;
+        if (search_clock == search_stop_clock)
+            search_stopped = 1'b1;
+    endtask
+
+    // Judge the code on the outputs against the nearest code to the offset
+    task automatic check_code(input string label, input real offset);
+        real clamped = offset > MAX_CODE ? real'(MAX_CODE) : offset < -MAX_CODE ? -real'(MAX_CODE) : offset;
+        int  code    = sign ? int'(trim) : -int'(trim);
+        real error   = clamped - real'(code);
+        checks++;
+        if (error > 0.5 || error < -0.5)
+            fail($sformatf("%s: code %0d for an offset of %.3f mV", label, code, offset));
+    endtask
+
+    // Run one search from the run mode
+    // The search ends after the first run clock, or at the abort, which for EN_FALLS lets the
+    // schedule go on through the EN synchronizer.
+    task automatic search(input string label, input real offset, input int cal_clocks,
+                          input abort_t abort = NO_ABORT, input int abort_clock = 0);
+        logic [4:0] work_trim = '0;
+        logic       work_sign = 1'b0;
+        logic [4:0] trial;
+        logic       decision;
+
+        offset_mv          = offset;
+        search_abort       = abort;
+        search_abort_clock = abort_clock;
+        search_clock       = 0;
+        search_stop_clock  = -1;
+        search_stopped     = 1'b0;
+
+        // Raise CAL and pass its synchronizer
+        cal = 1'b1;
+        if (cal_clocks > 0)
+            cal_toggles.push_back(clock_count + cal_clocks);
+        expect_clocks({label, ", CAL synchronizer"}, SYNC_CLOCKS, run_pins());
+        calibrated = 1'b0;
+
+        // Settle with the working register cleared
+        repeat (SETTLE_CLOCKS)
+            search_step({label, ", settle"}, search_pins(1'b1, work_trim, work_sign, 1'b0));
+
+        // Decide the sign, then the magnitude from the MSB
+        for (int step = 0; step < 6; step++) begin
+            trial = step == 0 ? 5'b00000 : 5'b10000 >> (step - 1);
+            work_trim |= trial;
+            repeat (STEP_RESET_CLOCKS)
+                search_step($sformatf("%s, step %0d reset", label, step),
+                            search_pins(1'b1, work_trim, work_sign, step > 0));
+            repeat (INTEGRATE_CLOCKS)
+                search_step($sformatf("%s, step %0d integrate", label, step),
+                            search_pins(1'b0, work_trim, work_sign, step > 0));
+            if (search_stopped)
+                return;
+
+            @(negedge clk);
+            #1;
+            decision = comp;
+            if (step == 0)
+                work_sign = decision;
+            else if (decision != work_sign)
+                work_trim &= ~trial;
+        end
+
+        // Copy into the held code and finish
+        held_trim = work_trim;
+        held_sign = work_sign;
+        repeat (FINISH_CLOCKS)
+            search_step({label, ", finish"}, idle_pins());
+        if (search_stopped)
+            return;
+
+        calibrated = 1'b1;
+        searches++;
+        expect_clocks({label, ", run"}, 1, run_pins());
+        check_code(label, offset + SHORT_LEAK * input_mv);
+    endtask
+
+    task automatic enable(input string label);
+        en = 1'b1;
+        expect_clocks({label, ", EN synchronizer"}, SYNC_CLOCKS, idle_pins());
+        expect_clocks({label, ", start-up"}, STARTUP_CLOCKS, startup_pins());
+    endtask
+
+    task automatic disable_from_run(input string label);
+        en = 1'b0;
+        expect_clocks({label, ", EN synchronizer"}, SYNC_CLOCKS, run_pins());
+        calibrated = 1'b0;
+        expect_clocks({label, ", disabled"}, 5, idle_pins());
+    endtask
+
+    // Assert RST_N between clock edges, check before and after a clock, then start again
+    task automatic reset_and_restart(input string label);
+        cal_toggles.delete();
+        cal = 1'b0;
+        #7;
+        rst_n = 1'b0;
+        #1;
+        held_trim      = '0;
+        held_sign      = 1'b0;
+        calibrated     = 1'b0;
+        expected_label = {label, ", RST_N low before a clock"};
+        expected       = idle_pins();
+        compare();
+        expect_clocks({label, ", RST_N low"}, 3, idle_pins());
+        rst_n = 1'b1;
+        expect_clocks({label, ", EN synchronizer after RST_N"}, SYNC_CLOCKS, idle_pins());
+        expect_clocks({label, ", start-up after RST_N"}, STARTUP_CLOCKS, startup_pins());
+        expect_clocks({label, ", run after RST_N"}, 10, run_pins());
+    endtask
+
+    real offset;
+    int  half_searches;
+    int  half_larger;
+
+    initial begin
+        progress("testbench of karvane_cal around an offset and comparator model");
+
+        // Power-on reset
+        progress("case: power-on reset with EN low");
+        #5;
+        rst_n = 1'b0;
+        #1;
+        expected_label = "RST_N low before a clock";
+        expected       = idle_pins();
+        compare();
+        expect_clocks("RST_N low", 4, idle_pins());
+        rst_n = 1'b1;
+        expect_clocks("EN low after RST_N", 10, idle_pins());
+
+        // CAL while EN is low
+        progress("case: CAL while EN is low, then EN rising with CAL high");
+        cal_toggles.push_back(clock_count + 1);
+        cal_toggles.push_back(clock_count + 6);
+        expect_clocks("CAL pulse with EN low", 300, idle_pins());
+        cal = 1'b1;
+        expect_clocks("CAL high with EN low", 20, idle_pins());
+        enable("EN rises with CAL high");
+        expect_clocks("run with CAL high from before EN", 300, run_pins());
+        cal = 1'b0;
+        expect_clocks("run after CAL falls", 10, run_pins());
+
+        // CAL during start-up
+        progress("case: CAL rising during start-up");
+        disable_from_run("EN falls in run");
+        cal_toggles.push_back(clock_count + 4);
+        cal_toggles.push_back(clock_count + 300);
+        enable("EN rises before CAL");
+        expect_clocks("run after CAL rose during start-up", 300, run_pins());
+
+        // First search
+        progress("case: first search");
+        search("offset +7.3 mV", 7.3, 4);
+        expect_clocks("run after the first search", 20, run_pins());
+
+        // Offset sweep
+        progress("case: offset sweep from -34 to +34 mV in steps of 0.25 mV");
+        half_searches = 0;
+        half_larger   = 0;
+        for (int step = -136; step <= 136; step++) begin
+            offset = 0.25 * step;
+            if (step % 4 == 2 || step % 4 == -2) begin
+                for (int high = 0; high < 2; high++) begin
+                    tie = high == 1 ? TIE_HIGH : TIE_LOW;
+                    search($sformatf("sweep %.2f mV, ties %s", offset, high == 1 ? "high" : "low"), offset, 3);
+                    half_searches++;
+                    if (real'(trim) > (offset < 0.0 ? -offset : offset))
+                        half_larger++;
+                    expect_clocks("run in the sweep", 3, run_pins());
+                end
+                tie = TIE_RANDOM;
+            end else begin
+                search($sformatf("sweep %.2f mV", offset), offset, 3);
+                expect_clocks("run in the sweep", 3, run_pins());
+            end
+        end
+        progress($sformatf("  %0d searches so far, %0d at half-LSB offsets with %0d rounded to the larger magnitude",
+                           searches, half_searches, half_larger));
+
+        // Random offsets
+        progress($sformatf("case: %0d seeded random offsets within 36 mV, random CAL widths and gaps", RANDOM_OFFSETS));
+        for (int draw = 0; draw < RANDOM_OFFSETS; draw++) begin
+            offset_state = xorshift(offset_state);
+            offset = (real'(offset_state % 72001) - 36000.0) / 1000.0;
+            offset_state = xorshift(offset_state);
+            search($sformatf("random %.3f mV", offset), offset, 1 + int'(offset_state % 40));
+            offset_state = xorshift(offset_state);
+            expect_clocks("run between random searches", 1 + int'(offset_state % 30), run_pins());
+        end
+        progress($sformatf("  %0d searches so far", searches));
+
+        // CAL held high
+        progress("case: CAL held high through a search and after it");
+        search("CAL held high, offset -18.4 mV", -18.4, 0);
+        expect_clocks("run with CAL still high", 600, run_pins());
+        cal = 1'b0;
+        expect_clocks("run after CAL falls", 10, run_pins());
+
+        // CAL pulsed again during a search
+        progress("case: CAL pulsed again during a search");
+        cal_toggles.push_back(clock_count + 4);
+        cal_toggles.push_back(clock_count + 60);
+        cal_toggles.push_back(clock_count + 64);
+        cal_toggles.push_back(clock_count + 200);
+        cal_toggles.push_back(clock_count + 500);
+        search("second CAL edge in the search, offset +25.7 mV", 25.7, 0);
+        expect_clocks("run after the search with a second CAL edge", 300, run_pins());
+
+        // EN falling in run
+        progress("case: EN falling in run keeps the held code");
+        search("offset -3.6 mV", -3.6, 2);
+        disable_from_run("EN falls in run");
+        enable("EN rises again");
+        expect_clocks("run with the kept code", 20, run_pins());
+
+        // CAL with a signal at the input
+        // The datasheet forbids it. The case shows that the search trims the leak through the short as offset.
+        progress("case: CAL with 100 mV DC at the input");
+        input_mv = 100.0;
+        search("offset +3.2 mV with 100 mV at the input", 3.2, 4);
+        progress($sformatf("  code %0d for an offset of +3.2 mV with 100 mV at the input", sign ? int'(trim) : -int'(trim)));
+        input_mv = 0.0;
+        expect_clocks("run after the search with a signal", 5, run_pins());
+
+        // EN falling during a search
+        // An EN fall up to two clocks before the copy still lands the new code, because of the synchronizer.
+        progress("case: EN falling during a search");
+        for (int index = 0; index < 10; index++) begin
+            int abort_clock;
+            case (index)
+                0: abort_clock = 1;
+                1: abort_clock = 20;
+                2: abort_clock = 40;
+                3: abort_clock = 41;
+                4: abort_clock = 75;
+                5: abort_clock = 150;
+                6: abort_clock = SEARCH_CLOCKS - 2;
+                7: abort_clock = SEARCH_CLOCKS - 1;
+                8: abort_clock = SEARCH_CLOCKS + 2;
+                default: abort_clock = SEARCH_CLOCKS + FINISH_CLOCKS - SYNC_CLOCKS;
+            endcase
+            search("previous code, offset +9.6 mV", 9.6, 4);
+            expect_clocks("run before the aborted search", 5, run_pins());
+            search($sformatf("EN falls at search clock %0d, offset -22.2 mV", abort_clock), -22.2, 4,
+                   EN_FALLS, abort_clock);
+            calibrated = 1'b0;
+            expect_clocks($sformatf("disabled after EN fell at search clock %0d", abort_clock), 5, idle_pins());
+            progress($sformatf("  EN fell at search clock %0d, held code %0d", abort_clock,
+                               sign ? int'(trim) : -int'(trim)));
+            enable("EN rises after the aborted search");
+            expect_clocks("run after the aborted search", 5, run_pins());
+        end
+
+        // RST_N during a search and in run
+        progress("case: RST_N asserted during a search and in run");
+        for (int index = 0; index < 8; index++) begin
+            int abort_clock;
+            case (index)
+                0: abort_clock = 1;
+                1: abort_clock = 40;
+                2: abort_clock = 41;
+                3: abort_clock = 100;
+                4: abort_clock = SEARCH_CLOCKS;
+                5: abort_clock = SEARCH_CLOCKS + 1;
+                6: abort_clock = SEARCH_CLOCKS + FINISH_CLOCKS;
+                default: abort_clock = 0;
+            endcase
+            search("previous code, offset -14.3 mV", -14.3, 4);
+            expect_clocks("run before RST_N", 5, run_pins());
+            if (abort_clock > 0) begin
+                search($sformatf("RST_N at search clock %0d, offset +27.4 mV", abort_clock), 27.4, 4,
+                       RST_N_FALLS, abort_clock);
+                reset_and_restart($sformatf("RST_N at search clock %0d", abort_clock));
+            end else begin
+                reset_and_restart("RST_N in run");
+            end
+        end
+        search("offset +5.0 mV after RST_N", 5.0, 4);
+        expect_clocks("run after the last search", 20, run_pins());
+
+        progress($sformatf("end of the testbench after %0d searches and %0d checks", searches, checks));
+        $display("failures = %0d", failures);
+        $fflush();
+        $finish;
+    end
+
+endmodule

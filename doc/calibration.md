@@ -101,7 +101,7 @@ The worst trimmed offset, 2.84 mV, misses both the 2 mV row and the 1 mV aimed a
 | Event | Result |
 |---|---|
 | RST_N low | State machine idle, held code zero, DONE low. |
-| EN falls during a search | State machine idle. The held code keeps its previous value and the partial result is discarded. |
+| EN falls during a search | State machine idle. The held code keeps its previous value and the partial result is discarded. Because EN passes a two-flop synchronizer, an EN that falls within the last two clocks before the final decision still lets the search finish, and the new code is held. |
 | CAL rises while EN is low | Ignored and not remembered. |
 | CAL rises during start-up or during a search | Ignored. Only an edge seen in the run mode starts a search. |
 | CAL high when EN rises | No search until CAL falls and rises again. |
