@@ -352,9 +352,10 @@ def calibration_search(loop, offsets, lsb_current, integrate_clocks=32, bits=5, 
     return -code if sign else code
 
 
-def trimmed_offset(loop, offsets, lsb_current, summing_common_mode=1.15):
+def trimmed_offset(loop, offsets, lsb_current, integrate_clocks=32, summing_common_mode=1.15):
     """Closed-loop input-referred offset once the searched code is applied without the round shift."""
-    code = calibration_search(loop, offsets, lsb_current, summing_common_mode=summing_common_mode)
+    code = calibration_search(loop, offsets, lsb_current, integrate_clocks=integrate_clocks,
+                              summing_common_mode=summing_common_mode)
     trim = (-1.0 if code < 0 else 1.0) * abs(code) * lsb_current
     return code, closed_loop_offset(loop, offsets, trim, summing_common_mode=summing_common_mode)
 

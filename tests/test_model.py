@@ -194,4 +194,13 @@ def test_force_mismatch_residual_is_half_the_bridge_error():
     forced = loop.vddh * skew / model.CLOCK_S
     current = forced / loop.rfb1 + forced * 2 * loop.r2 * loop.c1 / (loop.rfb2 * span)
     expected = current * (loop.rin + model.DAC_SOURCE_OHMS)
-    assert abs(model.search_residual(loop, model.Offsets(force_mismatch=skew))) == pytest.approx(expected, rel=0.02)
+    found = model.search_residual(loop, model.Offsets(force_mismatch=skew), integrate_clocks=32)
+    assert abs(found) == pytest.approx(expected, rel=0.02)
+
+
+def test_a_longer_integration_lightens_the_amplifier_offsets():
+    loop = model.Loop()
+    for field in ("ota1", "ota2"):
+        short = model.search_residual(loop, model.Offsets(**{field: 1e-3}), integrate_clocks=32)
+        long = model.search_residual(loop, model.Offsets(**{field: 1e-3}), integrate_clocks=64)
+        assert abs(long) < abs(short) / 2
