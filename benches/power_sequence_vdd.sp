@@ -13,7 +13,7 @@ Rvddh vddhsrc VDDH 0.2
 .param tclock=10.02u treset=11u tenable=14u
 
 * Supply ramps, then 100 clocks of operation
-.save v(LINEP) v(LINEN) i(Vvddh)
+.save v(LINEP) v(LINEN) i(Vvddh) i(Vvdd)
 .tran 7.07654n 19.66u
 
 .control
@@ -28,5 +28,11 @@ meas tran peak_vddh_a max supply_current from=0 to=13.9u
 meas tran peak_line_v max line_voltage from=0 to=13.9u
 let peak_shoot_through_ma = 1000 * peak_vddh_a
 let line_dc_mv = 1000 * peak_line_v
-print peak_shoot_through_ma line_dc_mv
+
+* Supply currents with both supplies up, the clock running and EN low
+meas tran standby_vdd_a avg i(Vvdd) from=12.5u to=13.9u
+meas tran standby_vddh_a avg i(Vvddh) from=12.5u to=13.9u
+let standby_vdd_ua = -1e6 * standby_vdd_a
+let standby_vddh_ua = -1e6 * standby_vddh_a
+print peak_shoot_through_ma line_dc_mv standby_vdd_ua standby_vddh_ua
 .endc

@@ -1,0 +1,709 @@
+"""Karvane block parameters"""
+
+import argparse
+import json
+import os
+import re
+import string
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from karvane import measure
+from karvane.measure import MeasurementError
+from karvane.post import RecordError, read_record
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "blocks"
+CLOCK_S = 1 / measure.LOOP_CLOCK_HZ
+PARALLEL = 2
+
+# Network drive
+# Each resistor is read from a step of 20 mV either side of its operating point, so the
+# voltage coefficient of the poly resistors cancels to first order.
+STEP_V = 0.02
+AC_HZ = 100e3
+TRIM_CODES = 31
+
+# Switching path stimulus
+CLOCK_START_S = 20e-9
+DECISION_V = 0.1
+PATH_WARMUP = [1, 0] * 3
+PATH_REPEATS = 10
+PATH_MEASURED = 4
+FORCE_CLOCKS = 24
+FORCE_MEASURED = 16
+
+# Comparator ramps
+# The corner run resolves the hysteresis to 0.5 mV about the symmetric circuit's zero
+# threshold. A mismatch sample needs a wider span and 1 mV steps are enough for its offset.
+RAMP_SPAN_V = 0.02
+RAMP_CLOCKS = 80
+SAMPLE_SPAN_V = 0.04
+SAMPLE_CLOCKS = 80
+RAMP_HOLD = 4
+
+SPICEINIT = "set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset num_threads=1\n"
+ERROR_PATTERN = re.compile(
+    r"(?im)^.*(\berror\b|aborted|timestep too small|singular matrix|unknown subckt|no such vector|"
+    r"could not find|cannot find|not found).*$")
+VALUE_PATTERN = re.compile(r"(?m)^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+NETWORK_KEYS = [f"{name}_{side}" for name in ("rin", "rfb1", "c1", "r2", "rfb2", "c2", "rres") for side in "pn"]
+KEYS = NETWORK_KEYS + [
+    "trim_lsb_a",
+    "ota1_gain", "ota1_ugf_hz", "ota1_pole_hz", "ota2_gain", "ota2_ugf_hz", "ota2_pole_hz",
+    "delay_p_rise", "delay_p_fall", "delay_n_rise", "delay_n_fall",
+    "dead_p_rise", "dead_p_fall", "dead_n_rise", "dead_n_fall",
+    "ron_p_high", "ron_p_low", "ron_n_high", "ron_n_low",
+    "comparator_hysteresis",
+    "int1_noise_density", "int2_noise_density", "int1_resistor_noise_share",
+]
+SEED_KEYS = ["ota1_offset", "ota2_offset", "comparator_offset", "rfb1_mismatch", "force_mismatch"]
+
+
+class DeckError(RuntimeError):
+    """A deck that failed to run or to print what it must."""
+
+
+# Waveform measurements
+def _trace(time, value, least=2):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be one-dimensional and of equal length")
+    if len(time) < least:
+        raise MeasurementError(f"trace has {len(time)} samples, fewer than {least}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("trace holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must increase")
+    return time, value
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which a trace passes a level in one direction, by linear interpolation."""
+    time, value = _trace(time, value)
+    below = value < level
+    index = np.nonzero(below[:-1] & ~below[1:] if rising else ~below[:-1] & below[1:])[0]
+    start, stop = value[index], value[index + 1]
+    return time[index] + (level - start) * (time[index + 1] - time[index]) / (stop - start)
+
+
+def edge_delays(reference, edges, longest):
+    """Delay of each edge from the latest reference edge before it."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if reference.ndim != 1 or edges.ndim != 1 or len(reference) == 0 or len(edges) == 0:
+        raise MeasurementError("reference and edges must be non-empty vectors")
+    if np.any(np.diff(reference) <= 0):
+        raise MeasurementError("reference edges must increase")
+    position = np.searchsorted(reference, edges) - 1
+    if np.any(position < 0):
+        raise MeasurementError("an edge comes before the first reference edge")
+    delay = edges - reference[position]
+    if np.any(delay > longest):
+        raise MeasurementError(f"an edge lies more than {longest:.3g} s after its reference edge")
+    return delay
+
+
+def dead_times(time, off_drive, on_drive, longest, start=None, stop=None):
+    """Gap from one switch turning off to the other turning on, negative for an overlap.
+
+    A drive is the gate overdrive beyond the switch's threshold, positive while it conducts.
+    Each turn-on between start and stop is paired with the nearest turn-off.
+    """
+    off = crossings(time, off_drive, 0.0, rising=False)
+    on = crossings(time, on_drive, 0.0, rising=True)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    on = on[(on >= start) & (on < stop)]
+    if len(on) == 0 or len(off) == 0:
+        raise MeasurementError("no switch turns on or off in the window")
+    nearest = off[np.argmin(np.abs(on[:, None] - off[None, :]), axis=1)]
+    gap = on - nearest
+    if np.any(np.abs(gap) > longest):
+        raise MeasurementError(f"a turn-on has no turn-off within {longest:.3g} s")
+    return gap
+
+
+def pulse_widths(time, value, level, start=None, stop=None):
+    """Widths of the high pulses that begin and end between start and stop."""
+    time, value = _trace(time, value)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    widths = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if len(later) and later[0] < stop:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasurementError("no whole pulse lies in the window")
+    return np.array(widths)
+
+
+def sample(time, value, moments):
+    """Values of a trace at given moments, which must lie inside it."""
+    time, value = _trace(time, value)
+    moments = np.asarray(moments, dtype=float)
+    if np.any(moments < time[0]) or np.any(moments > time[-1]):
+        raise MeasurementError("a sampling moment lies outside the trace")
+    return np.interp(moments, time, value)
+
+
+def switching_level(levels, decisions):
+    """Input level at which a ramped comparator changes its decision.
+
+    The level is taken midway between the last sample before the change and the first one
+    after it, so the resolution is half a ramp step.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or len(levels) < 2:
+        raise MeasurementError("levels and decisions must be vectors of equal length")
+    if not np.all(np.isfinite(levels)):
+        raise MeasurementError("a level is not finite")
+    step = np.diff(levels)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise MeasurementError("levels must ramp in one direction")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasurementError("decisions must be 0 or 1")
+    changes = np.nonzero(np.diff(decisions.astype(int)))[0]
+    if len(changes) != 1:
+        raise MeasurementError(f"the decision changes {len(changes)} times in the ramp, not once")
+    return float((levels[changes[0]] + levels[changes[0] + 1]) / 2)
+
+
+# Small-signal measurements
+def incremental_resistance(step, current_up, current_down):
+    """Resistance from the currents at a terminal stepped by +step and -step."""
+    difference = current_up - current_down
+    if not (np.isfinite(step) and np.isfinite(difference)) or step <= 0 or difference <= 0:
+        raise MeasurementError("the current must rise with the voltage step")
+    return float(2 * step / difference)
+
+
+def capacitance(current_imaginary, frequency):
+    """Capacitance from the imaginary current that a unit AC voltage drives through it."""
+    if not (np.isfinite(current_imaginary) and np.isfinite(frequency)) or current_imaginary <= 0 or frequency <= 0:
+        raise MeasurementError("the capacitive current must be positive at a positive frequency")
+    return float(current_imaginary / (2 * np.pi * frequency))
+
+
+def on_resistance(current, drop):
+    """Chord resistance of a switch from its currents and voltage drops, least squares."""
+    current = np.asarray(current, dtype=float)
+    drop = np.asarray(drop, dtype=float)
+    if current.ndim != 1 or current.shape != drop.shape or len(current) == 0:
+        raise MeasurementError("current and drop must be vectors of equal length")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(drop))):
+        raise MeasurementError("current or drop is not finite")
+    if np.any(current <= 0) or np.any(drop <= 0):
+        raise MeasurementError("current and drop must both be positive")
+    return float(np.sum(drop * current) / np.sum(current**2))
+
+
+def falling_crossing(frequency, magnitude, level):
+    """Frequency at which a magnitude first falls through a level, interpolated log-log."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if magnitude[0] <= level:
+        raise MeasurementError("the magnitude starts at or below the level")
+    below = np.nonzero(magnitude <= level)[0]
+    if len(below) == 0:
+        raise MeasurementError("the magnitude never falls to the level")
+    index = below[0]
+    share = np.log(magnitude[index - 1] / level) / np.log(magnitude[index - 1] / magnitude[index])
+    return float(frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share)
+
+
+def amplifier_response(frequency, gain):
+    """DC gain, dominant pole and unity-gain frequency of an open-loop response."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or len(frequency) < 3:
+        raise MeasurementError("frequency and gain must be vectors of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasurementError("frequency or gain is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must be positive and increase")
+    magnitude = np.abs(gain)
+    dc_gain = float(magnitude[0])
+    if np.real(gain[0]) <= 0:
+        raise MeasurementError("the gain is inverting at the lowest frequency")
+    pole = falling_crossing(frequency, magnitude, dc_gain / np.sqrt(2))
+    if pole < 10 * frequency[0]:
+        raise MeasurementError("the lowest frequency is not a decade below the pole")
+    return dc_gain, pole, falling_crossing(frequency, magnitude, 1.0)
+
+
+def band_rms(frequency, density, band=measure.BAND_HZ):
+    """Root mean square of a spectral density over a band: the square root of its power per hertz."""
+    frequency, density = _trace(frequency, density)
+    low, high = band
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasurementError("the band reaches outside the spectrum")
+    if np.any(density < 0):
+        raise MeasurementError("a density is negative")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate([[low], frequency[inside], [high]])
+    power = np.interp(grid, frequency, density**2)
+    return float(np.sqrt(np.trapezoid(power, grid) / (high - low)))
+
+
+def noise_totals(record):
+    """Noise density columns of each device, without the columns of its parts.
+
+    ngspice names a device's total onoise.NAME or onoise_NAME, and its parts the same with
+    .PART or _PART added.
+    """
+    names = [name for name in record if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    return [name for name in names
+            if not any(name.startswith((other + ".", other + "_")) for other in names if other != name)]
+
+
+def resistor_noise_share(record, band=measure.BAND_HZ):
+    """Share of the output noise power in a band that comes from the poly resistors."""
+    frequency = record["frequency"]
+    totals = noise_totals(record)
+    resistors = [name for name in totals if name.endswith((".rbody", ".rhead"))]
+    if not resistors:
+        raise MeasurementError("the record holds no poly resistor noise")
+    summed = np.sqrt(sum(record[name] ** 2 for name in totals))
+    total = band_rms(frequency, record["onoise_spectrum"], band)
+    if abs(band_rms(frequency, summed, band) / total - 1) > 0.01:
+        raise MeasurementError("the device contributions do not add up to the output noise")
+    part = band_rms(frequency, np.sqrt(sum(record[name] ** 2 for name in resistors)), band)
+    return (part / total) ** 2
+
+
+# Headers and decks
+def seeded_header(text, seed):
+    """A header with mismatch on and the given seed, as sign-off writes for a sample."""
+    switched, count = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*\S+", ".param MC_MM_SWITCH=1", text)
+    if count != 1:
+        raise DeckError("the header sets MC_MM_SWITCH not exactly once")
+    seeded, count = re.subn(r"(?im)^(\.options?\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{int(seed)}", switched)
+    if count == 0:
+        seeded = f".option seed={int(seed)}\n" + switched
+    return seeded
+
+
+def hierarchy():
+    """The integrator netlists without their includes, whose leaves the cell netlist holds."""
+    parts = []
+    for name in ("integrator1", "integrator2"):
+        lines = (ROOT / "circuits" / f"{name}.sp").read_text().splitlines()
+        parts += [line for line in lines if not line.lower().startswith(".include")]
+    return "\n".join(parts)
+
+
+def compose(template, **fields):
+    text = (DECKS / f"{template}.sp").read_text()
+    try:
+        return string.Template(text).substitute(fields)
+    except (KeyError, ValueError) as error:
+        raise DeckError(f"deck {template} has a field that is not filled: {error}") from None
+
+
+def pwl(points):
+    return "".join(f"\n+ {moment:.6e} {level:.6e}" for moment, level in points) + "\n+ "
+
+
+def decision_points(decisions, common, swing):
+    """PWL corners of one comparator input, changing in the low phase before each clock edge."""
+    points = [(0.0, common + swing * (decisions[0] - 0.5))]
+    for index in range(1, len(decisions)):
+        if decisions[index] != decisions[index - 1]:
+            edge = CLOCK_START_S + index * CLOCK_S - 0.4 * CLOCK_S
+            points += [(edge, common + swing * (decisions[index - 1] - 0.5)),
+                       (edge + 1e-9, common + swing * (decisions[index] - 0.5))]
+    return points
+
+
+def clock_edge(index):
+    return CLOCK_START_S + index * CLOCK_S
+
+
+def run_deck(folder, name, text):
+    """Run one deck in batch mode and return the scalars that it printed and its CPU time."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    print(f"blocks: {name} started", flush=True)
+    with log.open("w") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    report = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise DeckError(f"{name}: ngspice exited with {process.returncode}, see {log}")
+    problem = ERROR_PATTERN.search(report)
+    if problem:
+        raise DeckError(f"{name}: {problem.group(0).strip()}")
+    print(f"blocks: {name} finished, {cpu:.1f} CPU s", flush=True)
+    return {key: float(value) for key, value in VALUE_PATTERN.findall(report)}, cpu
+
+
+def printed(values, name, deck):
+    if name not in values or not np.isfinite(values[name]):
+        raise DeckError(f"{deck} did not print {name}")
+    return values[name]
+
+
+class Columns(dict):
+    """Columns of a record by name, failing with the file's name when one is missing."""
+
+    source = ""
+
+    def __missing__(self, name):
+        raise DeckError(f"{self.source} has no column {name}")
+
+
+def record(folder, name):
+    try:
+        columns = Columns(read_record(folder / name))
+    except RecordError as error:
+        raise DeckError(str(error)) from None
+    columns.source = name
+    return columns
+
+
+# Deck texts
+def network_steps(point, vdd):
+    """Control lines that step each terminal either side of its operating point."""
+    terminals = {
+        "rin_p": ("Vin1p", "input1", "vsum1p"), "rin_n": ("Vin1n", "input1", "vsum1n"),
+        "rfb1_p": ("Vfb1p", "feedback", "vsum1p"), "rfb1_n": ("Vfb1n", "feedback", "vsum1n"),
+        "r2_p": ("Vin2p", "output1", "vsum2p"), "r2_n": ("Vin2n", "output1", "vsum2n"),
+        "rfb2_p": ("Vfb2p", "feedback", "vsum2p"), "rfb2_n": ("Vfb2n", "feedback", "vsum2n"),
+    }
+    lines = []
+    for key, (source, level, probe) in terminals.items():
+        for direction, sign in (("up", 1), ("down", -1)):
+            lines += [f"alter {source} dc = {point[level] + sign * STEP_V:.9g}", "op",
+                      f"let {key}_{direction} = i({probe})", f"print {key}_{direction}"]
+        lines.append(f"alter {source} dc = {point[level]:.9g}")
+
+    # Resonator, the second outputs moved in antiphase
+    output = point["output2"]
+    for direction, sign in (("up", 1), ("down", -1)):
+        lines += [f"alter Vout2n dc = {output + sign * STEP_V:.9g}", f"alter Vout2p dc = {output - sign * STEP_V:.9g}",
+                  "op", f"let rres_p_{direction} = i(vres2p)", f"let rres_n_{direction} = -i(vres2n)",
+                  f"print rres_p_{direction}", f"print rres_n_{direction}"]
+    lines += [f"alter Vout2n dc = {output:.9g}", f"alter Vout2p dc = {output:.9g}"]
+
+    # Trim range with SIGN high, which sinks the current from the P summing node
+    lines += ["op", "let trim_zero = i(vsum1p)", "print trim_zero",
+              f"alter Vtrim dc = {vdd:.9g}", "op", "let trim_full = i(vsum1p)", "print trim_full",
+              "alter Vtrim dc = 0"]
+
+    # Capacitances from the antiphase output drive
+    lines += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+              "let c1_p_current = imag(i(vsum1p))", "let c1_n_current = -imag(i(vsum1n))",
+              "let c2_p_current = imag(i(vsum2p))", "let c2_n_current = -imag(i(vsum2n))",
+              "print c1_p_current", "print c1_n_current", "print c2_p_current", "print c2_n_current"]
+    return "\n".join(lines)
+
+
+AMPLIFIER_AC = """ac dec 20 1 1G
+let gain1 = (v(o1p) - v(o1n)) / (v(a1p) - v(a1n))
+let gain2 = (v(o2p) - v(o2n)) / (v(a2p) - v(a2n))
+let re_gain1 = real(gain1)
+let im_gain1 = imag(gain1)
+let re_gain2 = real(gain2)
+let im_gain2 = imag(gain2)
+set wr_singlescale
+set wr_vecnames
+wrdata amplifiers_ac.txt re_gain1 im_gain1 re_gain2 im_gain2"""
+
+
+def path_schedule():
+    """Decisions of the path deck and its two measured windows.
+
+    The first half holds leg P high two clocks in three, so about 10 mA flows from OUTP to
+    OUTN, and the second half reverses it. Each window holds the last repeats of a half.
+    """
+    half = 3 * PATH_REPEATS
+    decisions = PATH_WARMUP + [1, 1, 0] * PATH_REPEATS + [0, 0, 1] * PATH_REPEATS
+    windows = []
+    for end in (len(PATH_WARMUP) + half, len(PATH_WARMUP) + 2 * half):
+        first = end - 3 * PATH_MEASURED
+        windows.append((clock_edge(first) - 0.25 * CLOCK_S, clock_edge(end) - 0.25 * CLOCK_S))
+    return decisions, windows
+
+
+def ramp_points(common, span, clocks):
+    """PWL corners of the comparator inputs: hold, ramp up, hold, ramp down, hold."""
+    corners = [0, RAMP_HOLD, RAMP_HOLD + clocks, 2 * RAMP_HOLD + clocks,
+               2 * RAMP_HOLD + 2 * clocks, 3 * RAMP_HOLD + 2 * clocks]
+    levels = [-span, -span, span, span, -span, -span]
+
+    # Shift the ramps by half a clock, so that no clock edge samples the symmetric
+    # threshold itself and the two ramps straddle it alike
+    moments = [0.0] + [clock_edge(index) - 0.5 * CLOCK_S for index in corners[1:]]
+    positive = [(moment, common + level / 2) for moment, level in zip(moments, levels)]
+    negative = [(moment, common - level / 2) for moment, level in zip(moments, levels)]
+    ramps = [(moments[1], moments[2]), (moments[3], moments[4])]
+    return positive, negative, ramps, moments[-1]
+
+
+def path_deck(fields, record_name, force):
+    decisions, windows = path_schedule()
+    if force:
+        decisions = [0] * FORCE_CLOCKS
+    common = fields["output2"]
+    stop = clock_edge(len(decisions)) + 0.5 * CLOCK_S
+    text = compose("path", **fields, clock_start=f"{CLOCK_START_S:g}",
+                   input_p=pwl(decision_points(decisions, common, DECISION_V)),
+                   input_n=pwl(decision_points([1 - decision for decision in decisions], common, DECISION_V)),
+                   force=f"{fields['supply']:.9g}" if force else "0", stop=f"{stop:.6e}",
+                   record=record_name)
+    return text, windows
+
+
+def comparator_deck(fields, record_name, span, clocks):
+    positive, negative, ramps, stop = ramp_points(fields["output2"], span, clocks)
+    text = compose("comparator", **fields, clock_start=f"{CLOCK_START_S:g}", input_p=pwl(positive),
+                   input_n=pwl(negative), stop=f"{stop + 0.5 * CLOCK_S:.6e}", record=record_name)
+    return text, ramps
+
+
+# Figures from the records
+def network_figures(values, deck):
+    figures = {}
+    for key in ("rin_p", "rin_n", "rfb1_p", "rfb1_n", "r2_p", "r2_n", "rfb2_p", "rfb2_n", "rres_p", "rres_n"):
+        figures[key] = incremental_resistance(STEP_V, printed(values, f"{key}_up", deck),
+                                              printed(values, f"{key}_down", deck))
+    for key in ("c1_p", "c1_n", "c2_p", "c2_n"):
+        figures[key] = capacitance(printed(values, f"{key}_current", deck), AC_HZ)
+    # Take the LSB as the mean step over the whole code range, because the bits need not be
+    # exact multiples of bit 0 (a narrow unit loses current to its narrow-width threshold shift).
+    lsb = (printed(values, "trim_zero", deck) - printed(values, "trim_full", deck)) / TRIM_CODES
+    if lsb <= 0:
+        raise MeasurementError("the trim DAC does not sink current from the P summing node")
+    figures["trim_lsb_a"] = lsb
+    return figures
+
+
+def amplifier_figures(folder):
+    data = record(folder, "amplifiers_ac.txt")
+    figures = {}
+    for index in (1, 2):
+        gain = data[f"re_gain{index}"] + 1j * data[f"im_gain{index}"]
+        dc_gain, pole, ugf = amplifier_response(data["frequency"], gain)
+        figures.update({f"ota{index}_gain": dc_gain, f"ota{index}_pole_hz": pole, f"ota{index}_ugf_hz": ugf})
+    return figures
+
+
+def path_figures(folder, record_name, windows, vdd, vddh):
+    """Delays and dead times of both legs, each the mean over both windows.
+
+    A delay runs from the CLK rising edge at the comparator (CLKI at VDD/2) to the leg
+    output crossing VDDH/2. A switch conducts while its gate drive exceeds the threshold
+    that the model gives for it at that instant: the NMOS while its gate is above vth,
+    the PMOS while its gate is below the VDDH pin by more than |vth|. The dead time of
+    an edge runs from the one switch ceasing to conduct to the other starting, and is
+    negative where both conduct.
+    """
+    data = record(folder, record_name)
+    time = data["time"]
+    clock = crossings(time, data["clock"], vdd / 2)
+    figures = {}
+    for leg in "pn":
+        output = data[f"out{leg}"]
+        high_drive = data["vddh"] - data[f"gp{leg}"] - np.abs(data[f"vth_p{leg}"])
+        low_drive = data[f"gn{leg}"] - np.abs(data[f"vth_n{leg}"])
+        for edge, rising in (("rise", True), ("fall", False)):
+            off, on = (low_drive, high_drive) if rising else (high_drive, low_drive)
+            delays, gaps = [], []
+            for start, stop in windows:
+                edges = crossings(time, output, vddh / 2, rising)
+                edges = edges[(edges >= start) & (edges < stop)]
+                if len(edges) < PATH_MEASURED:
+                    raise MeasurementError(f"leg {leg} has {len(edges)} {edge} edges in a window")
+                delays.append(edge_delays(clock, edges, CLOCK_S))
+                gaps.append(dead_times(time, off, on, 0.5 * CLOCK_S, start, stop))
+            figures[f"delay_{leg}_{edge}"] = float(np.mean(np.concatenate(delays)))
+            figures[f"dead_{leg}_{edge}"] = float(np.mean(np.concatenate(gaps)))
+    return figures
+
+
+def force_figure(folder, record_name, vddh):
+    data = record(folder, record_name)
+    time = data["time"]
+    start = clock_edge(FORCE_CLOCKS - FORCE_MEASURED) - 0.25 * CLOCK_S
+    stop = clock_edge(FORCE_CLOCKS) - 0.25 * CLOCK_S
+    widths = [pulse_widths(time, data[name], vddh / 2, start, stop) for name in ("outp", "outn")]
+    if min(len(width) for width in widths) < FORCE_MEASURED - 1:
+        raise MeasurementError("a leg misses pulses in FORCE")
+    return float(np.mean(widths[0]) - np.mean(widths[1]))
+
+
+def comparator_thresholds(folder, record_name, ramps, vdd):
+    data = record(folder, record_name)
+    time = data["time"]
+    edges = crossings(time, data["clock"], vdd / 2)
+    edges = edges[edges + 0.5 * CLOCK_S < time[-1]]
+    levels = sample(time, data["input"], edges)
+    decisions = (sample(time, data["decision"], edges + 0.5 * CLOCK_S) > vdd / 2).astype(int)
+    thresholds = []
+    for start, stop in ramps:
+        inside = (edges > start) & (edges < stop)
+        thresholds.append(switching_level(levels[inside], decisions[inside]))
+    return thresholds
+
+
+def ron_figures(folder):
+    forward = record(folder, "ron_forward.txt")
+    reverse = record(folder, "ron_reverse.txt")
+    current_forward = forward[next(iter(forward))]
+    current_reverse = -reverse[next(iter(reverse))]
+    return {
+        "ron_p_high": on_resistance(current_forward, forward["high_drop_p"]),
+        "ron_n_low": on_resistance(current_forward, forward["low_drop_n"]),
+        "ron_p_low": on_resistance(current_reverse, reverse["low_drop_p"]),
+        "ron_n_high": on_resistance(current_reverse, reverse["high_drop_n"]),
+    }
+
+
+def noise_figures(folder):
+    solvers = re.findall(r"(?m)^Using (.+?) as Direct Linear Solver", (folder / "noise.log").read_text(errors="replace"))
+    if not solvers or not all(solver.startswith("SPARSE") for solver in solvers):
+        raise DeckError(f"the noise deck ran on {', '.join(solvers) or 'an unnamed solver'}, not on SPARSE")
+    first = record(folder, "noise_int1.txt")
+    second = record(folder, "noise_int2.txt")
+    return {
+        "int1_noise_density": band_rms(first["frequency"], first["inoise_spectrum"]),
+        "int2_noise_density": band_rms(second["frequency"], second["inoise_spectrum"]),
+        "int1_resistor_noise_share": resistor_noise_share(first),
+    }
+
+
+# Whole run
+def measure(workdir, header, netlist, vdd, vddh, seeds=()):
+    """Simulate the block decks at the corner of the header and return every parameter."""
+    folder = Path(workdir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(header).resolve()
+    netlist = Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise DeckError(f"{path} does not exist")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    cpu = 0.0
+
+    # Operating point of the loop filter
+    values, seconds = run_deck(folder, "op", compose("op", header=header, netlist=netlist, hierarchy=hierarchy()))
+    cpu += seconds
+    point = {name: printed(values, name, "op")
+             for name in ("input1", "feedback", "sum1", "output1", "sum2", "output2")}
+    print("blocks: operating point " + ", ".join(f"{name} {value:.4f} V" for name, value in point.items()), flush=True)
+
+    # Decks of the corner, then of each mismatch sample
+    decks = {}
+    headers = {None: header}
+    for seed in seeds:
+        headers[seed] = folder / f"header_seed{seed}.spice"
+        headers[seed].write_text(seeded_header(header.read_text(), seed))
+    windows = None
+    ramps = {}
+    for seed, seed_header in headers.items():
+        suffix = "" if seed is None else f"_seed{seed}"
+        fields = dict(point, header=seed_header, netlist=netlist, supply=vdd)
+        decks[f"networks{suffix}"] = compose("networks", **fields, steps=network_steps(point, vdd))
+        decks[f"amplifiers{suffix}"] = compose("amplifiers", **fields, analysis=AMPLIFIER_AC if seed is None else "")
+        span, clocks = (RAMP_SPAN_V, RAMP_CLOCKS) if seed is None else (SAMPLE_SPAN_V, SAMPLE_CLOCKS)
+        decks[f"comparator{suffix}"], ramps[seed] = comparator_deck(fields, f"comparator{suffix}.txt", span, clocks)
+        if seed is None:
+            decks["noise"] = compose("noise", **fields, hierarchy=hierarchy())
+            decks["path"], windows = path_deck(fields, "path.txt", force=False)
+            decks["ron"] = compose("ron", **fields, vddh=f"{vddh:.9g}")
+        else:
+            decks[f"force{suffix}"], _ = path_deck(fields, f"force{suffix}.txt", force=True)
+
+    # Start the long transients first, so that the short decks fill in beside them
+    order = ("path", "comparator", "force", "noise", "amplifiers", "networks", "ron")
+    queue = sorted(decks, key=lambda name: order.index(name.split("_")[0]))
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = {name: pool.submit(run_deck, folder, name, decks[name]) for name in queue}
+        outcomes = {}
+        failures = []
+        for name, future in futures.items():
+            try:
+                outcomes[name] = future.result()
+            except DeckError as error:
+                failures.append(str(error))
+    if failures:
+        raise DeckError("; ".join(failures))
+    cpu += sum(seconds for _, seconds in outcomes.values())
+
+    # Nominal figures
+    results = network_figures(outcomes["networks"][0], "networks")
+    results.update(amplifier_figures(folder))
+    results.update(noise_figures(folder))
+    results.update(path_figures(folder, "path.txt", windows, vdd, vddh))
+    results.update(ron_figures(folder))
+    rising, falling = comparator_thresholds(folder, "comparator.txt", ramps[None], vdd)
+    results["comparator_hysteresis"] = rising - falling
+
+    # Mismatch samples
+    # Signs: an OTA offset is the input voltage that, added at INP, would give the output
+    # its own imbalance; a comparator offset likewise, so its threshold is minus its offset.
+    for seed in seeds:
+        suffix = f"_seed{seed}"
+        amplifier = outcomes[f"amplifiers{suffix}"][0]
+        network = network_figures(outcomes[f"networks{suffix}"][0], f"networks{suffix}")
+        rising, falling = comparator_thresholds(folder, f"comparator{suffix}.txt", ramps[seed], vdd)
+        results[f"ota1_offset_{seed}"] = printed(amplifier, "ota1_offset", f"amplifiers{suffix}")
+        results[f"ota2_offset_{seed}"] = printed(amplifier, "ota2_offset", f"amplifiers{suffix}")
+        results[f"comparator_offset_{seed}"] = -(rising + falling) / 2
+        results[f"rfb1_mismatch_{seed}"] = 2 * (network["rfb1_p"] - network["rfb1_n"]) / (network["rfb1_p"] + network["rfb1_n"])
+        results[f"force_mismatch_{seed}"] = force_figure(folder, f"force{suffix}.txt", vddh)
+
+    expected = KEYS + [f"{key}_{seed}" for seed in seeds for key in SEED_KEYS]
+    missing = [key for key in expected if key not in results or not np.isfinite(results[key])]
+    if missing:
+        raise DeckError("missing or non-finite: " + ", ".join(missing))
+    print(f"blocks: {len(decks) + 1} decks, {cpu:.1f} CPU s", flush=True)
+    return {key: float(results[key]) for key in expected}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise DeckError(f"{name} is not set")
+    return value
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Simulate the block decks and print the loop model's parameters.")
+    parser.add_argument("--out", required=True, help="folder for the decks, logs and blocks.json")
+    parser.add_argument("--seeds", default="", help="mismatch seeds, comma separated")
+    options = parser.parse_args(arguments)
+    try:
+        seeds = [int(word) for word in options.seeds.split(",") if word.strip()]
+        if len(set(seeds)) != len(seeds):
+            raise ValueError("a seed is given twice")
+        folder = Path(options.out)
+        print(f"blocks: corner {os.environ.get('SIGNOFF_CORNER', '(unnamed)')}, "
+              f"{os.environ.get('SIGNOFF_TEMP', '?')} C, seeds {seeds or 'none'}", flush=True)
+        results = measure(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                          float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDH")), seeds)
+    except (DeckError, MeasurementError, RecordError, ValueError, OSError) as error:
+        print(f"blocks: failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    (folder / "blocks.json").write_text(json.dumps(results, indent=1) + "\n")
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Loop model studies from one corner's block figures."""
+
+import argparse
+import json
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from karvane import model, model_bench  # noqa: E402
+
+AMPLITUDES_DBFS = [-40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0]
+DELAY_SHARES = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
+
+
+def load_loop(path):
+    figures = json.loads(Path(path).read_text())
+    vddh = float(figures.get("vddh", 3.3))
+    return model_bench.loop_from_blocks(figures, vddh)
+
+
+def costs(loop, seeds):
+    """SNDR as each error is added to the ideal loop of the same coefficients.
+
+    Each run takes its own noise seed and a tone phase a quarter turn on from the last, so
+    that the loops without noise give more than one draw too.
+    """
+    ideal = model_bench.ideal_of(loop)
+    steps = [
+        ("ideal blocks", ideal),
+        ("amplifier gain and bandwidth", replace(ideal, ota1_gain=loop.ota1_gain, ota1_ugf=loop.ota1_ugf,
+                                                 ota2_gain=loop.ota2_gain, ota2_ugf=loop.ota2_ugf)),
+    ]
+    steps.append(("bridge delays and dead times", replace(steps[-1][1], leg_timing=loop.leg_timing, delay=loop.delay)))
+    steps.append(("switch resistance", replace(steps[-1][1], ron_p_high=loop.ron_p_high, ron_p_low=loop.ron_p_low,
+                                               ron_n_high=loop.ron_n_high, ron_n_low=loop.ron_n_low)))
+    steps.append(("comparator hysteresis", replace(steps[-1][1], hysteresis=loop.hysteresis)))
+    steps.append(("noise from .noise", loop))
+    rows = []
+    for name, variant in steps:
+        values = [model_bench.sndr_db(variant, seed, phase=index * np.pi / 2) for index, seed in enumerate(seeds)]
+        print(f"model study: {name}: {', '.join(f'{value:.2f}' for value in values)} dB", flush=True)
+        rows.append((name, values))
+    return rows
+
+
+def sweeps(loop):
+    amplitudes = [10 ** (level / 20) for level in AMPLITUDES_DBFS]
+    delays = [share * model.CLOCK_S for share in DELAY_SHARES]
+    by_amplitude, by_delay = model_bench.stability_sweep(loop, amplitudes, delays)
+    for level, value in zip(AMPLITUDES_DBFS, by_amplitude):
+        print(f"model study: {level} dBFS: {value:.2f} dB", flush=True)
+    for share, value in zip(DELAY_SHARES, by_delay):
+        print(f"model study: delay {share:.2f} T: {value:.2f} dB", flush=True)
+    return by_amplitude, by_delay
+
+
+def plot(by_amplitude, by_delay, label, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
+    left.plot(AMPLITUDES_DBFS, by_amplitude, "o-")
+    left.set_xlabel("input (dBFS), 34.5 kHz")
+    left.set_ylabel("SNDR in 25 to 138 kHz (dB)")
+    left.axhline(64, color="grey", linestyle=":")
+    left.grid(True, alpha=0.3)
+    right.plot(DELAY_SHARES, by_delay, "o-")
+    right.set_xlabel("excess delay (clock periods)")
+    right.set_ylabel("SNDR at -6 dBFS (dB)")
+    right.axhline(64, color="grey", linestyle=":")
+    right.grid(True, alpha=0.3)
+    figure.suptitle(f"Loop model, {label}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"model study: wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("blocks", type=Path, help="blocks.json of a model bench run")
+    parser.add_argument("--label", default="tt")
+    parser.add_argument("--plot", type=Path)
+    parser.add_argument("--seeds", default="1,2,3,4")
+    options = parser.parse_args()
+    loop = load_loop(options.blocks)
+    seeds = [int(seed) for seed in options.seeds.split(",")]
+
+    # Cost of each error
+    rows = costs(loop, seeds)
+    print("| Loop | SNDR, median (dB) | Each seed and tone phase (dB) |")
+    print("|---|---|---|")
+    for name, values in rows:
+        print(f"| {name} | {np.median(values):.1f} | {', '.join(f'{value:.1f}' for value in values)} |")
+
+    # Stability margin
+    by_amplitude, by_delay = sweeps(loop)
+    if options.plot:
+        plot(by_amplitude, by_delay, options.label, options.plot)
+
+
+if __name__ == "__main__":
+    main()
