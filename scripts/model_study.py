@@ -12,8 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from karvane import model, model_bench  # noqa: E402
 
-AMPLITUDES_DBFS = [-40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0]
-DELAY_SHARES = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
+AMPLITUDES_DBFS = [-40, -30, -20, -12, -9, -6, -3, -1, 0, 1, 2, 3, 4, 5, 6]
+DELAY_SHARES = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7]
 
 
 def load_loop(path):
@@ -58,49 +58,54 @@ def sweeps(loop):
     return by_amplitude, by_delay
 
 
-def plot(by_amplitude, by_delay, label, path):
+def plot(curves, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
-    left.plot(AMPLITUDES_DBFS, by_amplitude, "o-")
-    left.set_xlabel("input (dBFS), 34.5 kHz")
+    for label, (by_amplitude, by_delay) in curves.items():
+        left.plot(AMPLITUDES_DBFS, by_amplitude, "o-", markersize=3, label=label)
+        right.plot(DELAY_SHARES, by_delay, "o-", markersize=3, label=label)
+    left.set_xlabel("input (dBFS), 34.5 kHz tone")
     left.set_ylabel("SNDR in 25 to 138 kHz (dB)")
-    left.axhline(64, color="grey", linestyle=":")
-    left.grid(True, alpha=0.3)
-    right.plot(DELAY_SHARES, by_delay, "o-")
-    right.set_xlabel("excess delay (clock periods)")
-    right.set_ylabel("SNDR at -6 dBFS (dB)")
-    right.axhline(64, color="grey", linestyle=":")
-    right.grid(True, alpha=0.3)
-    figure.suptitle(f"Loop model, {label}", fontsize=10)
+    right.set_xlabel("excess delay (clock periods), -6 dBFS")
+    right.set_ylabel("SNDR in 25 to 138 kHz (dB)")
+    for axes in (left, right):
+        axes.axhline(64, color="grey", linestyle=":")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.suptitle("Loop model with block figures of each corner, 16,384 clocks per point", fontsize=10)
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=80)
     print(f"model study: wrote {path}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("blocks", type=Path, help="blocks.json of a model bench run")
-    parser.add_argument("--label", default="tt")
+    parser.add_argument("loops", type=Path, nargs="+", help="model_loop.json of model bench runs, tt first")
+    parser.add_argument("--labels", default="tt,slow_cold,fast_hot")
     parser.add_argument("--plot", type=Path)
     parser.add_argument("--seeds", default="1,2,3,4")
     options = parser.parse_args()
-    loop = load_loop(options.blocks)
+    loops = [load_loop(path) for path in options.loops]
+    labels = options.labels.split(",")[:len(loops)]
     seeds = [int(seed) for seed in options.seeds.split(",")]
 
-    # Cost of each error
-    rows = costs(loop, seeds)
+    # Cost of each error at the first corner
+    rows = costs(loops[0], seeds)
     print("| Loop | SNDR, median (dB) | Each seed and tone phase (dB) |")
     print("|---|---|---|")
     for name, values in rows:
         print(f"| {name} | {np.median(values):.1f} | {', '.join(f'{value:.1f}' for value in values)} |")
 
-    # Stability margin
-    by_amplitude, by_delay = sweeps(loop)
+    # Stability margin at each corner
+    curves = {}
+    for label, loop in zip(labels, loops):
+        print(f"model study: sweeps at {label}", flush=True)
+        curves[label] = sweeps(loop)
     if options.plot:
-        plot(by_amplitude, by_delay, options.label, options.plot)
+        plot(curves, options.plot)
 
 
 if __name__ == "__main__":

@@ -33,13 +33,23 @@ The figures below come from one sign-off run, `signoff run signoff/karvane.toml`
 | First integrator phase margin, differential and common mode, extracted | at least 45 degrees | 67.9, 68.9 | 71.6, 71.1 | 64.9, 66.9 |
 | Second integrator phase margin, differential and common mode | at least 45 degrees | 77.2, 75.4 | 81.0, 77.0 | 72.7, 72.7 |
 
-SNDR, MTPR and the model's agreement with the transistors come from the model, which is not built yet. signoff/pending lists these and every other row that is unmet or not yet built, with its reason. The drawn first integrator is checked by `signoff run signoff/integrator.toml` (the first integrator layout guide has its figures). The sqndr and ripple figures are single 2048-clock windows, and the record-window note keeps their spread over starting phases. The line spectrum at tt below comes from an earlier run on the first-cut schematic.
+The rows judged by the loop model come from its bench, `signoff sim signoff/karvane.toml model` at each corner on commit 4653565 (the model's parameters from block decks on the same netlists, the swing comparison against the bench's own transistor run). The calibration logic's rows come from `signoff sim` of the logic and flow benches on the same tree.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| SNDR, -6 dBFS 30 kHz, model with noise from .noise (sndr) | at least 64 dB | 66.5 | 64.7 | 65.8 |
+| MTPR, upstream multitone, model (mtpr, stretch) | at least 55 dB | 63.7 | 63.2 | 62.8 |
+| Second integrator swing, model against transistors (model_agreement) | at most 10 % | 8.7 | 4.3 | 16.3, unmet |
+| Calibration logic bench failures, reset test unknown outputs (logic_bench, logic_reset) | 0 | 0, 0 | | |
+| Routing and antenna violations, worst slack at the slow and fast corners with 5 % derate (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns | 0; 0.659 ns, 0.200 ns | | |
+
+The datasheet (doc/datasheet.md) collects these figures with the supply currents, the calibration sequence and the plots, and the loop model guide (doc/model.md) has the model's equations, what each error costs and the offset budget. signoff/pending lists every row that is unmet or not yet built, with its reason. The drawn first integrator is checked by `signoff run signoff/integrator.toml` (the first integrator layout guide has its figures). The sqndr and ripple figures are single 2048-clock windows, and the record-window note keeps their spread over starting phases. The line spectrum below comes from `signoff sim signoff/karvane.toml sqndr --corner tt` with the first integrator extracted (SQNDR 67.0 dB).
 
 ![Line spectrum at tt](doc/line_spectrum.png)
 
 ## Using it
 
-The project needs ngspice, Verilator (for `vlnggen`), Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and gdstk, and `signoff`, the sign-off command that judges every row of the specification and the drawn cells. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. The list of rows that are still unmet or not yet built is signoff/pending.
+The project needs ngspice, Verilator (for `vlnggen` and the logic bench), Icarus Verilog, Magic, OpenROAD with Yosys and the stock OpenROAD flow under `$FLOW_HOME`, KLayout, jq, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and gdstk (matplotlib for the plots), and `signoff`, the sign-off command that judges every row of the specification and the drawn cells. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. The list of rows that are still unmet or not yet built is signoff/pending.
 
 Run the whole loop at typical and plot the line spectrum (doc/line_spectrum.png):
 
@@ -51,6 +61,8 @@ Run the tests of the measurement code and the loop model:
 
 `make all` builds the gm/ID tables, the cosimulation library of the calibration logic, the DAC stimuli and the first integrator's layout (build/layout/). `make signoff` runs the sign-off of the whole loop at every corner, and `signoff run signoff/integrator.toml` checks the drawn first integrator (DRC, LVS, extraction and its phase margin). `bash .ci/run` does what CI does.
 
+`make logic_bench` runs the calibration logic's self-checking bench in Verilator and its reset test in Icarus, and `make flow` takes the logic through the stock OpenROAD flow on sky130hd. `python3 scripts/model_study.py` takes the loop parameters that a model bench run wrote (model_loop.json in its run folder) and prints what each error costs and the SNDR against amplitude and excess delay (doc/model_stability.png). `python3 scripts/datasheet_runs.py` prepares and plots the tone bench at six amplitudes (doc/efficiency_amplitude.png).
+
 The studies that sign-off does not repeat are make targets, each run once and recorded in doc/: `make windows` (four starting phases of the sqndr and ripple benches at tt and slow_cold), `make convergence` (the sqndr bench under tighter simulator settings), `make crossings` (each block's shortest bench at the corner crossings) and `make calibration_seeds` (the calibration bench with two more mismatch seeds).
 
 ## Layout of the project
@@ -58,10 +70,11 @@ The studies that sign-off does not repeat are make targets, each run once and re
 | Folder | Contents |
 |---|---|
 | circuits/ | One subcircuit per block, and the netlists of the integrators and the top level |
-| logic/ | Calibration logic and its cosimulation wrapper |
-| benches/ | ngspice decks of the whole loop and the stability benches |
-| karvane/ | Measurement code (sine fit, SQNDR, gain, efficiency, offset, phase margin) and the loop model |
+| logic/ | Calibration logic, its cosimulation wrapper, its self-checking testbench and its reset test |
+| flow/ | Configuration, constraints and script of the stock OpenROAD flow for the calibration logic |
+| benches/ | ngspice decks of the whole loop and the stability benches, and the block decks of the model (benches/blocks/) |
+| karvane/ | Measurement code (sine fit, SQNDR, MTPR, gain, efficiency, offset, phase margin), the loop model, its block figures and its bench |
 | scripts/ | gm/ID tables, DAC stimuli, cosimulation build, first integrator layout, studies, spectrum plot |
 | signoff/ | Sign-off configurations (whole loop, drawn first integrator), locked limits and the pending list |
-| tests/ | Tests of the measurement code and the model, their cases, and the planted faults |
-| doc/ | Design review, calibration, layout, crossings, record windows, ripple, simulation cost and design failures |
+| tests/ | Tests of the measurement code, the block figures and the model, their cases, and the planted faults |
+| doc/ | Datasheet, loop model, design review, calibration, layout, crossings, record windows, ripple, simulation cost and design failures |

@@ -55,6 +55,18 @@ The table below comes from the sign-off run of a fresh clone of commit e03797b (
 
 The transient runs took 41,059 CPU seconds in all, 16,549 of them in the twelve calibration runs and 19,378 in the six 2048-clock records, and the spec check took 5,259 s on 8 cores. The critical path is one sqndr or ripple record at about 3,400 CPU seconds, so a spec check near 30 minutes would need both records and the calibration runs at well under half their present cost per clock. The 2-core machine of a later session would need about 5.7 hours for the spec check alone, over CI's limit of 2 hours, and signoff/pending lists this.
 
+## Model bench
+
+The model bench adds three runs of its own per corner. `signoff sim signoff/karvane.toml model` on commit 4653565, with two other workers sharing the machine, took:
+
+| Corner | Block decks (23 decks, CPU s) | Transistor run of 474 clocks (CPU s) | Model records (wall s, about) |
+|---|---|---|---|
+| tt | 307 | 435 | 60 |
+| slow_cold | 361 | 471 | 60 |
+| fast_hot | 343 | 476 | 60 |
+
+The planted Rfb2 fault reruns the model bench at every corner, so the bench and its fault add about 4,800 CPU seconds to a sign-off run. None of it lies on the critical path, which is still one sqndr or ripple record.
+
 ## Simulator settings
 
 The sqndr figure of one record depends on the simulator settings as well as on the circuit, because a wrong comparator decision near the threshold, or a charge error where a bridge edge enters the feedback resistors, acts like added quantization noise. The sqndr bench was run at tt with the first integrator extracted under four settings, each at the starting phases shown (clock delayed by 0, 10, 20 and 30 clocks). Each setting differs from the sign-off one in one respect, and the decks are written by `make study` (scripts/study.py) from benches/sqndr.sp.

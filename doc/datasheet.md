@@ -1,0 +1,109 @@
+# Karvane line driver
+
+Karvane is the upstream line driver of an ADSL customer-premises modem in SKY130. It takes the differential output of a transmit DAC and drives a 100 ohm line through an external LC low-pass filter with a voltage gain of 2 over 25 to 138 kHz. The driver is a continuous-time, second-order, one-bit delta-sigma loop clocked at 17.664 MHz whose quantizer is a full H-bridge on the 3.3 V supply. The bridge outputs feed both integrators through resistors, so supply ripple, dead time and on-resistance imbalance of the bridge are shaped like quantization noise. A calibration logic trims the input-referred offset with a 5-bit current DAC and sign.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| INP, INN | in | Differential input, 1 V peak full scale, common mode 0.9 V, from a DAC with 1 kOhm source resistance per side |
+| OUTP, OUTN | out | Bridge outputs to the LC filter, 0 to VDDH |
+| CLK | in | Loop clock, 17.664 MHz, 1.8 V levels |
+| IBIAS | in | Bias current, 10 uA into the pin |
+| EN | in | Enable, active high |
+| CAL | in | Calibration start, on its rising edge |
+| RST_N | in | Power-on reset of the calibration logic, active low |
+| DONE | out | High once a calibration has finished and the loop runs with the new code |
+| VDD | supply | 1.8 V analog and logic supply |
+| VDDH | supply | 3.3 V bridge supply |
+| VSS | supply | Ground |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.71 | 1.8 | 1.89 | V |
+| VDDH | 3.0 | 3.3 | 3.6 | V |
+| Ambient temperature | -40 | 27 | 85 | C |
+| Clock frequency | | 17.664 | | MHz |
+| Input, differential peak (0 dBFS) | | | 1.0 | V |
+| Line filter, per leg | | 20 uH with 2.2 ohm | | |
+| Line filter capacitor across the line | | 2.2 | | nF |
+| Line | | 100 | | ohm |
+
+The filter passes 100 kHz with 0.37 dB of loss and attenuates the clock by 48 dB.
+
+## Modes
+
+| Mode | How it is entered | Line |
+|---|---|---|
+| Disabled | EN low | Both legs held low, 0 V differential, bias off |
+| Start-up | EN rises | Integrators held in reset and both legs switching together at half duty (FORCE) for 8 clocks |
+| Run | After start-up | Closed loop with the held trim code |
+| Calibration | CAL rises in run | Input shorted, FORCE, a 252-clock search, then run with the new code and DONE high |
+
+EN may rise only when both supplies are within their ranges. While VDD is absent, a hold in the VDDH domain keeps both legs low in either supply order, so the line carries no DC and no leg conducts through. A falling EN stops a calibration and keeps the previous code. RST_N clears the code to zero.
+
+## Calibration
+
+Calibrate once after start-up, with both supplies and the temperature at their operating values, and again when either moves:
+
+1. Hold the DAC input at zero (mid-code). The input short passes about 9 % of the input to the summing nodes, so any signal during the search is trimmed as offset.
+2. Raise CAL for at least three clocks while the loop runs. A rising edge while EN is low, or during start-up or a search, is ignored.
+3. Wait for DONE, 254 clocks (14.4 us) after CAL. The line then carries the trimmed loop.
+
+The search shorts the input, switches both bridge legs together at half duty, and finds the sign and five magnitude bits from the MSB, each by resetting the integrators for 2 clocks, integrating for 32 clocks and reading the comparator. The calibration logic guide (calibration.md) has the sequence, the logic's ports and the accuracy of the search.
+
+## Results
+
+Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. The transistor figures come from `signoff run signoff/karvane.toml` of commit e03797b in a fresh clone; the circuits have not changed since. The model figures come from `signoff sim signoff/karvane.toml model` at each corner, on commit 4653565.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz | at least 64 dB | 66.5 | 64.7 | 65.8 | model, noise estimated from .noise |
+| MTPR, upstream multitone, 12 dB crest factor (stretch) | at least 55 dB | 63.7 | 63.2 | 62.8 | model |
+| In-band SQNDR at the line, -6 dBFS 34.5 kHz, one 2048-clock window | at least 64 dB | 67.0 | 63.4, unmet | 66.1 | transistors |
+| Line gain error against 2, -6 dBFS 100 kHz | within 1 dB | -0.29 | -0.26 | -0.34 | transistors |
+| Ripple rejection, 50 mV 138 kHz on VDDH, half-scale DC input | at least 40 dB | 38.0, unmet | 44.4 | 48.4 | transistors |
+| Ripple rejection, same conditions over 16 windows | printed | 32.4 | 44.7 | 56.7 | model |
+| Offset after calibration, worst of four samples | at most 2 mV | 2.41, unmet | 4.73, unmet | 3.25, unmet | transistors |
+| Offset before calibration, worst of four samples | printed | 4.46 | 4.69 | 3.62 | transistors |
+| Line DC after calibration, worst of four samples | at most 5 mV | 5.20, unmet | 8.99, unmet | 5.96, unmet | transistors |
+| Efficiency, -6 dBFS 100 kHz | at least 30 % | 60.0 | 64.9 | 50.1 | transistors |
+| 1.8 V domain power, -6 dBFS 100 kHz | at most 4 mW at tt | 1.20 | | | transistors |
+| Integrator headroom to either rail, 0 dBFS 100 kHz | at least 250 mV | 598 | 595 | 462 (400 with VDD at 1.71 V) | transistors |
+| Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.13 | transistors |
+| First integrator phase margin, differential and common mode | at least 45 degrees | 67.9, 68.9 | 71.6, 71.1 | 64.9, 66.9 | extracted layout |
+| Second integrator phase margin, differential and common mode | at least 45 degrees | 77.2, 75.4 | 81.0, 77.0 | 72.7, 72.7 | schematic |
+| Second integrator swing, model against transistors | at most 10 % | 8.7 | 4.3 | 16.3, unmet | model and transistors |
+| Calibration logic: bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic bench and Icarus reset test |
+| Calibration logic flow: violations, slack slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.659 ns, 0.200 ns | | | OpenROAD flow on sky130hd |
+
+The corners are tt (27 C, VDD 1.8 V, VDDH 3.3 V, typical passives), slow_cold (ss, -40 C, 1.71 V, 3.0 V, high passives) and fast_hot (ff, 85 C, 1.89 V, 3.6 V, low passives).
+
+The offset, line DC, in-band SQNDR at slow_cold and ripple rejection at tt are not met yet. The project's pending list keeps each with its best figure and reason. In short, the search is misled by the offsets of ota1 and ota2, which exceed the plan's block limits, and the ripple and slow_cold SQNDR are set by the quantization noise of a second-order one-bit loop at the band edge.
+
+## Supply currents
+
+| Condition, tt | VDD current | VDDH current | Source |
+|---|---|---|---|
+| Run, -6 dBFS 100 kHz tone | 0.67 mA (1.20 mW) | 1.98 mA (6.52 mW) | transistors, tone bench at 0.501 V peak, `signoff sim` at tt through scripts/datasheet_runs.py |
+| EN low, clock running, both supplies up | 17.1 uA | 0.24 uA | transistors, power_sequence_vddh bench, `signoff sim` at tt on commit 4653565 |
+
+## Plots
+
+![Line spectrum at tt](line_spectrum.png)
+
+The line spectrum comes from `signoff sim signoff/karvane.toml sqndr --corner tt` (transistors, first integrator extracted).
+
+![Efficiency and supply power against amplitude](efficiency_amplitude.png)
+
+Efficiency and supply power come from the tone bench at six amplitudes at tt (transistors, first integrator extracted, scripts/datasheet_runs.py). The 1.8 V domain draws 1.20 mW at every amplitude. The efficiency is 31.9 % at -12 dBFS and 79.1 % at 0 dBFS.
+
+![SNDR against amplitude and excess delay](model_stability.png)
+
+SNDR against input amplitude and against the loop's excess delay comes from the loop model with the block figures of each corner (scripts/model_study.py, one record of 16,384 clocks per point, each a single draw that can move by about 1 dB). The loop overloads above +2 dBFS at tt and slow_cold and above +4 dBFS at fast_hot, where VDDH is highest, so full scale has 2 dB of room. Against excess delay the loop stays stable up to 0.7 of a clock, the longest tried, and the SNDR falls by about 1 dB for each 0.1 of a clock beyond 0.3. The measured delays are 0.13 of a clock at fast_hot to 0.25 at slow_cold.
+
+![First integrator layout](integrator1_layout.png)
+
+The first integrator (ota1, cmfb1 and integrator1_network, left to right) is the drawn part of the IP. Its layout guide (layout.md) has the floorplan, the matching structures and the areas.

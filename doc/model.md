@@ -1,0 +1,93 @@
+# Loop model
+
+The loop model (karvane/model.py) integrates the state equations of the loop exactly between switching instants, so a record of 70,000 clocks takes a few seconds where the transistors need hours. It judges what a transistor record is too short for: the SNDR of the specification's 30 kHz tone over 23 repeats of the tone (67,712 clocks, 33 times the 2048 clocks of the sqndr bench), the MTPR of the upstream multitone, the ripple rejection over 16 windows of the ripple bench, the loop's stability margin and the calibration search with the blocks' offsets. Its parameters come from short block decks that the model bench runs at the corner that it judges.
+
+## Equations
+
+Both networks integrate non-inverting, with the bridge and the resonator crossed into the summing nodes. All quantities are differential and every resistor and capacitor is the value of one side.
+
+With ideal amplifiers the states are v1, v2, the line current i and the line voltage v:
+
+    C1 dv1/dt = u/(Rin + 1 kOhm) - b/Rfb1 - v2/Rres
+    C2 dv2/dt = (v1 + n2)/R2 - b/Rfb2
+    L di/dt = b - Rs i - v
+    C dv/dt = i - v/Rline
+
+where u is the DAC voltage plus the first integrator's input noise n1, b is the bridge voltage and L, Rs, C and Rline are the differential line filter and line. With real amplifiers each integrator has its capacitor voltage q and its output v, the summing node sits at q - v, each resistor carries (source - node) and the amplifier is one pole:
+
+    C dq/dt = sum of (source - (q - v))/R
+    dv/dt = 2 pi fp (A (q - v) - v),  with fp = UGF/A
+
+The comparator decides on each clock edge from v2 plus its offset, against its hysteresis times the held decision. Each leg then follows at its own delay for a rising or a falling edge, open for its dead time, when the body diode that the line current forward-biases clamps it to a rail. While a switch conducts, the bridge voltage drops by its on-resistance times the line current. VDDH carries the ripple when a bench asks for it.
+
+## Parameters
+
+The model bench (`python3 -m karvane.model_bench`, bench model of signoff/karvane.toml) runs the block decks of karvane/blocks.py at its corner through the sign-off header and netlist, so every parameter is that corner's, with the first integrator extracted in sign-off. No parameter is typed in from an earlier run.
+
+| Parameter | Block deck |
+|---|---|
+| rin, rfb1, c1, r2, rfb2, c2, rres per side, trim LSB current | networks, DC currents at the operating common modes and an AC run |
+| ota1 and ota2 gain, dominant pole and unity-gain frequency | amplifiers, each with its CMFB at its operating point and integrator load |
+| delay and dead time of each leg and edge | path, comparator to bridge with the line load, decisions alternating |
+| on-resistance of each bridge switch | ron, 10 to 20 mA with the gates driven |
+| comparator hysteresis | comparator, slow ramps up and down while clocked |
+| input-referred noise of each integrator | noise, .noise of each integrator over 25 to 138 kHz |
+| offsets of ota1, ota2 and the comparator, Rfb1 mismatch, FORCE leg mismatch | the same decks with the kit's mismatch on, seeds 1 to 4 |
+
+The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the input-referred density of each integrator from .noise and injects it as seeded white noise held over each quarter clock. The block deck checks that the poly resistors contribute to the first integrator's noise.
+
+## Results
+
+The figures below come from `signoff sim signoff/karvane.toml model --corner CORNER` on commit 4653565, one run per corner, with the first integrator extracted in the block decks and in the transistor run. The noise seed is 1 and the offsets come from mismatch seeds 1 to 4 of the block decks, which draw other values than the whole-loop samples of the calibration bench because the netlists differ.
+
+| Figure | tt | slow_cold | fast_hot | Row |
+|---|---|---|---|---|
+| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz (dB) | 66.5 | 64.7 | 65.8 | sndr, at least 64 |
+| SNDR of the ideal loop with the same coefficients (dB) | 69.0 | 65.2 | 67.8 | printed |
+| MTPR, upstream multitone, 12 dB crest factor (dB) | 63.7 | 63.2 | 62.8 | mtpr, stretch, at least 55 |
+| Ripple rejection over 16 windows of the ripple bench (dB) | 32.4 | 44.7 | 56.7 | printed beside the transistors' 38.0, 44.4 and 48.4 |
+| Second integrator swing, model (V peak-to-peak) | 0.706 | 0.516 | 1.061 | |
+| Second integrator swing, transistors (V peak-to-peak) | 0.773 | 0.539 | 1.267 | |
+| Swing difference (%) | 8.7 | 4.3 | 16.3, unmet | model_agreement, at most 10 |
+| Untrimmed offset, worst of four seeds (mV) | 6.87 | 6.50 | 7.28 | printed |
+| Trimmed offset after the modelled search, worst of four seeds (mV) | 4.76 | 5.74 | 3.65 | printed |
+
+The sndr row holds at every corner, but slow_cold has less than 1 dB in hand. Over four draws at slow_cold (noise seeds 1 to 4, the tone's phase a quarter turn apart) the model gives 64.7, 64.4, 65.1 and 64.7 dB, and the ideal loop with the same coefficients gives 65.2 to 66.0 dB, so the margin is set by the loop's coefficients at the high-RC corner and not by the blocks.
+
+### What each error costs at tt
+
+Each row adds one error to the row above it, starting from ideal amplifiers, comparator and bridge with the coefficients measured at tt. Every run is a separate draw (noise seed 1 to 4, tone phase a quarter turn apart), so a difference within about 1 dB is the spread of the draws. `python3 scripts/model_study.py` on the tt block figures gave:
+
+| Loop | SNDR, median of four draws (dB) | Draws (dB) |
+|---|---|---|
+| Ideal blocks | 69.1 | 69.0, 69.1, 69.1, 68.4 |
+| Amplifier gain and bandwidth | 67.3 | 66.3, 67.9, 67.7, 66.9 |
+| Bridge delays and dead times | 67.4 | 67.7, 67.5, 66.8, 67.4 |
+| Switch on-resistance | 66.8 | 66.8, 66.7, 66.8, 67.6 |
+| Comparator hysteresis | 67.2 | 67.2, 66.6, 67.4, 67.3 |
+| Noise from .noise | 66.6 | 66.5, 66.6, 66.5, 67.0 |
+
+The amplifiers' finite bandwidth (about 26 MHz) costs about 2 dB, the only error that stands out of the draws. The input-referred noise of the first integrator is 148 nV/√Hz at tt, above the plan's 100 nV/√Hz, mostly flicker noise of ota1's NMOS devices, yet it costs little because quantization noise dominates.
+
+### Ripple
+
+The ripple rejection in the model over 16 windows is 32.4 dB at tt, so the unmet ripple row at tt is not the luck of one window. Adding the errors one at a time to the tt loop gives 61.1 dB with ideal blocks, 58.5 dB with the amplifiers, 52.7 dB with the bridge timing and 34.1 dB once the switches' on-resistance is added, while the ideal loop with the on-resistance alone gives 49.4 dB. The on-resistance is equal in both bridge states, so it is not an imbalance that the ripple modulates. The likely reading, which has not been shown yet, is that the on-resistance and timing move the idle tones of the half-scale DC input onto the ripple's 138 kHz, where the loop has least gain. At slow_cold and fast_hot the same steps end at 44.7 and 56.7 dB.
+
+### Agreement with the transistors
+
+The model misses the row at fast_hot. Sampled once per clock, the transistor and model swings agree: the rms of the second integrator output is 0.195 V in the transistors a tenth of a clock before each edge and 0.196 V in the model at each edge. The transistor waveform carries glitches of about 100 mV at each bridge edge, 6 to 11 ns after the clock, which the model's one-pole amplifiers without output impedance do not produce, and the peak-to-peak figure catches them. Adding 4 ns to the model's loop delay would match the peak-to-peak figure as well, but the measured lag of each integrator (2.5 to 3 ns at 2 to 8 MHz, from an AC run of both integrators at fast_hot made by hand and not kept in the project) is shorter than the model's, so no such delay is there to add. Modelling the amplifier's output impedance and the summing nodes' response to a bridge edge is the next step.
+
+### Offset budget
+
+The model runs the logic's search (sign, then five bits with the half-LSB shift, 2 clocks of reset and 32 of integration each) on the linear loop with each block's offset, and prints the residual that each term leaves alone. Worst of four seeds, in mV at the input:
+
+| Term | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ota1 offset | 1.81 | 2.20 | 1.41 |
+| ota2 offset | 2.97 | 3.60 | 2.29 |
+| Comparator offset | 0.34 | 0.62 | 0.13 |
+| Rfb1 mismatch | 0.00 | 0.00 | 0.00 |
+| FORCE leg mismatch | 0.67 | 0.86 | 0.61 |
+| Root sum of squares, with ±0.5 LSB of rounding | 3.60 | 4.38 | 2.81 |
+
+The block decks give ota1 offsets of +3.9 and -3.1 mV and ota2 offsets of -2.6 and +0.5 mV in seeds 1 and 2 at tt, against the plan's block limits of 3 mV and 2 mV (3 sigma). The search weighs ota1's offset by about 0.42 and ota2's by about 0.5, so the two amplifiers set the trimmed offset, as the calibration bench's misses show. A longer integration would lighten both weights (to about 0.15 at 64 clocks), but the specification fixes the search at 32 clocks, so the remedy is smaller amplifier offsets.
