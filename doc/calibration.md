@@ -62,7 +62,9 @@ The search decides each bit on the second integrator's output after 32 clocks of
 | Short in place of the 2 kOhm source | | | 0.2 mV |
 | Root sum of squares | | | 2.1 mV |
 
-The capacitors were enlarged by 1.5 and 1.3 times for the integrator swing at fast_hot, and that raised the three OTA and comparator weights by the same factors, so the budget now sits at the 2 mV row instead of 1.5 mV. The ota1 and ota2 offsets dominate. A wider input pair in both OTAs (twice the area lowers each offset by √2) or the closed-loop refinement of the last bit would bring it back below 1.5 mV. Neither has been built.
+The capacitors were enlarged by 1.5 and 1.3 times for the integrator swing at fast_hot, and that raised the three OTA and comparator weights by the same factors, so the budget now sits at the 2 mV row instead of 1.5 mV. The ota1 and ota2 offsets dominate, and the loop model's search with the block decks' offsets reproduces the misses (doc/model.md, offset budget).
+
+A 20-seed mismatch run of each OTA in unity feedback at tt, on the schematic, gives an offset sigma of 1.82 mV for ota1 and 2.49 mV for ota2, against the 1 mV and 0.67 mV that the plan's 3-sigma limits allow. In each OTA the input pair, the top sources and the CMC-driven sinks share it (ota1 1.07, 1.07 and 0.93 mV; ota2 0.70, 1.88 and 1.05 mV). Lengthening ota2's top sources and their reference to L 3 um takes ota2 to 1.56 mV with both integrators' margins and the swing rows kept. That change sits on the branch ota-offset and has not been through a whole sign-off run, so the design here keeps the earlier ota2. Larger steps cost the swing or stability. A version of ota1 with four times the pair area and L 2 um top sources reached 1.16 mV but left the fullscale bench 32 mV of headroom at fast_hot on the schematic, L 2.5 um ota2 sinks (1.18 mV) left 188 mV at fast_hot, and a larger ota2 pair lowered int2_pm to 32 degrees at fast_hot with four times the area. Halving both offsets therefore needs the output swing and the second summing node redesigned with them, or the closed-loop refinement of the last bit, which has not been built.
 
 Before the low-threshold reset switches, the 2-clock step reset left 15 to 30 mV on the first integrator at slow_cold, and sample 4 of the sign-off seed kept code 3 against an untrimmed offset of 7 mV (4.32 mV trimmed). The design failure note on switches near mid-supply at slow_cold has the details.
 
