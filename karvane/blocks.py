@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from karvane import measure
-from karvane.measure import MeasurementError
+from karvane.measure import MeasurementError, _record
 from karvane.post import RecordError, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,17 +71,7 @@ class DeckError(RuntimeError):
 
 # Waveform measurements
 def _trace(time, value, least=2):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise MeasurementError("time and value must be one-dimensional and of equal length")
-    if len(time) < least:
-        raise MeasurementError(f"trace has {len(time)} samples, fewer than {least}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("trace holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must increase")
-    return time, value
+    return _record(time, value, least=least, uniform=False)
 
 
 def crossings(time, value, level, rising=True):
@@ -294,13 +284,15 @@ def seeded_header(text, seed):
     return seeded
 
 
+def without_includes(path):
+    """A netlist's text without its includes, whose leaves the cell netlist holds."""
+    return "".join(line + "\n" for line in Path(path).read_text().splitlines()
+                   if not line.lower().startswith(".include"))
+
+
 def hierarchy():
-    """The integrator netlists without their includes, whose leaves the cell netlist holds."""
-    parts = []
-    for name in ("integrator1", "integrator2"):
-        lines = (ROOT / "circuits" / f"{name}.sp").read_text().splitlines()
-        parts += [line for line in lines if not line.lower().startswith(".include")]
-    return "\n".join(parts)
+    """The integrator netlists without their includes."""
+    return "".join(without_includes(ROOT / "circuits" / f"{name}.sp") for name in ("integrator1", "integrator2"))
 
 
 def compose(template, **fields):

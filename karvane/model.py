@@ -260,7 +260,7 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
             supply = loop.vddh + (ripple(moment) if ripple else 0.0)
 
             # Open legs are clamped by the body diode that the line current forward-biases
-            high = [mode if mode is not None else None for mode in modes]
+            high = list(modes)
             if high[0] is None:
                 high[0] = 1 if state[current_index] < 0 else 0
             if high[1] is None:
@@ -320,34 +320,34 @@ def closed_loop_offset(loop, offsets, trim_current=0.0, bridge_common_mode=None,
     return mean * (loop.rin + DAC_SOURCE_OHMS) / loop.rfb1
 
 
+def _search_sensed(loop, offsets, trim_current, integrate_clocks, summing_common_mode):
+    """The comparator's input at the end of one search step: v2 plus the comparator offset.
+
+    The step starts from reset (capacitors shorted, outputs one offset below zero) and
+    integrates in FORCE, where the legs' pulse-width mismatch leaves a mean bridge voltage.
+    """
+    forced_bridge = loop.vddh * offsets.force_mismatch / CLOCK_S
+    a, c, bridge = _offset_system(loop, offsets, trim_current, loop.vddh / 2, summing_common_mode)
+    transition, gain = discretize(a, (c + bridge * forced_bridge)[:, None], integrate_clocks * CLOCK_S)
+    return (transition @ np.array([-offsets.ota1, -offsets.ota2]) + gain[:, 0])[1] + offsets.comparator
+
+
 def calibration_search(loop, offsets, lsb_current, integrate_clocks=32, bits=5, summing_common_mode=1.15):
     """The logic's search in FORCE with the input shorted: sign, then magnitude bits from the MSB.
 
-    Each step starts from reset (capacitors shorted, outputs one offset below zero), integrates
-    with the DAC half an LSB short of the trial code and reads the comparator. A positive comparator output
-    sets the sign bit, which steers the trim current negative. Returns the signed code.
+    The sign step runs with no trim at all. Each magnitude step runs with the DAC half an LSB
+    short of the trial code. A positive comparator output sets the sign bit, which steers
+    the trim current negative. Returns the signed code.
     """
-    forced_bridge = loop.vddh * offsets.force_mismatch / CLOCK_S
-    span = integrate_clocks * CLOCK_S
+    def decide(trim_current):
+        return _search_sensed(loop, offsets, trim_current, integrate_clocks, summing_common_mode) > 0
 
-    def decide(code, sign):
-        polarity = -1.0 if sign else 1.0
-        trim = polarity * (code - 0.5) * lsb_current
-        a, c, bridge = _offset_system(loop, offsets, trim, loop.vddh / 2, summing_common_mode)
-        drive = c + bridge * forced_bridge
-        transition, gain = discretize(a, drive[:, None], span)
-        start = np.array([-offsets.ota1, -offsets.ota2])
-        v2 = (transition @ start + gain[:, 0])[1]
-        return v2 + offsets.comparator > 0
-
-    # Decide the sign with no trim at all
-    a, c, bridge = _offset_system(loop, offsets, 0.0, loop.vddh / 2, summing_common_mode)
-    transition, gain = discretize(a, (c + bridge * forced_bridge)[:, None], span)
-    sign = (transition @ np.array([-offsets.ota1, -offsets.ota2]) + gain[:, 0])[1] + offsets.comparator > 0
+    sign = decide(0.0)
+    polarity = -1.0 if sign else 1.0
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if decide(trial, sign) == sign:
+        if decide(polarity * (trial - 0.5) * lsb_current) == sign:
             code = trial
     return -code if sign else code
 
@@ -356,8 +356,7 @@ def trimmed_offset(loop, offsets, lsb_current, integrate_clocks=32, summing_comm
     """Closed-loop input-referred offset once the searched code is applied without the round shift."""
     code = calibration_search(loop, offsets, lsb_current, integrate_clocks=integrate_clocks,
                               summing_common_mode=summing_common_mode)
-    trim = (-1.0 if code < 0 else 1.0) * abs(code) * lsb_current
-    return code, closed_loop_offset(loop, offsets, trim, summing_common_mode=summing_common_mode)
+    return code, closed_loop_offset(loop, offsets, code * lsb_current, summing_common_mode=summing_common_mode)
 
 
 def search_residual(loop, offsets, integrate_clocks=32, summing_common_mode=1.15):
@@ -366,13 +365,8 @@ def search_residual(loop, offsets, integrate_clocks=32, summing_common_mode=1.15
     This is the search error of the given offsets before rounding, the residual of the plan's
     offset budget for each term taken alone.
     """
-    forced_bridge = loop.vddh * offsets.force_mismatch / CLOCK_S
-    span = integrate_clocks * CLOCK_S
-
-    def sensed(trim):
-        a, c, bridge = _offset_system(loop, offsets, trim, loop.vddh / 2, summing_common_mode)
-        transition, gain = discretize(a, (c + bridge * forced_bridge)[:, None], span)
-        return (transition @ np.array([-offsets.ota1, -offsets.ota2]) + gain[:, 0])[1] + offsets.comparator
+    def sensed(trim_current):
+        return _search_sensed(loop, offsets, trim_current, integrate_clocks, summing_common_mode)
 
     probe = 1e-7
     slope = (sensed(probe) - sensed(-probe)) / (2 * probe)

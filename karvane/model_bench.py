@@ -4,14 +4,13 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from karvane import measure, model
+from karvane import blocks, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_S = model.CLOCK_S
@@ -177,10 +176,6 @@ def stability_sweep(loop, amplitudes, delays, clocks=8 * 2048, seed=1):
 
 # Transistor run of the tone bench's stimulus
 
-def _without_includes(path):
-    return "".join(line + "\n" for line in path.read_text().splitlines() if not line.lower().startswith(".include"))
-
-
 def kit_cells(names):
     """Subcircuits of the kit's standard cells that the logic buffers use."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
@@ -199,15 +194,15 @@ def kit_cells(names):
 
 def transistor_deck(header, netlist, stimulus, cosim):
     """The whole loop under the tone bench's stimulus, with the cells of this corner."""
-    harness = _without_includes(ROOT / "benches" / "loop_harness.sp").replace("$ROOT/build/cosim/karvane_cal_cosim.so",
+    harness = blocks.without_includes(ROOT / "benches" / "loop_harness.sp").replace("$ROOT/build/cosim/karvane_cal_cosim.so",
                                                                                str(cosim))
     parts = [
         "* Karvane second integrator swing, tone stimulus\n",
         f".include {header}\n",
         f".include {netlist}\n",
-        _without_includes(ROOT / "circuits" / "integrator1.sp"),
-        _without_includes(ROOT / "circuits" / "integrator2.sp"),
-        _without_includes(ROOT / "circuits" / "karvane.sp"),
+        blocks.without_includes(ROOT / "circuits" / "integrator1.sp"),
+        blocks.without_includes(ROOT / "circuits" / "integrator2.sp"),
+        blocks.without_includes(ROOT / "circuits" / "karvane.sp"),
         (ROOT / "circuits" / "logic_buffers.sp").read_text(),
         kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", (ROOT / "circuits" / "logic_buffers.sp").read_text())))),
         f".include {stimulus}\n",
@@ -228,23 +223,12 @@ def transistor_swing_pp(folder, header, netlist):
     for path in (stimulus, cosim):
         if not path.is_file():
             raise BenchError(f"{path} is missing: run make all first")
-    deck = folder / "swing.sp"
-    deck.write_text(transistor_deck(header, netlist, stimulus, cosim))
     print("model bench: transistor run of the tone stimulus (second integrator swing)", flush=True)
-    with open(folder / "swing.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL).returncode
-    text = (folder / "swing.log").read_text(errors="replace")
-    if status != 0 or re.search(r"(?mi)^\s*error", text):
-        raise BenchError(f"the transistor run failed (status {status}), see {folder / 'swing.log'}")
-    record = folder / "swing_int2.txt"
-    if not record.is_file():
-        raise BenchError("the transistor run wrote no record")
-    rows = [line.split() for line in record.read_text().splitlines()[1:] if line.strip()]
     try:
-        values = np.array([float(row[1]) for row in rows])
-    except (IndexError, ValueError) as error:
-        raise BenchError(f"unreadable transistor record ({error})") from None
+        blocks.run_deck(folder, "swing", transistor_deck(header, netlist, stimulus, cosim))
+        values = blocks.record(folder, "swing_int2.txt")["int2"]
+    except blocks.DeckError as error:
+        raise BenchError(f"the transistor run failed: {error}") from None
     if len(values) < 100 or not np.all(np.isfinite(values)):
         raise BenchError("the transistor record is short or non-finite")
     return float(np.ptp(values))
@@ -290,7 +274,6 @@ def main(arguments=None):
     folder = Path(options.out).resolve()
     vdd, vddh = float(os.environ.get("SIGNOFF_VDD", "1.8")), float(os.environ.get("SIGNOFF_VDDH", "3.3"))
 
-    from karvane import blocks
     try:
         # Block figures of this corner
         print(f"model bench: block decks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", flush=True)
