@@ -15,7 +15,9 @@ Rvddh vddhsrc VDDH 0.2
 
 * Whole run of 910 clocks
 .save v(OUTP) v(OUTN) v(LINEP) v(LINEN) v(SHORT) v(DONE) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(SIGN)
-.tran 7.07654n 51.51721u
+* Largest step 1 ns: with the 7 ns default the trapezoidal method can flip the
+* comparator's latch at a bridge edge, a decision that the circuit does not make
+.tran 7.07654n 51.51721u 0 1n
 
 .control
 set num_threads=1

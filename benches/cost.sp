@@ -11,7 +11,9 @@ Rvddh vddhsrc VDDH 0.2
 
 * Fifty clocks from power-up
 .save v(LINEP) v(LINEN)
-.tran 7.07654n 2.830616u
+* Largest step 1 ns: with the 7 ns default the trapezoidal method can flip the
+* comparator's latch at a bridge edge, a decision that the circuit does not make
+.tran 7.07654n 2.830616u 0 1n
 
 .control
 set num_threads=1

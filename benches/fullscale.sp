@@ -11,7 +11,9 @@ Rvddh vddhsrc VDDH 0.2
 
 * Record of 354 clocks after 120 to settle
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(VDD)
-.tran 7.07654n 26.83424u 6.79348u
+* Largest step 1 ns: with the 7 ns default the trapezoidal method can flip the
+* comparator's latch at a bridge edge, a decision that the circuit does not make
+.tran 7.07654n 26.83424u 6.79348u 1n
 
 .control
 set num_threads=1

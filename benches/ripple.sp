@@ -11,7 +11,9 @@ Rvddh vddhsrc VDDH 0.2
 
 * Record of 2048 clocks, 16 ripple cycles, after 120 to settle
 .save v(LINEP) v(LINEN)
-.tran 7.07654n 122.73151u 6.79348u
+* Largest step 1 ns: with the 7 ns default the trapezoidal method can flip the
+* comparator's latch at a bridge edge, a decision that the circuit does not make
+.tran 7.07654n 122.73151u 6.79348u 1n
 
 .control
 set num_threads=1

@@ -37,6 +37,9 @@ PATH_MEASURED = 4
 FORCE_CLOCKS = 24
 FORCE_MEASURED = 16
 
+# Band for the OTA output resistance, above the dominant pole and below the unity-gain frequency
+RO_BAND_HZ = (5e6, 30e6)
+
 # Comparator ramps
 # The corner run resolves the hysteresis to 0.5 mV about the symmetric circuit's zero
 # threshold. A mismatch sample needs a wider span and 1 mV steps are enough for its offset.
@@ -55,7 +58,8 @@ VALUE_PATTERN = re.compile(r"(?m)^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$
 NETWORK_KEYS = [f"{name}_{side}" for name in ("rin", "rfb1", "c1", "r2", "rfb2", "c2", "rres") for side in "pn"]
 KEYS = NETWORK_KEYS + [
     "trim_lsb_a",
-    "ota1_gain", "ota1_ugf_hz", "ota1_pole_hz", "ota2_gain", "ota2_ugf_hz", "ota2_pole_hz",
+    "ota1_gain", "ota1_ugf_hz", "ota1_pole_hz", "ota1_loaded_ugf_hz", "ota1_ro",
+    "ota2_gain", "ota2_ugf_hz", "ota2_pole_hz", "ota2_loaded_ugf_hz", "ota2_ro",
     "delay_p_rise", "delay_p_fall", "delay_n_rise", "delay_n_fall",
     "dead_p_rise", "dead_p_fall", "dead_n_rise", "dead_n_fall",
     "ron_p_high", "ron_p_low", "ron_n_high", "ron_n_low",
@@ -230,6 +234,33 @@ def amplifier_response(frequency, gain):
     if pole < 10 * frequency[0]:
         raise MeasurementError("the lowest frequency is not a decade below the pole")
     return dc_gain, pole, falling_crossing(frequency, magnitude, 1.0)
+
+
+def output_resistance(frequency, own, loaded, capacitance, conductance, band=RO_BAND_HZ):
+    """Output resistance from an amplifier's own gain and its gain into a known load.
+
+    A source of gain A behind a resistance Ro into a load admittance Y gives A / (1 + Ro Y),
+    so Ro = (A / A_loaded - 1) / Y. Returns the median of its real part over the band, where
+    the amplifier still has gain and the load is mostly the capacitor.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    own = np.asarray(own, dtype=complex)
+    loaded = np.asarray(loaded, dtype=complex)
+    if frequency.ndim != 1 or own.shape != frequency.shape or loaded.shape != frequency.shape:
+        raise MeasurementError("frequency and both gains must be vectors of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(own)) and np.all(np.isfinite(loaded))):
+        raise MeasurementError("frequency or a gain is not finite")
+    if not (capacitance > 0 and conductance >= 0):
+        raise MeasurementError("the load needs a positive capacitance")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("fewer than three frequencies fall in the band")
+    admittance = conductance + 2j * np.pi * frequency[inside] * capacitance
+    resistance = np.real((own[inside] / loaded[inside] - 1) / admittance)
+    value = float(np.median(resistance))
+    if value <= 0:
+        raise MeasurementError("the loaded gain is not below the amplifier's own gain")
+    return value
 
 
 def band_rms(frequency, density, band=measure.BAND_HZ):
@@ -407,13 +438,19 @@ def network_steps(point, vdd):
 AMPLIFIER_AC = """ac dec 20 1 1G
 let gain1 = (v(o1p) - v(o1n)) / (v(a1p) - v(a1n))
 let gain2 = (v(o2p) - v(o2n)) / (v(a2p) - v(a2n))
+let own1 = (v(u1p) - v(u1n)) / (v(b1p) - v(b1n))
+let own2 = (v(u2p) - v(u2n)) / (v(b2p) - v(b2n))
 let re_gain1 = real(gain1)
 let im_gain1 = imag(gain1)
 let re_gain2 = real(gain2)
 let im_gain2 = imag(gain2)
+let re_own1 = real(own1)
+let im_own1 = imag(own1)
+let re_own2 = real(own2)
+let im_own2 = imag(own2)
 set wr_singlescale
 set wr_vecnames
-wrdata amplifiers_ac.txt re_gain1 im_gain1 re_gain2 im_gain2"""
+wrdata amplifiers_ac.txt re_gain1 im_gain1 re_gain2 im_gain2 re_own1 im_own1 re_own2 im_own2"""
 
 
 def path_schedule():
@@ -484,13 +521,22 @@ def network_figures(values, deck):
     return figures
 
 
-def amplifier_figures(folder):
+def amplifier_figures(folder, loads):
+    """Each OTA's own response and its output resistance.
+
+    loads gives, for each OTA, the capacitance and conductance that its network hangs on
+    its output in the amplifiers deck, where the far ends are held.
+    """
     data = record(folder, "amplifiers_ac.txt")
     figures = {}
     for index in (1, 2):
-        gain = data[f"re_gain{index}"] + 1j * data[f"im_gain{index}"]
-        dc_gain, pole, ugf = amplifier_response(data["frequency"], gain)
-        figures.update({f"ota{index}_gain": dc_gain, f"ota{index}_pole_hz": pole, f"ota{index}_ugf_hz": ugf})
+        loaded = data[f"re_gain{index}"] + 1j * data[f"im_gain{index}"]
+        own = data[f"re_own{index}"] + 1j * data[f"im_own{index}"]
+        dc_gain, pole, ugf = amplifier_response(data["frequency"], own)
+        capacitance, conductance = loads[index]
+        figures.update({f"ota{index}_gain": dc_gain, f"ota{index}_pole_hz": pole, f"ota{index}_ugf_hz": ugf,
+                        f"ota{index}_loaded_ugf_hz": amplifier_response(data["frequency"], loaded)[2],
+                        f"ota{index}_ro": output_resistance(data["frequency"], own, loaded, capacitance, conductance)})
     return figures
 
 
@@ -638,7 +684,8 @@ def measure(workdir, header, netlist, vdd, vddh, seeds=()):
 
     # Nominal figures
     results = network_figures(outcomes["networks"][0], "networks")
-    results.update(amplifier_figures(folder))
+    side = {name: (results[f"{name}_p"] + results[f"{name}_n"]) / 2 for name in ("c1", "c2", "r2", "rres")}
+    results.update(amplifier_figures(folder, {1: (side["c1"], 1 / side["r2"]), 2: (side["c2"], 1 / side["rres"])}))
     results.update(noise_figures(folder))
     results.update(path_figures(folder, "path.txt", windows, vdd, vddh))
     results.update(ron_figures(folder))

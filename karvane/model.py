@@ -9,6 +9,7 @@ from karvane import measure
 CLOCK_S = 1 / measure.LOOP_CLOCK_HZ
 DAC_SOURCE_OHMS = 1e3
 EDGES = ("p_rise", "p_fall", "n_rise", "n_fall")
+NETWORK_UNKNOWNS = ("i1", "i2", "x1", "x2", "v1", "v2")
 
 
 @dataclass(frozen=True)
@@ -34,11 +35,13 @@ class Loop:
     line_capacitance: float = 2.2e-9
     line_ohms: float = 100.0
 
-    # Amplifiers, single pole each
+    # Amplifiers, each a single-pole voltage source behind its output resistance
     ota1_gain: float | None = None
     ota1_ugf: float = 100e6
+    ota1_ro: float = 0.0
     ota2_gain: float | None = None
     ota2_ugf: float = 100e6
+    ota2_ro: float = 0.0
 
     # Comparator
     comparator_offset: float = 0.0
@@ -83,8 +86,10 @@ def state_matrices(loop):
     u is (input, bridge, noise at the second integrator's input), all differential. Both networks
     integrate non-inverting, with the bridge and the resonator crossed into the summing nodes.
     With ideal amplifiers x is (v1, v2, line current, line voltage). Otherwise each integrator
-    has its capacitor voltage q and output v, with the summing node at q - v and the amplifier
-    dv/dt = 2 pi pole (gain (q - v) - v).
+    has its capacitor voltage q and its amplifier's internal voltage a, with
+    da/dt = 2 pi pole (gain (q - v) - a), and v1, v2 index a1, a2; the outputs themselves come
+    from output_matrices, because each output sits below a by its output resistance times the
+    current that it carries.
     """
     rin = loop.rin + DAC_SOURCE_OHMS
     if loop.ideal_amplifiers:
@@ -103,30 +108,22 @@ def state_matrices(loop):
         a = np.zeros((6, 6))
         b = np.zeros((6, 3))
         q1, v1, q2, v2, current, line = range(6)
+        i1, i2, x1, x2 = (NETWORK_UNKNOWNS.index(name) for name in ("i1", "i2", "x1", "x2"))
+        state_map, input_map = _network_maps(loop)
         gain1 = loop.ota1_gain if loop.ota1_gain is not None else 1e6
         gain2 = loop.ota2_gain if loop.ota2_gain is not None else 1e6
 
-        # First integrator: C1 dq1/dt = sum of (source - node) / R
-        conductance1 = 1 / rin + 1 / loop.rfb1 + 1 / loop.rres
-        a[q1, q1] = -conductance1 / loop.c1
-        a[q1, v1] = conductance1 / loop.c1
-        a[q1, v2] = -1 / (loop.rres * loop.c1)
-        b[q1, 0] = 1 / (rin * loop.c1)
-        b[q1, 1] = -1 / (loop.rfb1 * loop.c1)
-
-        # Second integrator
-        conductance2 = 1 / loop.r2 + 1 / loop.rfb2
-        a[q2, q2] = -conductance2 / loop.c2
-        a[q2, v2] = conductance2 / loop.c2
-        a[q2, v1] = 1 / (loop.r2 * loop.c2)
-        b[q2, 1] = -1 / (loop.rfb2 * loop.c2)
-        b[q2, 2] = 1 / (loop.r2 * loop.c2)
+        # Capacitors: C dq/dt is the current that the resistors bring into the summing node
+        for q, i, c in ((q1, i1, loop.c1), (q2, i2, loop.c2)):
+            a[q, :4] = state_map[i] / c
+            b[q] = input_map[i] / c
 
         # Amplifiers
-        for q, v, gain, ugf in ((q1, v1, gain1, loop.ota1_ugf), (q2, v2, gain2, loop.ota2_ugf)):
+        for q, v, x, gain, ugf in ((q1, v1, x1, gain1, loop.ota1_ugf), (q2, v2, x2, gain2, loop.ota2_ugf)):
             pole = 2 * np.pi * ugf / gain
-            a[v, q] = pole * gain
-            a[v, v] = -pole * (gain + 1)
+            a[v, :4] = pole * gain * state_map[x]
+            a[v, v] -= pole
+            b[v] = pole * gain * input_map[x]
 
     # LC line filter
     a[current, current] = -loop.line_series_ohms / loop.line_inductance
@@ -135,6 +132,59 @@ def state_matrices(loop):
     a[line, current] = 1 / loop.line_capacitance
     a[line, line] = -1 / (loop.line_ohms * loop.line_capacitance)
     return a, b, (v1, v2, current, line)
+
+
+def _network_maps(loop):
+    """The network's unknowns as linear maps of (q1, a1, q2, a2) and of u.
+
+    The unknowns are the capacitor currents i1, i2, the summing nodes x1, x2 and the outputs
+    v1, v2. Each output is its amplifier's internal voltage less its output resistance times
+    the current that leaves it: its capacitor's current and its resistive load (R2 into the
+    second summing node for the first, Rres into the first for the second). In the model's
+    non-inverting form the nodes obey
+        v1 + ro1 (i1 + (v1 - x2) / r2) = a1        x1 + v1 = q1
+        v2 + ro2 (i2 + (v2 + x1) / rres) = a2      x2 + v2 = q2
+        i1 = u / rin - bridge / rfb1 - v2 / rres - x1 / R1
+        i2 = v1 / r2 - bridge / rfb2 + noise / r2 - x2 / R2
+    with 1 / R the sum of the conductances at each summing node.
+    """
+    rin = loop.rin + DAC_SOURCE_OHMS
+    i1, i2, x1, x2, v1, v2 = range(len(NETWORK_UNKNOWNS))
+    g1 = 1 / rin + 1 / loop.rfb1 + 1 / loop.rres
+    g2 = 1 / loop.r2 + 1 / loop.rfb2
+    ro1, ro2 = loop.ota1_ro, loop.ota2_ro
+    e = np.zeros((6, 6))
+    f = np.zeros((6, 4))  # columns q1, a1, q2, a2
+    h = np.zeros((6, 3))  # columns input, bridge, noise
+    e[0, [v1, i1, x2]] = 1 + ro1 / loop.r2, ro1, -ro1 / loop.r2
+    f[0, 1] = 1
+    e[1, [v2, i2, x1]] = 1 + ro2 / loop.rres, ro2, ro2 / loop.rres
+    f[1, 3] = 1
+    e[2, [x1, v1]] = 1, 1
+    f[2, 0] = 1
+    e[3, [x2, v2]] = 1, 1
+    f[3, 2] = 1
+    e[4, [i1, v2, x1]] = 1, 1 / loop.rres, g1
+    h[4, 0], h[4, 1] = 1 / rin, -1 / loop.rfb1
+    e[5, [i2, v1, x2]] = 1, -1 / loop.r2, g2
+    h[5, 1], h[5, 2] = -1 / loop.rfb2, 1 / loop.r2
+    inverse = np.linalg.inv(e)
+    return inverse @ f, inverse @ h
+
+
+def output_matrices(loop):
+    """v1 and v2 as C x + D u."""
+    a, b, (v1, v2, _, _) = state_matrices(loop)
+    c = np.zeros((2, a.shape[0]))
+    d = np.zeros((2, b.shape[1]))
+    if loop.ideal_amplifiers:
+        c[0, v1] = c[1, v2] = 1.0
+    else:
+        state_map, input_map = _network_maps(loop)
+        rows = [NETWORK_UNKNOWNS.index("v1"), NETWORK_UNKNOWNS.index("v2")]
+        c[:, :4] = state_map[rows]
+        d[:] = input_map[rows]
+    return c, d
 
 
 def discretize(a, b, span):
@@ -212,16 +262,26 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
     sub-step. Returns times, line voltage, v1, v2 and the decisions.
     """
     _check_timing(loop)
-    a, b, (v1_index, v2_index, current_index, line_index) = state_matrices(loop)
+    a, b, (_, _, current_index, line_index) = state_matrices(loop)
+    output, feedthrough = output_matrices(loop)
     sub = CLOCK_S / steps_per_clock
     ron = {("p", 1): loop.ron_p_high, ("p", 0): loop.ron_p_low,
            ("n", 1): loop.ron_n_high, ("n", 0): loop.ron_n_low}
+
+    def bridge_ohms(modes):
+        return sum(ron[(leg, mode)] for leg, mode in zip("pn", modes) if mode is not None)
+
+    def outputs(state, drive, ohms):
+        """v1 and v2, with the bridge input less its switches' drop."""
+        seen = drive.copy()
+        seen[1] -= ohms * state[current_index]
+        return output @ state + feedthrough @ seen
 
     # Discretize each interval of the four clock types
     cache = {}
 
     def system(span, modes):
-        ohms = sum(ron[(leg, mode)] for leg, mode in zip("pn", modes) if mode is not None)
+        ohms = bridge_ohms(modes)
         key = (round(span * 1e15), ohms)
         if key not in cache:
             a_bridge = a.copy()
@@ -240,6 +300,7 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
     noise_scale = np.array([loop.int1_noise_density, loop.int2_noise_density]) / np.sqrt(2 * sub)
 
     state = np.zeros(a.shape[0])
+    last = (np.zeros(3), 0.0)
     level = 1.0
     count = clocks * steps_per_clock
     times = (np.arange(count) + 1) * sub
@@ -250,7 +311,7 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
     for clock in range(clocks):
         start = clock * CLOCK_S
         dither = loop.threshold_dither * (2 * generator.random() - 1)
-        sensed = state[v2_index] + loop.comparator_offset
+        sensed = outputs(state, *last)[1] + loop.comparator_offset
         new_level = 1.0 if sensed > dither - loop.hysteresis * level else -1.0
         decisions[clock] = new_level
         noise = noise_scale[:, None] * generator.standard_normal((2, steps_per_clock))
@@ -268,10 +329,12 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
             bridge = (high[0] - high[1]) * supply
             drive = np.array([source(moment) + noise[0, step], bridge, noise[1, step]])
             state = transition @ state + gain @ drive
+            last = (drive, bridge_ohms(modes))
             moment += span
             if mark is not None:
                 position = clock * steps_per_clock + mark
-                line[position], v1[position], v2[position] = state[line_index], state[v1_index], state[v2_index]
+                line[position] = state[line_index]
+                v1[position], v2[position] = outputs(state, *last)
                 step = min(mark + 1, steps_per_clock - 1)
         level = new_level
     return times, line, v1, v2, decisions

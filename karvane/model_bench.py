@@ -39,6 +39,13 @@ RIPPLE_RECORD_CLOCKS = 16 * 2048
 SWING_HZ = 100e3
 SWING_SETTLE_CLOCKS = 120
 SWING_RECORD_CLOCKS = 354
+SWING_DRAWS = 8
+SWING_STEPS_PER_CLOCK = 64
+
+# Largest time step of the transistor run. With the 7 ns step of the loop benches the
+# trapezoidal method flips the comparator's latch at some bridge edges at fast_hot, which the
+# circuit does not do; with 1 ns no decision is lost at any corner.
+TRANSISTOR_MAX_STEP = "1n"
 
 
 class BenchError(RuntimeError):
@@ -98,8 +105,10 @@ def loop_from_blocks(blocks, vddh):
         delay=float(np.mean([delay for _, (delay, _) in timing])),
         ota1_gain=_required(blocks, "ota1_gain"),
         ota1_ugf=_required(blocks, "ota1_ugf_hz"),
+        ota1_ro=_required(blocks, "ota1_ro"),
         ota2_gain=_required(blocks, "ota2_gain"),
         ota2_ugf=_required(blocks, "ota2_ugf_hz"),
+        ota2_ro=_required(blocks, "ota2_ro"),
         hysteresis=_required(blocks, "comparator_hysteresis"),
         leg_timing=timing,
         ron_p_high=_required(blocks, "ron_p_high"),
@@ -148,11 +157,20 @@ def ripple_rejection_db(loop, seed=1):
     return 20 * np.log10(RIPPLE_VOLTS / measure.fundamental(*_tail(times, line, RIPPLE_RECORD_CLOCKS), RIPPLE_HZ))
 
 
-def int2_swing_pp(loop, seed=1):
-    """Peak-to-peak second integrator output in the tone bench's window."""
-    _, _, _, v2, _ = model.simulate(loop, SWING_SETTLE_CLOCKS + SWING_RECORD_CLOCKS,
-                                    tone(0.5 * FULL_SCALE, SWING_HZ), seed=seed)
-    return float(np.ptp(v2[-SWING_RECORD_CLOCKS * 4:]))
+def int2_swing_pp(loop, seed=1, draws=SWING_DRAWS):
+    """Peak-to-peak second integrator output in the tone bench's window, median of draws.
+
+    The peak of so short a window is a wide statistic, so the model gives the median over
+    noise seeds seed, seed + 1, ... It samples often enough to catch the step that each
+    bridge edge puts on the output through the amplifier's output resistance.
+    """
+    swings = []
+    for draw in range(draws):
+        _, _, _, v2, _ = model.simulate(loop, SWING_SETTLE_CLOCKS + SWING_RECORD_CLOCKS,
+                                        tone(0.5 * FULL_SCALE, SWING_HZ), seed=seed + draw,
+                                        steps_per_clock=SWING_STEPS_PER_CLOCK)
+        swings.append(np.ptp(v2[-SWING_RECORD_CLOCKS * SWING_STEPS_PER_CLOCK:]))
+    return float(np.median(swings))
 
 
 def stability_sweep(loop, amplitudes, delays, clocks=8 * 2048, seed=1):
@@ -209,7 +227,8 @@ def transistor_deck(header, netlist, stimulus, cosim):
         harness,
         "Vvdd vddsrc 0 {vdd}\nRvdd vddsrc VDD 0.2\nVvddh vddhsrc 0 {vddh}\nRvddh vddhsrc VDDH 0.2\n",
         ".save v(xdut.out2p) v(xdut.out2n)\n",
-        f".tran 7.07654n {(SWING_SETTLE_CLOCKS + SWING_RECORD_CLOCKS) * CLOCK_S:.6e} {SWING_SETTLE_CLOCKS * CLOCK_S:.6e}\n",
+        f".tran 7.07654n {(SWING_SETTLE_CLOCKS + SWING_RECORD_CLOCKS) * CLOCK_S:.6e} {SWING_SETTLE_CLOCKS * CLOCK_S:.6e}"
+        f" {TRANSISTOR_MAX_STEP}\n",
         ".control\nset num_threads=1\nset xtrtol=7\nrun\nrusage all\n",
         "let int2 = v(xdut.out2p) - v(xdut.out2n)\nset wr_singlescale\nset wr_vecnames\n",
         "wrdata swing_int2.txt int2\n.endc\n.end\n",

@@ -14,7 +14,7 @@ from karvane.model import CLOCK_S  # noqa: E402
 VARIANTS = {
     "sqndr_reltol": ("sqndr", ["option reltol=1e-4"], None),
     "sqndr_gear": ("sqndr", ["option method=gear"], None),
-    "sqndr_step": ("sqndr", [], "1n"),
+    "sqndr_step": ("sqndr", [], "0.25n"),
 }
 
 # Crossings of the specification's ranges beyond the three sign-off corners
@@ -33,7 +33,10 @@ def variant_deck(source, options, maximum_step):
         if include:
             line = f".include {(source.parent / include.group(1)).resolve()}"
         elif line.startswith(".tran") and maximum_step:
-            line = f"{line} {maximum_step}"
+            fields = line.split()
+            if len(fields) != 5:
+                raise SystemExit(f"study: {source.name} has no largest step in its .tran line")
+            line = " ".join(fields[:4] + [maximum_step])
         elif line.strip() == "run":
             lines += options
         lines.append(line)

@@ -279,3 +279,44 @@ def test_seeded_header_adds_a_missing_seed():
 def test_seeded_header_needs_the_mismatch_switch():
     with pytest.raises(blocks.DeckError):
         blocks.seeded_header(HEADER.replace(".param MC_MM_SWITCH=0\n", ""), 3)
+
+
+# Output resistance
+def _single_pole(frequency):
+    return 2e4 / (1 + 1j * frequency / 3e3)
+
+
+def test_output_resistance_of_a_source_into_a_capacitor_and_resistor():
+    frequency = np.logspace(0, 9, 181)
+    own = _single_pole(frequency)
+    admittance = 1 / 25e3 + 2j * np.pi * frequency * 20e-12
+    loaded = own / (1 + 600.0 * admittance)
+    assert blocks.output_resistance(frequency, own, loaded, 20e-12, 1 / 25e3) == pytest.approx(600.0, rel=1e-6)
+    # the same gains read against half the capacitance give twice the resistance
+    assert blocks.output_resistance(frequency, own, loaded, 10e-12, 0.0) == pytest.approx(1200.0, rel=0.02)
+
+
+def test_output_resistance_rejects_swapped_gains():
+    frequency = np.logspace(0, 9, 181)
+    own = _single_pole(frequency)
+    loaded = own / (1 + 600.0 * 2j * np.pi * frequency * 20e-12)
+    with pytest.raises(MeasurementError):
+        blocks.output_resistance(frequency, loaded, own, 20e-12, 0.0)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "band", "capacitance"])
+def test_output_resistance_rejects_bad_input(change):
+    frequency = np.logspace(0, 9, 181)
+    own = _single_pole(frequency)
+    loaded = own / (1 + 600.0 * 2j * np.pi * frequency * 20e-12)
+    capacitance = 20e-12
+    if change == "nan":
+        loaded[90] = np.nan
+    elif change == "short":
+        loaded = loaded[:-1]
+    elif change == "band":
+        frequency = np.logspace(0, 6, 181)
+    else:
+        capacitance = 0.0
+    with pytest.raises(MeasurementError):
+        blocks.output_resistance(frequency, own, loaded, capacitance, 0.0)

@@ -204,3 +204,34 @@ def test_a_longer_integration_lightens_the_amplifier_offsets():
         short = model.search_residual(loop, model.Offsets(**{field: 1e-3}), integrate_clocks=32)
         long = model.search_residual(loop, model.Offsets(**{field: 1e-3}), integrate_clocks=64)
         assert abs(long) < abs(short) / 2
+
+
+def test_outputs_are_the_amplifier_states_without_output_resistance():
+    loop = model.Loop(ota1_gain=3000.0, ota2_gain=2000.0)
+    _, _, (v1, v2, _, _) = model.state_matrices(loop)
+    c, d = model.output_matrices(loop)
+    assert c[0, v1] == 1.0 and c[1, v2] == 1.0
+    assert np.count_nonzero(c) == 2 and not np.any(d)
+
+
+def test_a_bridge_step_lifts_the_second_output_through_its_output_resistance():
+    # With the amplifier's internal voltage held, a bridge step that makes v2 fall carries
+    # its current through C2 into the output, which first rises by ro2 dI / (1 + ro2 / R)
+    ro2 = 1500.0
+    loop = model.Loop(ota1_gain=3000.0, ota2_gain=2000.0, ota2_ro=ro2)
+    _, d = model.output_matrices(loop)
+    conductance = 1 / loop.r2 + 1 / loop.rfb2
+    assert d[1, 1] == pytest.approx(ro2 / loop.rfb2 / (1 + ro2 * conductance), rel=0.01)
+    # and it falls afterwards, as the bridge's current integrates on C2
+    a, b, (_, v2, _, _) = model.state_matrices(loop)
+    c, _ = model.output_matrices(loop)
+    assert (c[1] @ b[:, 1]) < 0
+
+
+def test_output_resistance_leaves_the_loop_settling_to_the_same_dc():
+    level = 0.3
+    loop = model.Loop(ota1_gain=3000.0, ota1_ugf=60e6, ota1_ro=600.0, ota2_gain=3000.0, ota2_ugf=60e6,
+                      ota2_ro=1500.0)
+    _, line, _, _, _ = model.simulate(loop, 3000, lambda time: level)
+    divider = loop.line_ohms / (loop.line_ohms + loop.line_series_ohms)
+    assert line[4000:].mean() == pytest.approx(2 * level * divider, rel=0.01)

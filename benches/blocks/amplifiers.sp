@@ -34,6 +34,22 @@ Xcomp o2p o2n 0 q qb vdd 0 comparator
 Cwire_o2p o2p 0 30f
 Cwire_o2n o2n 0 30f
 
+* Each OTA again with its own bias, loaded only by its wiring (and the comparator for the
+* second). Its response is the amplifier's own; the ratio of the two responses gives the
+* output resistance that the network's capacitor and resistor load.
+Ibias_own vdd ibias_own 10u
+Xbias_own ibias_own en ib_ota1_own ib_cmfb1_own ib_ota2_own ib_cmfb2_own ib_trim_own vdd 0 bias
+Rtrim_own ib_trim_own 0 1k
+Xota1_own b1p b1n u1p u1n cmc1_own ib_ota1_own vdd 0 ota1
+Xcmfb1_own u1p u1n cmc1_own ib_cmfb1_own vdd 0 cmfb1
+Cwire_u1p u1p 0 50f
+Cwire_u1n u1n 0 50f
+Xota2_own b2p b2n u2p u2n cmc2_own ib_ota2_own vdd 0 ota2
+Xcmfb2_own u2p u2n cmc2_own ib_cmfb2_own vdd 0 cmfb2
+Xcomp_own u2p u2n 0 q_own qb_own vdd 0 comparator
+Cwire_u2p u2p 0 30f
+Cwire_u2n u2n 0 30f
+
 * DC servos
 * A servo of gain 1000 behind a 1e9 s time constant sets the input difference that
 * nulls the output difference, at the summing node common mode, and is open above 1 nHz.
@@ -52,6 +68,20 @@ Edrive2p d2p sum2 hold2 0 0.5
 Edrive2n d2n sum2 hold2 0 -0.5
 Vac2p a2p d2p dc 0 ac 0.5
 Vac2n a2n d2n dc 0 ac 0.5 180
+Eservo1_own servo1_own 0 u1n u1p 1000
+Rservo1_own servo1_own hold1_own 1G
+Cservo1_own hold1_own 0 1
+Edrive1p_own e1p sum1 hold1_own 0 0.5
+Edrive1n_own e1n sum1 hold1_own 0 -0.5
+Vac1p_own b1p e1p dc 0 ac 0.5
+Vac1n_own b1n e1n dc 0 ac 0.5 180
+Eservo2_own servo2_own 0 u2n u2p 1000
+Rservo2_own servo2_own hold2_own 1G
+Cservo2_own hold2_own 0 1
+Edrive2p_own e2p sum2 hold2_own 0 0.5
+Edrive2n_own e2n sum2 hold2_own 0 -0.5
+Vac2p_own b2p e2p dc 0 ac 0.5
+Vac2n_own b2n e2n dc 0 ac 0.5 180
 
 .control
 set num_threads=1

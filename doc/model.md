@@ -13,10 +13,13 @@ With ideal amplifiers the states are v1, v2, the line current i and the line vol
     L di/dt = b - Rs i - v
     C dv/dt = i - v/Rline
 
-where u is the DAC voltage plus the first integrator's input noise n1, b is the bridge voltage and L, Rs, C and Rline are the differential line filter and line. With real amplifiers each integrator has its capacitor voltage q and its output v, the summing node sits at q - v, each resistor carries (source - node) and the amplifier is one pole:
+where u is the DAC voltage plus the first integrator's input noise n1, b is the bridge voltage and L, Rs, C and Rline are the differential line filter and line. With real amplifiers each integrator has its capacitor voltage q and its amplifier's internal voltage a as states. The summing node x sits at q - v, each resistor carries (source - x), and the output v sits below a by the amplifier's output resistance Ro times the current that leaves the output, which is the capacitor's current and the resistive load (R2 into the second summing node for ota1, Rres into the first for ota2):
 
-    C dq/dt = sum of (source - (q - v))/R
-    dv/dt = 2 pi fp (A (q - v) - v),  with fp = UGF/A
+    C dq/dt = sum of (source - x)/R,   x = q - v
+    v = a - Ro (C dq/dt + i_load)
+    da/dt = 2 pi fp (A x - a),  with fp = UGF/A
+
+The outputs and summing nodes follow from the states and the inputs by one small linear solve, because each output loads the other integrator's summing node. When a bridge edge steps the current into a summing node, that current flows through the capacitor into Ro and the output first moves against its new slope, by Ro dI / (1 + Ro/R) with R the summing node's resistance, until the amplifier's pole takes over.
 
 The comparator decides on each clock edge from v2 plus its offset, against its hysteresis times the held decision. Each leg then follows at its own delay for a rising or a falling edge, open for its dead time, when the body diode that the line current forward-biases clamps it to a rail. While a switch conducts, the bridge voltage drops by its on-resistance times the line current. VDDH carries the ripple when a bench asks for it.
 
@@ -27,7 +30,8 @@ The model bench (`python3 -m karvane.model_bench`, bench model of signoff/karvan
 | Parameter | Block deck |
 |---|---|
 | rin, rfb1, c1, r2, rfb2, c2, rres per side, trim LSB current | networks, DC currents at the operating common modes and an AC run |
-| ota1 and ota2 gain, dominant pole and unity-gain frequency | amplifiers, each with its CMFB at its operating point and integrator load |
+| ota1 and ota2 gain, dominant pole and unity-gain frequency | amplifiers, a copy of each OTA with its CMFB and its own bias, loaded only by its wiring (and the comparator for ota2), at the operating point |
+| ota1 and ota2 output resistance | amplifiers, the ratio of the copy's response to that of the OTA loaded by its own network with the far ends held, real part over 5 to 30 MHz |
 | delay and dead time of each leg and edge | path, comparator to bridge with the line load, decisions alternating |
 | on-resistance of each bridge switch | ron, 10 to 20 mA with the gates driven |
 | comparator hysteresis | comparator, slow ramps up and down while clocked |
