@@ -115,8 +115,13 @@ and says where that part is still pending.
        the sign-off settings and tighter ones, which is half of the margin.
      - medium
      - A convergence study at tt over starting phases with reltol 1e-4, Gear and
-       a 1 ns maximum step against the sign-off settings.
-     - The simulator settings section of the simulation cost note.
+       a 1 ns maximum step against the sign-off settings. A count of reverted
+       comparator decisions then showed that the 7 ns step flipped the
+       comparator latch at bridge edges at fast_hot (28 of 354 clocks), so the
+       loop benches moved to a 1 ns largest step; the study against the new
+       settings is not complete.
+     - The simulator settings and largest-step sections of the simulation cost
+       note, the failure note on comparator decisions, and signoff/pending.
    * - 14
      - The calibration search kept wrong trial bits. At slow_cold the
        standard-threshold reset switches were almost open (about 30 kOhm near

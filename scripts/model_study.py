@@ -31,8 +31,9 @@ def costs(loop, seeds):
     ideal = model_bench.ideal_of(loop)
     steps = [
         ("ideal blocks", ideal),
-        ("amplifier gain and bandwidth", replace(ideal, ota1_gain=loop.ota1_gain, ota1_ugf=loop.ota1_ugf,
-                                                 ota2_gain=loop.ota2_gain, ota2_ugf=loop.ota2_ugf)),
+        ("amplifier gain, bandwidth and output resistance",
+         replace(ideal, ota1_gain=loop.ota1_gain, ota1_ugf=loop.ota1_ugf, ota1_ro=loop.ota1_ro,
+                 ota2_gain=loop.ota2_gain, ota2_ugf=loop.ota2_ugf, ota2_ro=loop.ota2_ro)),
     ]
     steps.append(("bridge delays and dead times", replace(steps[-1][1], leg_timing=loop.leg_timing, delay=loop.delay)))
     steps.append(("switch resistance", replace(steps[-1][1], ron_p_high=loop.ron_p_high, ron_p_low=loop.ron_p_low,

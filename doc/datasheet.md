@@ -56,53 +56,53 @@ The search shorts the input, switches both bridge legs together at half duty, an
 
 ## Results
 
-Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. The transistor figures come from `signoff run signoff/karvane.toml` of commit e03797b in a fresh clone; the circuits have not changed since. The model figures come from `signoff sim signoff/karvane.toml model` at each corner, on commit 4653565.
+Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. All of them come from one sign-off run, `signoff run signoff/karvane.toml --only spec` of commit 9a538e2 in the working tree, the first with the loop benches at a 1 ns largest time step.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz | at least 64 dB | 66.5 | 64.7 | 65.8 | model, noise estimated from .noise |
-| MTPR, upstream multitone, 12 dB crest factor (stretch) | at least 55 dB | 63.7 | 63.2 | 62.8 | model |
-| In-band SQNDR at the line, -6 dBFS 34.5 kHz, one 2048-clock window | at least 64 dB | 67.0 | 63.4, unmet | 66.1 | transistors |
-| Line gain error against 2, -6 dBFS 100 kHz | within 1 dB | -0.29 | -0.26 | -0.34 | transistors |
-| Ripple rejection, 50 mV 138 kHz on VDDH, half-scale DC input | at least 40 dB | 38.0, unmet | 44.4 | 48.4 | transistors |
-| Ripple rejection, same conditions over 16 windows | printed | 32.4 | 44.7 | 56.7 | model |
-| Offset after calibration, worst of four samples | at most 2 mV | 2.41, unmet | 4.73, unmet | 3.25, unmet | transistors |
-| Offset before calibration, worst of four samples | printed | 4.46 | 4.69 | 3.62 | transistors |
-| Line DC after calibration, worst of four samples | at most 5 mV | 5.20, unmet | 8.99, unmet | 5.96, unmet | transistors |
-| Efficiency, -6 dBFS 100 kHz | at least 30 % | 60.0 | 64.9 | 50.1 | transistors |
+| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz | at least 64 dB | 66.8 | 65.4 | 65.7 | model, noise estimated from .noise |
+| MTPR, upstream multitone, 12 dB crest factor (stretch) | at least 55 dB | 64.6 | 63.7 | 64.3 | model |
+| In-band SQNDR at the line, -6 dBFS 34.5 kHz, one 2048-clock window | at least 64 dB | 63.7, unmet | 62.4, unmet | 62.2, unmet | transistors |
+| Line gain error against 2, -6 dBFS 100 kHz | within 1 dB | -0.29 | -0.25 | -0.34 | transistors |
+| Ripple rejection, 50 mV 138 kHz on VDDH, half-scale DC input | at least 40 dB | 49.6 | 37.2, unmet | 38.0, unmet | transistors |
+| Ripple rejection, same conditions over 16 windows | printed | 34.1 | 62.7 | 58.8 | model |
+| Offset after calibration, worst of four samples | at most 2 mV | 2.49, unmet | 4.65, unmet | 2.95, unmet | transistors |
+| Offset before calibration, worst of four samples | printed | 5.10 | 4.77 | 5.39 | transistors |
+| Line DC after calibration, worst of four samples | at most 5 mV | 4.88 | 8.68, unmet | 5.84, unmet | transistors |
+| Efficiency, -6 dBFS 100 kHz | at least 30 % | 62.0 | 66.8 | 58.0 | transistors |
 | 1.8 V domain power, -6 dBFS 100 kHz | at most 4 mW at tt | 1.20 | | | transistors |
-| Integrator headroom to either rail, 0 dBFS 100 kHz | at least 250 mV | 598 | 595 | 462 (400 with VDD at 1.71 V) | transistors |
+| Integrator headroom to either rail, 0 dBFS 100 kHz | at least 250 mV | 591 | 593 | 485 (437 with VDD at 1.71 V) | transistors |
 | Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.13 | transistors |
 | First integrator phase margin, differential and common mode | at least 45 degrees | 67.9, 68.9 | 71.6, 71.1 | 64.9, 66.9 | extracted layout |
 | Second integrator phase margin, differential and common mode | at least 45 degrees | 77.2, 75.4 | 81.0, 77.0 | 72.7, 72.7 | schematic |
-| Second integrator swing, model against transistors | at most 10 % | 8.7 | 4.3 | 16.3, unmet | model and transistors |
+| Second integrator swing, model against transistors | at most 10 % | 4.6 | 5.6 | 9.5 | model and transistors |
 | Calibration logic: bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic bench and Icarus reset test |
 | Calibration logic flow: violations, slack slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.659 ns, 0.200 ns | | | OpenROAD flow on sky130hd |
 
 The corners are tt (27 C, VDD 1.8 V, VDDH 3.3 V, typical passives), slow_cold (ss, -40 C, 1.71 V, 3.0 V, high passives) and fast_hot (ff, 85 C, 1.89 V, 3.6 V, low passives).
 
-The offset, line DC, in-band SQNDR at slow_cold and ripple rejection at tt are not met yet. The project's pending list keeps each with its best figure and reason. In short, the search is misled by the offsets of ota1 and ota2, which exceed the plan's block limits, and the ripple and slow_cold SQNDR are set by the quantization noise of a second-order one-bit loop at the band edge.
+The in-band SQNDR, the ripple rejection at slow_cold and fast_hot, the offset and the line DC at slow_cold and fast_hot are not met yet. The project's pending list keeps each with its best figure and reason. In short, the search is misled by the offsets of ota1 and ota2, which exceed the plan's block limits; the ripple is set by the quantization noise of a second-order one-bit loop at the band edge; and the transistor loop's SQNDR lies 2 to 4 dB below the model's, a loss that has not been found yet.
 
 ## Supply currents
 
 | Condition, tt | VDD current | VDDH current | Source |
 |---|---|---|---|
-| Run, -6 dBFS 100 kHz tone | 0.67 mA (1.20 mW) | 1.98 mA (6.52 mW) | transistors, tone bench at 0.501 V peak, `signoff sim` at tt through scripts/datasheet_runs.py |
-| EN low, clock running, both supplies up | 17.1 uA | 0.24 uA | transistors, power_sequence_vddh bench, `signoff sim` at tt on commit 4653565 |
+| Run, -6 dBFS 100 kHz tone | 0.67 mA (1.20 mW) | 1.92 mA (6.34 mW) | transistors, tone bench, sign-off run of commit 9a538e2 |
+| EN low, clock running, both supplies up | 17.1 uA | 0.24 uA | transistors, power_sequence_vddh bench, sign-off run of commit 9a538e2 (16.1 and 0.05 uA at slow_cold, 26.7 and 0.52 uA at fast_hot) |
 
 ## Plots
 
 ![Line spectrum at tt](line_spectrum.png)
 
-The line spectrum comes from `signoff sim signoff/karvane.toml sqndr --corner tt` (transistors, first integrator extracted).
+The line spectrum comes from the sqndr bench at tt in the sign-off run of commit 9a538e2 (transistors, first integrator extracted, SQNDR 63.7 dB).
 
 ![Efficiency and supply power against amplitude](efficiency_amplitude.png)
 
-Efficiency and supply power come from the tone bench at six amplitudes at tt (transistors, first integrator extracted, scripts/datasheet_runs.py). The 1.8 V domain draws 1.20 mW at every amplitude. The efficiency is 31.9 % at -12 dBFS and 79.1 % at 0 dBFS.
+Efficiency and supply power come from the tone bench at six amplitudes at tt (transistors, first integrator extracted, scripts/datasheet_runs.py), run before commit 9a538e2 with the 7 ns largest step that the loop benches used then; the sign-off tone run at -6 dBFS gives 62.0 % with the 1 ns step against 60.0 % with the 7 ns step. The 1.8 V domain draws 1.20 mW at every amplitude. The efficiency is 31.9 % at -12 dBFS and 79.1 % at 0 dBFS.
 
 ![SNDR against amplitude and excess delay](model_stability.png)
 
-SNDR against input amplitude and against the loop's excess delay comes from the loop model with the block figures of each corner (scripts/model_study.py, one record of 16,384 clocks per point, each a single draw that can move by about 1 dB). The loop overloads above +2 dBFS at tt and slow_cold and above +4 dBFS at fast_hot, where VDDH is highest, so full scale has 2 dB of room. Against excess delay the loop stays stable up to 0.7 of a clock, the longest tried, and the SNDR falls by about 1 dB for each 0.1 of a clock beyond 0.3. The measured delays are 0.13 of a clock at fast_hot to 0.25 at slow_cold.
+SNDR against input amplitude and against the loop's excess delay comes from the loop model with the block figures of each corner (scripts/model_study.py, one record of 16,384 clocks per point, each a single draw that can move by about 1 dB). The loop overloads above +2 dBFS at tt, above +1 dBFS at slow_cold and above +4 dBFS at fast_hot, where VDDH is highest, so full scale has 1 dB of room at the slow corner. Against excess delay the loop stays stable up to 0.7 of a clock, the longest tried, and the SNDR falls by about 1 dB for each 0.1 of a clock beyond 0.3. The measured delays are 0.13 of a clock at fast_hot to 0.25 at slow_cold.
 
 ![First integrator layout](integrator1_layout.png)
 

@@ -42,44 +42,48 @@ The noise is an estimate. ngspice has no periodic noise analysis and its devices
 
 ## Results
 
-The figures below come from `signoff sim signoff/karvane.toml model --corner CORNER` on commit 4653565, one run per corner, with the first integrator extracted in the block decks and in the transistor run. The noise seed is 1 and the offsets come from mismatch seeds 1 to 4 of the block decks, which draw other values than the whole-loop samples of the calibration bench because the netlists differ.
+The figures below come from the model bench in `signoff run signoff/karvane.toml --only spec` on commit 9a538e2, one run per corner, with the first integrator extracted in the block decks and in the transistor run. The noise seed is 1 and the offsets come from mismatch seeds 1 to 4 of the block decks, which draw other values than the whole-loop samples of the calibration bench because the netlists differ.
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
-| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz (dB) | 66.5 | 64.7 | 65.8 | sndr, at least 64 |
+| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz (dB) | 66.8 | 65.4 | 65.7 | sndr, at least 64 |
 | SNDR of the ideal loop with the same coefficients (dB) | 69.0 | 65.2 | 67.8 | printed |
-| MTPR, upstream multitone, 12 dB crest factor (dB) | 63.7 | 63.2 | 62.8 | mtpr, stretch, at least 55 |
-| Ripple rejection over 16 windows of the ripple bench (dB) | 32.4 | 44.7 | 56.7 | printed beside the transistors' 38.0, 44.4 and 48.4 |
-| Second integrator swing, model (V peak-to-peak) | 0.706 | 0.516 | 1.061 | |
-| Second integrator swing, transistors (V peak-to-peak) | 0.773 | 0.539 | 1.267 | |
-| Swing difference (%) | 8.7 | 4.3 | 16.3, unmet | model_agreement, at most 10 |
+| MTPR, upstream multitone, 12 dB crest factor (dB) | 64.6 | 63.7 | 64.3 | mtpr, stretch, at least 55 |
+| Ripple rejection over 16 windows of the ripple bench (dB) | 34.1 | 62.7 | 58.8 | printed beside the transistors' single window |
+| Second integrator swing, model, median of eight draws (V peak-to-peak) | 0.786 | 0.588 | 1.050 | |
+| Second integrator swing, transistors, 1 ns largest step (V peak-to-peak) | 0.751 | 0.557 | 1.161 | |
+| Swing difference (%) | 4.6 | 5.6 | 9.5 | model_agreement, at most 10 |
 | Untrimmed offset, worst of four seeds (mV) | 6.87 | 6.50 | 7.28 | printed |
 | Trimmed offset after the modelled search, worst of four seeds (mV) | 4.76 | 5.74 | 3.65 | printed |
+| ota1 own unity-gain frequency and output resistance | 60.4 MHz, 0.58 kohm | 62.0 MHz, 0.52 kohm | 60.7 MHz, 0.63 kohm | |
+| ota2 own unity-gain frequency and output resistance | 66.4 MHz, 1.44 kohm | 73.4 MHz, 1.36 kohm | 63.9 MHz, 1.53 kohm | |
 
-The sndr row holds at every corner, but slow_cold has less than 1 dB in hand. Over four draws at slow_cold (noise seeds 1 to 4, the tone's phase a quarter turn apart) the model gives 64.7, 64.4, 65.1 and 64.7 dB, and the ideal loop with the same coefficients gives 65.2 to 66.0 dB, so the margin is set by the loop's coefficients at the high-RC corner and not by the blocks.
+The sndr row holds at every corner with 1.4 dB in hand at slow_cold, where the ideal loop with the same coefficients gives 65.2 dB, so the margin is set by the loop's coefficients at the high-RC corner and not by the blocks. Before the amplifiers were taken from their own response (commit 43ad30c and earlier) the model gave 66.5, 64.7 and 65.8 dB, and four draws at slow_cold gave 64.4 to 65.1 dB.
 
 ### What each error costs at tt
 
-Each row adds one error to the row above it, starting from ideal amplifiers, comparator and bridge with the coefficients measured at tt. Every run is a separate draw (noise seed 1 to 4, tone phase a quarter turn apart), so a difference within about 1 dB is the spread of the draws. `python3 scripts/model_study.py` on the tt block figures gave:
+Each row adds one error to the row above it, starting from ideal amplifiers, comparator and bridge with the coefficients measured at tt. Every run is a separate draw (noise seed 1 to 4, tone phase a quarter turn apart), so a difference within about 1 dB is the spread of the draws. `python3 scripts/model_study.py` on the tt block figures of the sign-off run of commit 9a538e2 gave:
 
 | Loop | SNDR, median of four draws (dB) | Draws (dB) |
 |---|---|---|
 | Ideal blocks | 69.1 | 69.0, 69.1, 69.1, 68.4 |
-| Amplifier gain and bandwidth | 67.3 | 66.3, 67.9, 67.7, 66.9 |
-| Bridge delays and dead times | 67.4 | 67.7, 67.5, 66.8, 67.4 |
-| Switch on-resistance | 66.8 | 66.8, 66.7, 66.8, 67.6 |
-| Comparator hysteresis | 67.2 | 67.2, 66.6, 67.4, 67.3 |
-| Noise from .noise | 66.6 | 66.5, 66.6, 66.5, 67.0 |
+| Amplifier gain, bandwidth and output resistance | 67.6 | 67.5, 68.8, 67.7, 67.0 |
+| Bridge delays and dead times | 68.3 | 68.4, 68.1, 68.2, 68.4 |
+| Switch on-resistance | 67.1 | 67.5, 67.1, 66.9, 67.1 |
+| Comparator hysteresis | 67.4 | 67.9, 67.5, 67.3, 67.0 |
+| Noise from .noise | 66.8 | 66.8, 66.5, 66.7, 67.0 |
 
-The amplifiers' finite bandwidth (about 26 MHz) costs about 2 dB, the only error that stands out of the draws. The input-referred noise of the first integrator is 148 nV/√Hz at tt, above the plan's 100 nV/√Hz, mostly flicker noise of ota1's NMOS devices, yet it costs little because quantization noise dominates.
+No single error stands clearly out of the draws; together they cost about 2 dB against the ideal loop. The amplifiers (about 60 MHz of their own, behind 0.6 and 1.4 kohm) and the switches' on-resistance cost most, about 1 dB each. The input-referred noise of the first integrator is 148 nV/√Hz at tt, above the plan's 100 nV/√Hz, mostly flicker noise of ota1's NMOS devices, yet it costs little because quantization noise dominates.
 
 ### Ripple
 
-The ripple rejection in the model over 16 windows is 32.4 dB at tt, so the unmet ripple row at tt is not the luck of one window. Adding the errors one at a time to the tt loop gives 61.1 dB with ideal blocks, 58.5 dB with the amplifiers, 52.7 dB with the bridge timing and 34.1 dB once the switches' on-resistance is added, while the ideal loop with the on-resistance alone gives 49.4 dB. The on-resistance is equal in both bridge states, so it is not an imbalance that the ripple modulates. The likely reading, which has not been shown yet, is that the on-resistance and timing move the idle tones of the half-scale DC input onto the ripple's 138 kHz, where the loop has least gain. At slow_cold and fast_hot the same steps end at 44.7 and 56.7 dB.
+The ripple rejection in the model over 16 windows is 34.1 dB at tt, so the unmet ripple row at tt is not the luck of one window. With the first model (amplifiers from their loaded response) adding the errors one at a time to the tt loop gave 61.1 dB with ideal blocks, 58.5 dB with the amplifiers, 52.7 dB with the bridge timing and 34.1 dB once the switches' on-resistance was added, while the ideal loop with the on-resistance alone gave 49.4 dB. The on-resistance is equal in both bridge states, so it is not an imbalance that the ripple modulates. The likely reading, which has not been shown yet, is that the on-resistance and timing move the idle tones of the half-scale DC input onto the ripple's 138 kHz, where the loop has least gain. At slow_cold and fast_hot the model gives 62.7 and 58.8 dB.
 
 ### Agreement with the transistors
 
-The model misses the row at fast_hot. Sampled once per clock, the transistor and model swings agree: the rms of the second integrator output is 0.195 V in the transistors a tenth of a clock before each edge and 0.196 V in the model at each edge. The transistor waveform carries glitches of about 100 mV at each bridge edge, 6 to 11 ns after the clock, which the model's one-pole amplifiers without output impedance do not produce, and the peak-to-peak figure catches them. Adding 4 ns to the model's loop delay would match the peak-to-peak figure as well, but the measured lag of each integrator (2.5 to 3 ns at 2 to 8 MHz, from an AC run of both integrators at fast_hot made by hand and not kept in the project) is shorter than the model's, so no such delay is there to add. Modelling the amplifier's output impedance and the summing nodes' response to a bridge edge is the next step.
+The first model missed the row at fast_hot (16.3 %) for two reasons, each kept in a failure note. The transistor run then used the loop benches' 7 ns largest step, under which the comparator's latch flipped at some bridge edges at fast_hot and the loop lost those decisions; and the model took each amplifier from its response with the integrating capacitor held at its far end, which rounded every corner of the second integrator's output and left out the step that each bridge edge puts on it through the amplifier's output resistance. With a 1 ns step in the transistor run and the amplifiers' own response behind their output resistance in the model, the row holds at every corner.
+
+The peak-to-peak swing of a 354-clock window is a wide statistic, on both sides. The model gives the median of eight noise seeds, which spread over 1.01 to 1.06 V at fast_hot. The transistor run is one draw: three runs of the same fast_hot deck that differ only in the nodes they save or in the integration method gave 1.110 V and 1.161 V (trapezoidal, 1 ns step) and 1.058 V (Gear), so against the model's 1.050 V the difference is 0.8 to 9.5 % depending on the draw, and the 9.5 % of the sign-off run is the highest of the three. Other measures of the same waveforms agree more closely: the rms of the second integrator output at the clock edges is 0.132 against 0.130 V at tt, 0.096 against 0.090 V at slow_cold and 0.187 against 0.191 V at fast_hot, and the span between the 0.5th and 99.5th percentiles is 0.649 against 0.631 V, 0.490 against 0.493 V and 0.914 against 0.929 V (model medians of four seeds against the 1 ns scratch runs, made by hand from the sign-off decks and not kept in the project).
 
 ### Offset budget
 

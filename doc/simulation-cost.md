@@ -83,3 +83,17 @@ The CPU figures were taken with about twice as many simulations as cores on the 
 Both tighter settings read lower than the sign-off settings at the same phase, Gear by 1.3 dB and the 1 ns step by 3.3 dB, and the Gear runs at two phases agree within 0.1 dB where the sign-off runs at two phases differ by 4.7 dB. The tighter settings therefore give a lower and steadier figure, near 64 to 66 dB at tt, and the sign-off settings read about 2 to 3 dB high. The time step matters more than the Newton tolerance. With a 7 ns largest step, the steps across a bridge edge or a comparator regeneration are set by the truncation error alone and can be placed late, so some decisions and some edge charges come out slightly wrong, which adds noise that the loop does not fully shape. The failure note on comparator decisions under trapezoidal integration shows such a wrong decision on the switching path alone. Which of the two, the comparator or the bridge edges into the feedback resistors, carries most of it has not been separated.
 
 These are one or two draws per setting. They show that the sqndr rows at the sign-off settings do not carry a margin that covers the difference to the tighter settings, and at typical the rows may be met partly by the simulator's error. signoff/pending lists the difference and the runs that are missing.
+
+## Largest step of 1 ns
+
+A count of reverted comparator decisions in the tone stimulus (the failure note on comparator decisions under trapezoidal integration) found 28 in 354 clocks at fast_hot with the 7 ns largest step, and none with a 1 ns step or with Gear. Since commit 9a538e2 every bench that runs the loop sets a 1 ns largest step, which is the setting called "1 ns largest step" in the table above. It did not cost more: the 7 ns step let the simulator try long steps across bridge edges and reject many of them, and the 1 ns step accepts more points but rejects fewer. `python3 scripts/study.py cost build/signoff_spec/spec` on the sign-off run of commit 9a538e2 (`signoff run signoff/karvane.toml --only spec` in the working tree, eight simulations at a time on 8 cores, with six study simulations also running for its first 15 minutes) gave:
+
+| Bench | tt CPU s (per clock) | slow_cold CPU s (per clock) | fast_hot CPU s (per clock) | Accepted points per clock |
+|---|---|---|---|---|
+| sqndr, 2198 clocks | 2638 (1.20) | 3192 (1.45) | 2801 (1.27) | 92 to 104 |
+| ripple, 2168 clocks | 2638 (1.22) | 3070 (1.42) | 2604 (1.20) | 89 to 101 |
+| calibration, 910 clocks, worst of four samples | 1128 (1.24) | 1356 (1.49) | 986 (1.08) | 100 to 120 |
+| tone, 474 clocks | 372 (0.79) | 459 (0.97) | 395 (0.83) | 92 to 105 |
+| fullscale, 474 clocks | 364 (0.77) | 462 (0.97) | 408 (0.86) | 91 to 102 |
+
+The spec check took 4,781 s. Its critical path is still one sqndr or ripple record, now at about 3,200 CPU seconds at slow_cold, so the 30 minutes aimed at are not reached, and signoff/pending keeps the row. The sqndr figure at tt and phase 0 under the new setting is 63.7 dB, the figure that the 1 ns study run gave above.

@@ -6,18 +6,20 @@ A starting phase is set by delaying the loop clock by whole clocks (`--at tclock
 
 ## Transistor runs
 
-| Bench and corner | Netlist | Phase 0 | Phase 1 | Phase 2 | Phase 3 | Median | Row |
-|---|---|---|---|---|---|---|---|
-| sqndr at tt, sqndr_db | first integrator extracted | 67.0 | 71.7 | timed out | timed out | | at least 64 |
-| ripple at tt, rejection_db | schematic | 44.0 | 35.7, miss | 41.0 | 38.2, miss | 39.6, miss | at least 40 |
-| ripple at tt, floor_db | schematic | 44.5 | 42.8 | 37.5 | 42.3 | | |
-| ripple at tt, rejection_db | first integrator extracted | 38.0, miss | not run | not run | not run | | at least 40 |
-| sqndr at slow_cold | first integrator extracted | 63.4, miss | not run | not run | not run | | at least 64 |
-| ripple at slow_cold | first integrator extracted | 44.4 | timed out | stopped | stopped | | at least 40 |
+The four phases were run with the first integrator extracted and with the 7 ns largest step that the loop benches used until the failure note on comparator decisions under trapezoidal integration moved them to 1 ns. At tt and slow_cold that note found no lost decision with the 7 ns step in a 354-clock record, so these tables show the spread of one window at those corners; they are not the sign-off figures of the present settings, which come from the sign-off run (phase 0) and are printed in the README.
 
-The sqndr runs at tt were made with `signoff sim signoff/karvane.toml sqndr --corner tt --at tclock=...` (folder build/study/runs/sqndr_tt), and the ripple runs at tt in the same way before the drawn cells were put into the configuration (build/study/runs/ripple_tt). Phase 0 is the sign-off run itself, and the extracted phase-0 figures at tt and slow_cold come from the sign-off run of a fresh clone of commit e03797b (`bash .ci/run`). The runs marked as timed out passed the bench's 60-minute limit, because the machine carried about twice as many simulations as cores at the time, and the slow_cold runs were stopped to leave time for the sign-off run. The missing windows are listed in signoff/pending.
+| Bench and corner, 7 ns largest step | Phase 0 | Phase 1 | Phase 2 | Phase 3 | Median | Row |
+|---|---|---|---|---|---|---|
+| sqndr at tt, sqndr_db | 67.0 | 71.7 | 70.1 | 67.9 | 69.0 | at least 64 |
+| sqndr at slow_cold, sqndr_db | 63.4, miss | 64.2 | 65.5 | 67.9 | 64.9 | at least 64 |
+| ripple at tt, rejection_db | 38.0, miss | 39.3, miss | 46.2 | 37.8, miss | 38.6, miss | at least 40 |
+| ripple at tt, floor_db | 44.9 | 43.9 | 47.9 | 43.4 | | |
+| ripple at slow_cold, rejection_db | 44.4 | 41.4 | 41.8 | 43.5 | 42.6 | at least 40 |
+| ripple at slow_cold, floor_db | 42.5 | 44.1 | 45.6 | 32.8 | | |
 
-Two of the four ripple windows at tt miss the row on the schematic, and their median is 0.4 dB below it. With the first integrator extracted, the phase-0 window at tt reads 38.0 dB and misses too, and the sqndr window at slow_cold reads 63.4 dB and misses. Both rows are therefore unmet in sign-off and listed in signoff/pending, and the supply ripple note explains the ripple figure.
+Phase 0 is the sign-off run of a fresh clone of commit b0d9ef2 (`bash .ci/run`, the same circuits and settings). Phases 1 to 3 were run on commit 43ad30c with `signoff sim signoff/karvane.toml BENCH --corner CORNER --at tclock=... -j 1` (folders build/study/runs/BENCH_CORNER_pN), six at a time on 8 cores, except the sqndr phase 1 at tt, which comes from the earlier study of the same circuits. An earlier table on the schematic at tt gave ripple windows of 44.0, 35.7, 41.0 and 38.2 dB.
+
+The sqndr median at slow_cold clears the row by 0.9 dB, not by the 3 dB asked for, and the ripple median at tt misses it by 1.4 dB; slow_cold's ripple median clears it by 2.6 dB. With the 7 ns step the sqndr spread over four phases is 4.7 dB at tt and 4.5 dB at slow_cold, so one window decides little. At the present 1 ns step only phase 0 has been run (the sign-off run); the other phases are listed in signoff/pending.
 
 ## Ideal loop model
 
