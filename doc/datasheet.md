@@ -81,7 +81,7 @@ Every figure below names its run and its source: the transistors with the first 
 
 The corners are tt (27 C, VDD 1.8 V, VDDH 3.3 V, typical passives), slow_cold (ss, -40 C, 1.71 V, 3.0 V, high passives) and fast_hot (ff, 85 C, 1.89 V, 3.6 V, low passives).
 
-The in-band SQNDR, the ripple rejection at slow_cold and fast_hot, the offset and the line DC at slow_cold and fast_hot are not met yet. The project's pending list keeps each with its best figure and reason. In short, the search is misled by the offsets of ota1 and ota2, which exceed the plan's block limits; the ripple is set by the quantization noise of a second-order one-bit loop at the band edge; and the transistor loop's SQNDR lies 2 to 4 dB below the model's, a loss that has not been found yet.
+The in-band SQNDR, the ripple rejection at slow_cold and fast_hot, the offset and the line DC at slow_cold and fast_hot are not met yet. The project's pending list keeps each with its best figure and reason. In short, the search is misled by the offsets of ota1 and ota2, which exceed the plan's block limits; the ripple is set by the quantization noise of a second-order one-bit loop at the band edge; and the three transistor SQNDR windows lie in the low part of the spread that the model's own 2048-clock windows show, so the transistor loop may lose 2 to 3 dB that the model does not hold, which has not been decided yet.
 
 ## Supply currents
 

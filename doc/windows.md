@@ -32,3 +32,16 @@ The loop model (karvane/model.py, ideal amplifiers, comparator and bridge, the p
 | fast_hot | 65.9 | 53.6 | 44.3 | 84.6 |
 
 Even the ideal loop leaves the slow_cold SQNDR median only 0.6 dB above the 64 dB row, and no coefficient set of the resonator and the second feedback resistor raised the worst corner by more than the window spread (about ±2 dB) in a scan of 30 sets. The 3 dB margin on the median is therefore out of reach for a second-order one-bit loop at an oversampling ratio of 64 over the specification's RC range, and the shortfall is listed in signoff/pending.
+
+## Loop model with the block figures
+
+With the block figures of the sign-off run of commit 9a538e2 and no noise, the loop model gives these SQNDR figures for eight 2048-clock windows of the sqndr bench's own stimulus (the 34.5 kHz tone at -6 dBFS, 150 clocks to settle, a different tone phase and seed for each window), from a run by hand with the model bench's functions that is not kept as a script:
+
+| Corner | Windows (dB) | Median | Transistor window at the 1 ns step |
+|---|---|---|---|
+| tt | 63.1, 64.6, 65.7, 67.2, 69.6, 68.2, 69.1, 61.9 | 66.5 | 63.7 |
+| slow_cold | 67.3, 64.8, 65.9, 66.2, 64.3, 66.5, 65.8, 61.5 | 65.9 | 62.4 |
+| fast_hot | 63.8, 67.1, 69.0, 67.2, 64.5, 66.0, 67.1, 67.9 | 67.1 | 62.2 |
+
+A single window spreads over about 6 dB. Each transistor window lies in the low part of the model's spread, at fast_hot below all eight, so the transistor loop may lose 2 to 3 dB that the model does not hold; more transistor windows at the 1 ns step would decide it.
+
