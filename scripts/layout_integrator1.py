@@ -483,16 +483,29 @@ def integrator1_network(devices):
                                 {"p": ("FBP", "SUMP", 4), "n": ("FBN", "SUMN", 4)}),
                       Resistors(devices, 1, 30.2, ["g"] * 2, {"g": ("IB", "GREF", 2)})], gap=1.0)
 
-    # Trim units, point-symmetric over two rows; the centre pair is bit 0 and a dummy
+    # Trim units, point-symmetric over two rows; the centre pair is bit 0 and a dummy.
+    # The reference is 40 units of the bit units' geometry, one between each two bit units and
+    # two at each row end and at the row centre, so that it shares the bits' centroid and
+    # their narrow-width threshold shift.
     first = [4, 3, 4, 2, 4, 3, 4, 1, 0, 4, 3, 4, 2, 4, 3, 4]
     second = [None if bit == 0 else bit for bit in reversed(first)]
     for bits in (first, second):
-        unit = lambda bit: (nmos(devices, 1, 4, 1, "VSS", "VSS", "VSS") if bit is None
-                            else nmos(devices, 1, 4, 1, f"D{bit}", "GREF", "VSS"))
-        reference = lambda: nmos(devices, 10, 4, 1, "IB", "IB", "VSS")
-        dummy = lambda: nmos(devices, 1, 4, 1, "VSS", "VSS", "VSS")
-        block.row("nmos", [dummy(), reference()] + [unit(bit) for bit in bits]
-                  + [reference(), dummy()])
+        slots = ["reference"] * 2
+        for index, bit in enumerate(bits[:-1]):
+            slots += [bit] + ["reference"] * (2 if index == len(bits) // 2 - 1 else 1)
+        slots += [bits[-1]] + ["reference"] * 2
+
+        # Fill the slots, a dummy at each row end
+        unit = lambda net, gate: nmos(devices, 1, 4, 1, net, gate, "VSS")
+        items = [unit("VSS", "VSS")]
+        for slot in slots:
+            if slot == "reference":
+                items.append(unit("IB", "IB"))
+            elif slot is None:
+                items.append(unit("VSS", "VSS"))
+            else:
+                items.append(unit(f"D{slot}", "GREF"))
+        block.row("nmos", items + [unit("VSS", "VSS")])
 
     # Half-LSB unit, bit and sign steering
     steering = [nmos(devices, 1, 8, 1, "DH", "GREF", "VSS")]

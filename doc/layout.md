@@ -18,7 +18,7 @@ Every cell is a stack of rows, with a wiring channel under each row. In a transi
 |---|---|
 | ota1 | Miller capacitors, resistors (XRZEROP/N, XRCASCODE), input pair in two rows, NMOS bias, sinks and output drivers, PMOS sources, cascodes, bias and loads |
 | cmfb1 | Sense and reference capacitors, sense and divider resistors, XMSENSE/XMREFERENCE in two rows, NMOS bias, tail and CMC diode, PMOS loads and mirror |
-| integrator1_network | C1 in two rows, Rin, Rfb1 and the gate filter resistor, trim units in two rows, half-LSB unit with bit and sign steering, NMOS inverters and reset switches, PMOS inverters and reset switches |
+| integrator1_network | C1 in two rows, Rin, Rfb1 and the gate filter resistor, trim bit and reference units in two rows, half-LSB unit with bit and sign steering, NMOS inverters and reset switches, PMOS inverters and reset switches |
 
 ## Matching structures
 
@@ -29,26 +29,26 @@ Every cell is a stack of rows, with a wiring channel under each row. In a transi
 | Rin (XRINP/XRINN) | Two straight segments of 28.65 um per side, interleaved P N P N, a dummy segment at each end |
 | Rfb1 (XRFBP/XRFBN) | Four straight segments of 30.5 um per side, interleaved, a dummy segment at each end |
 | C1 (XC1P0..3, XC1N0..3) | Eight 51.4 um units in two rows, P N N P above N P P N |
-| Trim units (XMU0..XMU4) | 31 units of w = 1 um, l = 4 um in two rows of 16 slots, placed point-symmetric about the array centre |
-| Trim reference (XMREF) | Four units of w = 10 um, l = 4 um, one at each end of each unit row |
+| Trim bits (XMU0, XMU1_0..XMU4_15) | 31 units of w = 1 um, l = 4 um in two rows of 16 bit slots, placed point-symmetric about the array centre |
+| Trim reference (XMREF0..XMREF39) | 40 units of the same w = 1 um, l = 4 um, 20 in each row between the bit units, mirrored about the row centre |
 
 All resistors are w = 1 um segments of res_high_po in the network, and segments of one resistor are joined at alternate ends in metal, so LVS merges them into the schematic's device. The segments of the sense and divider resistors of cmfb1 and the XRZEROP/XRZERON pair of ota1 are interleaved in the same way. The dummy segments and dummy transistors are tied to VSS.
 
-In the trim array each bit occupies pairs of slots mirrored through the centre: bit 4 eight pairs, bit 3 four, bit 2 two and bit 1 one. The centre pair holds bit 0 and the only dummy inside the array. XMUH (w = 1 um, l = 8 um) is a single device in the steering row.
+In the trim array each bit occupies pairs of slots mirrored through the centre: bit 4 eight pairs, bit 3 four, bit 2 two and bit 1 one. The centre pair holds bit 0 and the only dummy inside the array. A reference unit stands between every two neighbouring bit units, and two stand at each row end and at the row centre, so the reference is mirrored about the centre of each row and shares the bits' centroid. A dummy unit closes each row end. Because the reference and the bits are the same 1 um unit, the narrow-width threshold shift of so narrow a device is common to both and drops out of the mirror ratio (see the failure note on the trim LSB). XMUH (w = 1 um, l = 8 um) is a single device in the steering row.
 
 ## Sign-off figures
 
-The figures below come from `signoff run signoff/integrator.toml`, which ended SIGNOFF PASS with zero DRC errors in the KLayout deck and in Magic's full rules and an LVS match for all three cells. The phase margins are simulated on the netlists extracted from the layout (capacitance only), in the int1_loop bench with the rest of the loop as schematics.
+The figures below come from `signoff run` on a copy of signoff/integrator.toml that reads the layout from a separate build folder (`make layout BUILD=...`), with the trim reference drawn in units. It ended SIGNOFF PASS with zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match for all three cells and the planted Rfb1 segment fault caught by LVS. The phase margins are simulated on the netlists extracted from the layout (capacitance only), in the int1_loop bench with the rest of the loop as schematics.
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
 | ota1 | 54.9 x 163.3 | 8968 | 643 |
 | cmfb1 | 67.1 x 173.3 | 11628 | 315 |
-| integrator1_network | 224.2 x 302.0 | 67710 | 3632 |
+| integrator1_network | 224.2 x 282.2 | 63270 | 3896 |
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| First integrator differential phase margin (int1_pm) | at least 45 degrees | 67.9 | 71.6 | 64.9 |
+| First integrator differential phase margin (int1_pm) | at least 45 degrees | 68.0 | 71.7 | 65.0 |
 | Common-mode phase margin, printed by the same bench | | 68.9 | 71.1 | 66.9 |
 
 About 1.9 pF of the network's wiring capacitance lies between the plates of C1, about 4.6% of C1 on each side. The extracted netlist holds about 0.09 fF/um2 between the plates of every MIM capacitor on top of the device itself, which matches the metal4-to-metal3 overlap capacitance of Magic's extraction rules, and the Miller capacitors of ota1 carry the same share.
@@ -59,7 +59,7 @@ The extracted netlists hold more devices than the schematics, because each finge
 |---|---|---|---|---|
 | ota1 | 42 (19) | 10 (3) | 2 (2) | 4 transistors, 4 resistors |
 | cmfb1 | 14 (8) | 24 (4) | 3 (3) | 4 transistors, 4 resistors |
-| integrator1_network | 79 (43) | 20 (5) | 8 (8) | 5 transistors, 6 resistors |
+| integrator1_network | 115 (108) | 20 (5) | 8 (8) | 5 transistors, 6 resistors |
 
 ## Resistor values after extraction
 
