@@ -5,6 +5,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -259,9 +260,11 @@ def offset_budget(loop, figures, seeds):
     terms = {name: [] for name in ("ota1", "ota2", "comparator", "rfb1_mismatch", "force_mismatch")}
     untrimmed, trimmed = [], []
     for seed in seeds:
+        # The block decks give an amplifier's offset as the input that would make its own
+        # output imbalance, which is minus the summing-node voltage that the model holds.
         offsets = model.Offsets(
-            ota1=_required(figures, f"ota1_offset_{seed}"),
-            ota2=_required(figures, f"ota2_offset_{seed}"),
+            ota1=-_required(figures, f"ota1_offset_{seed}"),
+            ota2=-_required(figures, f"ota2_offset_{seed}"),
             comparator=_required(figures, f"comparator_offset_{seed}"),
             rfb1_mismatch=_required(figures, f"rfb1_mismatch_{seed}"),
             force_mismatch=_required(figures, f"force_mismatch_{seed}"),
@@ -293,6 +296,14 @@ def main(arguments=None):
     folder = Path(options.out).resolve()
     vdd, vddh = float(os.environ.get("SIGNOFF_VDD", "1.8")), float(os.environ.get("SIGNOFF_VDDH", "3.3"))
 
+    # Start the transistor run beside the block decks and the model, which do not need it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor = pool.submit(transistor_swing_pp, folder, header, netlist)
+        status = model_figures(options, folder, header, netlist, vdd, vddh, transistor)
+    return status
+
+
+def model_figures(options, folder, header, netlist, vdd, vddh, transistor):
     try:
         # Block figures of this corner
         print(f"model bench: block decks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", flush=True)
@@ -321,7 +332,7 @@ def main(arguments=None):
 
         # Agreement with the transistors
         model_swing = int2_swing_pp(loop, options.seed)
-        transistor_swing = transistor_swing_pp(folder, header, netlist)
+        transistor_swing = transistor.result()
         report("int2_swing_pp_v", model_swing)
         report("transistor_int2_swing_pp_v", transistor_swing)
         report("int2_swing_error_pct", 100 * abs(model_swing - transistor_swing) / transistor_swing)
