@@ -10,14 +10,17 @@ Rvdd vddsrc VDD 0.2
 Vvddh vddhsrc 0 {vddh}
 Rvddh vddhsrc VDDH 0.2
 
-* CAL rises from closed-loop operation after 330 clocks
-.param tcal=18.68207u
+* CAL rises after 283 clocks
+* The loop closes 12.5 clocks after EN, and the untrimmed window starts 16 clocks later
+* and ends one clock before SHORT, which follows CAL by 2.5 clocks.
+.param tcal=16.02129u
 
-* Whole run of 910 clocks
+* Whole run of 820 clocks, ending half a clock after the trimmed window
 .save v(OUTP) v(OUTN) v(LINEP) v(LINEN) v(SHORT) v(DONE) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(SIGN)
+.save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 * Largest step 1 ns: with the 7 ns default the trapezoidal method can flip the
 * comparator's latch at a bridge edge, a decision that the circuit does not make
-.tran 7.07654n 51.51721u 0 1n
+.tran 7.07654n 46.42210u 0 1n
 
 .control
 set num_threads=1
@@ -35,7 +38,11 @@ let trim2 = v(TRIM2)
 let trim1 = v(TRIM1)
 let trim0 = v(TRIM0)
 let sign = v(SIGN)
+let out1p = v(xdut.out1p)
+let out1n = v(xdut.out1n)
+let out2p = v(xdut.out2p)
+let out2n = v(xdut.out2n)
 set wr_singlescale
 set wr_vecnames
-wrdata calibration_nodes.txt outp outn linep linen short done trim4 trim3 trim2 trim1 trim0 sign
+wrdata calibration_nodes.txt outp outn linep linen short done trim4 trim3 trim2 trim1 trim0 sign out1p out1n out2p out2n
 .endc

@@ -57,7 +57,7 @@ VALUE_PATTERN = re.compile(r"(?m)^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$
 
 NETWORK_KEYS = [f"{name}_{side}" for name in ("rin", "rfb1", "c1", "r2", "rfb2", "c2", "rres") for side in "pn"]
 KEYS = NETWORK_KEYS + [
-    "trim_lsb_a",
+    "trim_lsb_a", "trim_round_a",
     "ota1_gain", "ota1_ugf_hz", "ota1_pole_hz", "ota1_loaded_ugf_hz", "ota1_ro",
     "ota2_gain", "ota2_ugf_hz", "ota2_pole_hz", "ota2_loaded_ugf_hz", "ota2_ro",
     "delay_p_rise", "delay_p_fall", "delay_n_rise", "delay_n_fall",
@@ -423,9 +423,13 @@ def network_steps(point, vdd):
     lines += [f"alter Vout2n dc = {output:.9g}", f"alter Vout2p dc = {output:.9g}"]
 
     # Trim range with SIGN high, which sinks the current from the P summing node
-    lines += ["op", "let trim_zero = i(vsum1p)", "print trim_zero",
+    lines += ["op", "let trim_zero = i(vsum1p)", "let trim_zero_n = i(vsum1n)", "print trim_zero", "print trim_zero_n",
               f"alter Vtrim dc = {vdd:.9g}", "op", "let trim_full = i(vsum1p)", "print trim_full",
               "alter Vtrim dc = 0"]
+
+    # Round unit alone, which SIGN high steers to the N summing node
+    lines += [f"alter Vround dc = {vdd:.9g}", "op", "let trim_round_p = i(vsum1p)", "let trim_round_n = i(vsum1n)",
+              "print trim_round_p", "print trim_round_n", "alter Vround dc = 0"]
 
     # Capacitances from the antiphase output drive
     lines += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
@@ -518,7 +522,21 @@ def network_figures(values, deck):
     if lsb <= 0:
         raise MeasurementError("the trim DAC does not sink current from the P summing node")
     figures["trim_lsb_a"] = lsb
+    figures["trim_round_a"] = round_unit_current(*(printed(values, name, deck) for name in
+                                                   ("trim_zero", "trim_zero_n", "trim_round_p", "trim_round_n")))
     return figures
+
+
+def round_unit_current(zero_p, zero_n, round_p, round_n):
+    """Current of the round unit from the summing-node currents with it off and on, SIGN high.
+
+    The unit opposes the bits, so with SIGN high it adds to the differential current of the
+    P side over the N side.
+    """
+    current = (round_p - round_n) - (zero_p - zero_n)
+    if not np.isfinite(current) or current <= 0:
+        raise MeasurementError("the round unit does not act against the bits")
+    return float(current)
 
 
 def amplifier_figures(folder, loads):

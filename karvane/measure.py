@@ -90,6 +90,17 @@ def time_mean(time, value, start=None, stop=None):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
+def values_at(time, value, moments):
+    """A record's values at given moments, interpolated between its samples."""
+    time, value = _record(time, value, least=2, uniform=False)
+    moments = np.atleast_1d(np.asarray(moments, dtype=float))
+    if moments.size == 0 or not np.all(np.isfinite(moments)):
+        raise MeasurementError("no finite moment given")
+    if moments.min() < time[0] or moments.max() > time[-1]:
+        raise MeasurementError("a moment lies outside the record")
+    return np.interp(moments, time, value)
+
+
 def average_power(time, voltage, current):
     """Mean of voltage times current over the record, trapezoidal."""
     time, voltage = _record(time, voltage, uniform=False)

@@ -342,7 +342,13 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
 
 @dataclass(frozen=True)
 class Offsets:
-    """Input-referred offsets of the blocks, in volts, and the FORCE leg mismatch in seconds."""
+    """Input-referred offsets of the blocks, in volts, and the FORCE leg mismatch in seconds.
+
+    An amplifier's offset is the summing-node voltage at which its output is balanced, so in
+    reset its follower output reads minus the offset. The comparator decides on v2 plus its
+    offset. rfb1_mismatch is (Rfb1 of the P side - that of the N side) over their mean, and
+    force_mismatch is the P leg's high time less the N leg's in FORCE.
+    """
 
     ota1: float = 0.0
     ota2: float = 0.0
@@ -359,7 +365,9 @@ def _offset_system(loop, offsets, trim_current, bridge_common_mode, summing_comm
     sides turn the gap between the bridge and summing node common modes into a current.
     """
     rin = loop.rin + DAC_SOURCE_OHMS
-    mismatch_current = (bridge_common_mode - summing_common_mode) * offsets.rfb1_mismatch / loop.rfb1
+    # The P summing node takes its Rfb1 current from OUTN, so a longer P side brings less of the
+    # common-mode current and pulls the differential current down.
+    mismatch_current = -(bridge_common_mode - summing_common_mode) * offsets.rfb1_mismatch / loop.rfb1
     a = np.array([[0.0, -1 / (loop.rres * loop.c1)], [1 / (loop.r2 * loop.c2), 0.0]])
     c = np.array([
         (-offsets.ota1 * (1 / rin + 1 / loop.rfb1 + 1 / loop.rres) + mismatch_current + trim_current) / loop.c1,
@@ -383,53 +391,120 @@ def closed_loop_offset(loop, offsets, trim_current=0.0, bridge_common_mode=None,
     return mean * (loop.rin + DAC_SOURCE_OHMS) / loop.rfb1
 
 
-def _search_sensed(loop, offsets, trim_current, integrate_clocks, summing_common_mode):
-    """The comparator's input at the end of one search step: v2 plus the comparator offset.
+@dataclass(frozen=True)
+class Search:
+    """How the logic runs each search step, and what the circuit adds at the releases.
+
+    The second integrator may be released int2_hold_clocks after the first, with the decision
+    still integrate_clocks after the first release. C1 during the search is c1_share of the
+    loop's own. round_share is the round unit in LSB. release holds the steps of v1 and v2 at
+    their releases, in volts, and currents the currents that the search alone adds into the
+    two summing nodes, in amperes.
+    """
+
+    integrate_clocks: float = 32
+    int2_hold_clocks: float = 0
+    c1_share: float = 1.0
+    round_share: float = 0.5
+    release: tuple = (0.0, 0.0)
+    currents: tuple = (0.0, 0.0)
+
+
+def search_trajectory(loop, offsets, trim_current, search=Search(), summing_common_mode=1.15):
+    """v1 and v2 at each half clock of one search step, from the first release to the decision.
 
     The step starts from reset (capacitors shorted, outputs one offset below zero) and
     integrates in FORCE, where the legs' pulse-width mismatch leaves a mean bridge voltage.
+    While the second integrator is held, its output stays at its reset value. The logic
+    releases on one clock edge and the comparator decides on an edge of the other sense, so
+    the integration and the hold are whole numbers of half clocks.
     """
+    count, hold = 2 * search.integrate_clocks, 2 * search.int2_hold_clocks
+    if count != int(count) or hold != int(hold):
+        raise ValueError("integration and hold must be whole numbers of half clocks")
+    if not 0 <= hold < count:
+        raise ValueError("the second integrator must be released before the decision")
+    search_loop = replace(loop, c1=loop.c1 * search.c1_share)
     forced_bridge = loop.vddh * offsets.force_mismatch / CLOCK_S
-    a, c, bridge = _offset_system(loop, offsets, trim_current, loop.vddh / 2, summing_common_mode)
-    transition, gain = discretize(a, (c + bridge * forced_bridge)[:, None], integrate_clocks * CLOCK_S)
-    return (transition @ np.array([-offsets.ota1, -offsets.ota2]) + gain[:, 0])[1] + offsets.comparator
+    a, c, bridge = _offset_system(search_loop, offsets, trim_current, loop.vddh / 2, summing_common_mode)
+    extra = np.array(search.currents) / np.array([search_loop.c1, loop.c2])
+    drive = (c + bridge * forced_bridge + extra)[:, None]
+    running = discretize(a, drive, CLOCK_S / 2)
+    held_a, held_drive = a.copy(), drive.copy()
+    held_a[1] = 0.0
+    held_drive[1] = 0.0
+    held = discretize(held_a, held_drive, CLOCK_S / 2)
+
+    # Release the first integrator, then the second after its hold
+    state = np.array([-offsets.ota1 + search.release[0], -offsets.ota2])
+    if hold == 0:
+        state[1] += search.release[1]
+    states = [state]
+    for step in range(1, int(count) + 1):
+        transition, gain = held if step <= hold else running
+        state = transition @ state + gain[:, 0]
+        if step == hold:
+            state[1] += search.release[1]
+        states.append(state)
+    return np.array(states)
 
 
-def calibration_search(loop, offsets, lsb_current, integrate_clocks=32, bits=5, summing_common_mode=1.15):
+def _search_sensed(loop, offsets, trim_current, search, summing_common_mode):
+    """The comparator's input at the end of one search step: v2 plus the comparator offset."""
+    return search_trajectory(loop, offsets, trim_current, search, summing_common_mode)[-1, 1] + offsets.comparator
+
+
+def calibration_search(loop, offsets, lsb_current, search=Search(), bits=5, summing_common_mode=1.15):
     """The logic's search in FORCE with the input shorted: sign, then magnitude bits from the MSB.
 
-    The sign step runs with no trim at all. Each magnitude step runs with the DAC half an LSB
-    short of the trial code. A positive comparator output sets the sign bit, which steers
+    The sign step runs with no trim at all. Each magnitude step runs with the DAC short of the
+    trial code by the round unit. A positive comparator output sets the sign bit, which steers
     the trim current negative. Returns the signed code.
     """
     def decide(trim_current):
-        return _search_sensed(loop, offsets, trim_current, integrate_clocks, summing_common_mode) > 0
+        return _search_sensed(loop, offsets, trim_current, search, summing_common_mode) > 0
 
     sign = decide(0.0)
     polarity = -1.0 if sign else 1.0
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if decide(polarity * (trial - 0.5) * lsb_current) == sign:
+        if decide(polarity * (trial - search.round_share) * lsb_current) == sign:
             code = trial
     return -code if sign else code
 
 
-def trimmed_offset(loop, offsets, lsb_current, integrate_clocks=32, summing_common_mode=1.15):
+def trimmed_offset(loop, offsets, lsb_current, search=Search(), summing_common_mode=1.15):
     """Closed-loop input-referred offset once the searched code is applied without the round shift."""
-    code = calibration_search(loop, offsets, lsb_current, integrate_clocks=integrate_clocks,
-                              summing_common_mode=summing_common_mode)
+    code = calibration_search(loop, offsets, lsb_current, search=search, summing_common_mode=summing_common_mode)
     return code, closed_loop_offset(loop, offsets, code * lsb_current, summing_common_mode=summing_common_mode)
 
 
-def search_residual(loop, offsets, integrate_clocks=32, summing_common_mode=1.15):
+def refined_offset(loop, offsets, lsb_current, search=Search(), summing_common_mode=1.15, resolution=0.0):
+    """Closed-loop offset after the search and a comparison with one neighbouring code.
+
+    The sign of the closed-loop offset at the searched code picks the neighbour, and the code
+    whose closed-loop offset is smaller in magnitude is kept. A resolution other than zero
+    counts the neighbour as better only when it wins by more than that.
+    """
+    code, offset = trimmed_offset(loop, offsets, lsb_current, search, summing_common_mode)
+    neighbour = code - int(np.sign(offset))
+    if neighbour == code or abs(neighbour) > 31:
+        return code, offset
+    other = closed_loop_offset(loop, offsets, neighbour * lsb_current, summing_common_mode=summing_common_mode)
+    if abs(other) + resolution < abs(offset):
+        return neighbour, other
+    return code, offset
+
+
+def search_residual(loop, offsets, search=Search(), summing_common_mode=1.15):
     """Closed-loop offset left by a trim current that exactly nulls the search's comparator input.
 
     This is the search error of the given offsets before rounding, the residual of the plan's
     offset budget for each term taken alone.
     """
     def sensed(trim_current):
-        return _search_sensed(loop, offsets, trim_current, integrate_clocks, summing_common_mode)
+        return _search_sensed(loop, offsets, trim_current, search, summing_common_mode)
 
     probe = 1e-7
     slope = (sensed(probe) - sensed(-probe)) / (2 * probe)

@@ -257,6 +257,7 @@ def transistor_swing_pp(folder, header, netlist):
 def offset_budget(loop, figures, seeds):
     """The search of each mismatch seed in the model, and its residual by term, in mV."""
     lsb = _required(figures, "trim_lsb_a")
+    search = model.Search(round_share=_required(figures, "trim_round_a") / lsb)
     terms = {name: [] for name in ("ota1", "ota2", "comparator", "rfb1_mismatch", "force_mismatch")}
     untrimmed, trimmed = [], []
     for seed in seeds:
@@ -271,9 +272,9 @@ def offset_budget(loop, figures, seeds):
         )
         for name in terms:
             alone = model.Offsets(**{name: getattr(offsets, name)})
-            terms[name].append(1000 * model.search_residual(loop, alone))
+            terms[name].append(1000 * model.search_residual(loop, alone, search))
         untrimmed.append(1000 * model.closed_loop_offset(loop, offsets))
-        trimmed.append(1000 * model.trimmed_offset(loop, offsets, lsb)[1])
+        trimmed.append(1000 * model.trimmed_offset(loop, offsets, lsb, search)[1])
     return terms, untrimmed, trimmed
 
 

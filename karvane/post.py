@@ -14,6 +14,15 @@ LINE_OHMS = 100.0
 RESISTOR_GAIN = 2.0
 TRIM_LSB_MV = 1.0
 
+# Calibration bench timing, in clocks from the SHORT and DONE edges
+UNTRIMMED_LEAD_CLOCKS = 257
+TRIMMED_GAP_CLOCKS = 26
+RESET_WINDOW_CLOCKS = (16, 40)
+SETTLE_CLOCKS = 40
+STEP_CLOCKS = 34
+SEARCH_STEPS = ("sign", "bit4", "bit3", "bit2", "bit1", "bit0")
+DECISION_LEAD_S = 3e-9
+
 
 class RecordError(RuntimeError):
     """A record that is missing or cannot be read."""
@@ -122,30 +131,66 @@ def rising_edge(time, value, threshold, after=0.0):
 
 def calibration():
     record = read_record(folder() / "calibration_nodes.txt")
+    for name, value in calibration_figures(record, float(os.environ.get("SIGNOFF_VDD", "1.8"))).items():
+        report(name, value)
+
+
+def calibration_figures(record, vdd):
+    """Figures of one calibration run, by name, from its record."""
     time = column(record, "time")
     bridge = column(record, "outp") - column(record, "outn")
     line = column(record, "linep") - column(record, "linen")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    int1 = column(record, "out1p") - column(record, "out1n")
+    int2 = column(record, "out2p") - column(record, "out2n")
     short = rising_edge(time, column(record, "short"), vdd / 2)
     done = rising_edge(time, column(record, "done"), vdd / 2, after=short)
 
-    # Untrimmed closed loop, before the search
-    untrimmed = measure.triangular_mean(time, bridge, short - 270 * CLOCK_S) / RESISTOR_GAIN
-    # FORCE with the code at zero, once the line current has decayed
-    forced = measure.time_mean(time, bridge, short + 16 * CLOCK_S, short + 40 * CLOCK_S) / RESISTOR_GAIN
-    # Trimmed closed loop, after DONE
-    trimmed = measure.triangular_mean(time, bridge, done + 32 * CLOCK_S) / RESISTOR_GAIN
-    line_dc = measure.triangular_mean(time, line, done + 32 * CLOCK_S)
+    # Untrimmed closed loop, ending one clock before SHORT
+    untrimmed = measure.triangular_mean(time, bridge, short - UNTRIMMED_LEAD_CLOCKS * CLOCK_S) / RESISTOR_GAIN
+    # FORCE over the search steps
+    # The settle reset still carries the decay of the line current that closed-loop operation
+    # left, which moves the bridge mean by up to 1 mV through the switches, so the mean is
+    # taken from the end of the settle to the last decision.
+    decisions = short + decision_offsets()
+    forced = measure.time_mean(time, bridge, short + SETTLE_CLOCKS * CLOCK_S, decisions[-1]) / RESISTOR_GAIN
+    # Each OTA as a follower in the settle reset, so its output reads its own offset
+    settled = short + RESET_WINDOW_CLOCKS[0] * CLOCK_S, short + RESET_WINDOW_CLOCKS[1] * CLOCK_S
+    ota1_offset = measure.time_mean(time, int1, *settled)
+    ota2_offset = measure.time_mean(time, int2, *settled)
+    # Trimmed closed loop, once the line has settled from the finish reset
+    trimmed = measure.triangular_mean(time, bridge, done + TRIMMED_GAP_CLOCKS * CLOCK_S) / RESISTOR_GAIN
+    line_dc = measure.triangular_mean(time, line, done + TRIMMED_GAP_CLOCKS * CLOCK_S)
+    int2_decided = measure.values_at(time, int2, decisions)
 
     code = sum(int(column(record, f"trim{bit}")[-1] > vdd / 2) << bit for bit in range(5))
     sign = -1 if column(record, "sign")[-1] > vdd / 2 else 1
-    report("offset_untrimmed_mv", 1000 * abs(untrimmed))
-    report("offset_untrimmed_signed_mv", 1000 * untrimmed)
-    report("force_error_mv", 1000 * forced)
-    report("offset_mv", 1000 * abs(trimmed))
-    report("line_dc_mv", 1000 * abs(line_dc))
-    report("trim_code", sign * code)
-    report("code_error_lsb", measure.code_error_lsb(sign * code, 1000 * untrimmed, TRIM_LSB_MV))
+    figures = {
+        "offset_untrimmed_mv": 1000 * abs(untrimmed),
+        "offset_untrimmed_signed_mv": 1000 * untrimmed,
+        "force_error_mv": 1000 * forced,
+        "ota1_reset_offset_mv": 1000 * ota1_offset,
+        "ota2_reset_offset_mv": 1000 * ota2_offset,
+    }
+    figures.update({f"int2_at_{step}_mv": 1000 * value for step, value in zip(SEARCH_STEPS, int2_decided)})
+    figures.update({
+        "offset_mv": 1000 * abs(trimmed),
+        "offset_signed_mv": 1000 * trimmed,
+        "line_dc_mv": 1000 * abs(line_dc),
+        "trim_code": sign * code,
+        "code_error_lsb": measure.code_error_lsb(sign * code, 1000 * untrimmed, TRIM_LSB_MV),
+    })
+    return figures
+
+
+def decision_offsets():
+    """Moments of the six comparator decisions of a search, in seconds after SHORT rises.
+
+    The logic registers SHORT on a falling loop clock edge, and the comparator decides each
+    step on the rising edge half a clock before the logic reads COMP. Each moment lies a few
+    nanoseconds before that edge, ahead of the comparator's kickback.
+    """
+    first = SETTLE_CLOCKS + STEP_CLOCKS - 0.5
+    return (first + STEP_CLOCKS * np.arange(len(SEARCH_STEPS))) * CLOCK_S - DECISION_LEAD_S
 
 
 def loop():

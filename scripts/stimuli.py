@@ -20,7 +20,7 @@ STIMULI = {
     "fullscale": (1.0, 100e3, 474),
     "sqndr": (0.5, 4 * CLOCK_HZ / 2048, 2198),
     "ripple": (0.5, 0.0, 2168),
-    "calibration": (0.0, 0.0, 900),
+    "calibration": (0.0, 0.0, 820),
     "power_sequence": (0.0, 0.0, 400),
 }
 

@@ -320,3 +320,13 @@ def test_output_resistance_rejects_bad_input(change):
         capacitance = 0.0
     with pytest.raises(MeasurementError):
         blocks.output_resistance(frequency, own, loaded, capacitance, 0.0)
+
+
+def test_round_unit_current_acts_against_the_bits():
+    # With SIGN high the bits sink from the P summing node and the round unit from the N node
+    assert blocks.round_unit_current(1.0e-6, 2.0e-6, 1.0e-6, 1.977e-6) == pytest.approx(23e-9, rel=1e-6)
+    assert blocks.round_unit_current(1.0e-6, 2.0e-6, 1.046e-6, 2.0e-6) == pytest.approx(46e-9, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        blocks.round_unit_current(1.0e-6, 2.0e-6, 1.0e-6, 2.023e-6)
+    with pytest.raises(MeasurementError):
+        blocks.round_unit_current(1.0e-6, 2.0e-6, np.nan, 2.0e-6)

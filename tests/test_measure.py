@@ -283,3 +283,22 @@ def test_mtpr_refuses_a_broken_record():
     garbled[10] = np.nan
     with pytest.raises(measure.MeasurementError):
         measure.mtpr_db(time, garbled, spacing, [17], 18)
+
+
+def test_values_at_interpolates_unevenly_sampled_records():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    value = np.array([0.0, 2.0, -1.0, 4.0])
+    assert measure.values_at(time, value, [0.5, 1.25, 3.0]) == pytest.approx([1.0, 0.5, 2.0])
+    assert measure.values_at(time, -value, 0.5) == pytest.approx([-1.0])
+
+
+def test_values_at_refuses_moments_outside_or_broken_records():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 1.0, 2.0])
+    for moments in ([2.5], [-0.1, 1.0], [], [np.nan]):
+        with pytest.raises(measure.MeasurementError):
+            measure.values_at(time, value, moments)
+    with pytest.raises(measure.MeasurementError):
+        measure.values_at(time, np.array([0.0, np.nan, 2.0]), [1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.values_at(time[::-1], value, [1.0])

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from karvane import measure, model
+from karvane import measure, model, model_bench
 
 
 def test_dc_gain_is_the_resistor_ratio_for_either_sign():
@@ -194,15 +194,15 @@ def test_force_mismatch_residual_is_half_the_bridge_error():
     forced = loop.vddh * skew / model.CLOCK_S
     current = forced / loop.rfb1 + forced * 2 * loop.r2 * loop.c1 / (loop.rfb2 * span)
     expected = current * (loop.rin + model.DAC_SOURCE_OHMS)
-    found = model.search_residual(loop, model.Offsets(force_mismatch=skew), integrate_clocks=32)
+    found = model.search_residual(loop, model.Offsets(force_mismatch=skew), model.Search(integrate_clocks=32))
     assert abs(found) == pytest.approx(expected, rel=0.02)
 
 
 def test_a_longer_integration_lightens_the_amplifier_offsets():
     loop = model.Loop()
     for field in ("ota1", "ota2"):
-        short = model.search_residual(loop, model.Offsets(**{field: 1e-3}), integrate_clocks=32)
-        long = model.search_residual(loop, model.Offsets(**{field: 1e-3}), integrate_clocks=64)
+        short = model.search_residual(loop, model.Offsets(**{field: 1e-3}), model.Search(integrate_clocks=32))
+        long = model.search_residual(loop, model.Offsets(**{field: 1e-3}), model.Search(integrate_clocks=64))
         assert abs(long) < abs(short) / 2
 
 
@@ -235,3 +235,95 @@ def test_output_resistance_leaves_the_loop_settling_to_the_same_dc():
     _, line, _, _, _ = model.simulate(loop, 3000, lambda time: level)
     divider = loop.line_ohms / (loop.line_ohms + loop.line_series_ohms)
     assert line[4000:].mean() == pytest.approx(2 * level * divider, rel=0.01)
+
+
+def test_a_longer_p_side_rfb1_gives_a_negative_offset():
+    # The P summing node takes its Rfb1 current from OUTN at the bridge common mode, 0.5 V above it
+    loop = model.Loop()
+    rin = loop.rin + model.DAC_SOURCE_OHMS
+    for mismatch in (0.01, -0.02):
+        found = model.closed_loop_offset(loop, model.Offsets(rfb1_mismatch=mismatch))
+        assert found == pytest.approx(-0.5 * mismatch * rin / loop.rfb1)
+
+
+def test_block_deck_offsets_enter_the_model_with_their_follower_sign():
+    # A block deck offset is the OTA's own output imbalance, so a positive ota1 figure is a
+    # follower output above zero in reset, a summing node below zero and a positive untrimmed offset
+    loop = model.Loop()
+    rin = loop.rin + model.DAC_SOURCE_OHMS
+    factor = 1 + rin / loop.rfb1 + rin / loop.rres
+    figures = {"trim_lsb_a": LSB_CURRENT, "trim_round_a": LSB_CURRENT / 2}
+    for offset in (2e-3, -3e-3):
+        figures.update({"ota1_offset_1": offset, "ota2_offset_1": 0.0, "comparator_offset_1": 0.0,
+                        "rfb1_mismatch_1": 0.0, "force_mismatch_1": 0.0})
+        _, untrimmed, _ = model_bench.offset_budget(loop, figures, [1])
+        assert untrimmed[0] == pytest.approx(1000 * factor * offset)
+        figures.update({"ota1_offset_1": 0.0, "ota2_offset_1": offset})
+        first = model.search_trajectory(loop, model.Offsets(ota2=-offset), 0.0)[0]
+        assert first[1] == pytest.approx(offset)
+
+
+def test_search_step_starts_from_the_follower_outputs_and_its_release_steps():
+    loop = model.Loop()
+    offsets = model.Offsets(ota1=1e-3, ota2=-2e-3)
+    start = model.search_trajectory(loop, offsets, 0.0, model.Search(release=(0.3e-3, 0.4e-3)))[0]
+    assert start == pytest.approx([-1e-3 + 0.3e-3, 2e-3 + 0.4e-3])
+
+
+def test_a_held_second_integrator_keeps_its_reset_output_until_released():
+    loop = model.Loop()
+    offsets = model.Offsets(ota1=1e-3, ota2=-2e-3)
+    search = model.Search(int2_hold_clocks=8, release=(0.0, 0.5e-3))
+    trajectory = model.search_trajectory(loop, offsets, 0.0, search)
+    assert len(trajectory) == 65
+    assert trajectory[:16, 1] == pytest.approx(np.full(16, 2e-3))
+    assert trajectory[16, 1] == pytest.approx(2.5e-3)
+    assert abs(trajectory[20, 1] - trajectory[16, 1]) > 1e-6
+    for wrong in (model.Search(int2_hold_clocks=32), model.Search(integrate_clocks=31.25)):
+        with pytest.raises(ValueError):
+            model.search_trajectory(loop, offsets, 0.0, wrong)
+
+
+def test_a_smaller_search_c1_lightens_both_amplifier_offsets():
+    loop = model.Loop(c1=21e-12, r2=16.7e3, c2=8.6e-12)
+    for field in ("ota1", "ota2"):
+        full = model.search_residual(loop, model.Offsets(**{field: 1e-3}))
+        small = model.search_residual(loop, model.Offsets(**{field: 1e-3}), model.Search(c1_share=0.27))
+        assert abs(small) < abs(full) / 2.5
+
+
+def test_a_larger_round_unit_keeps_the_higher_code():
+    loop = model.Loop()
+    per_unit = model.closed_loop_offset(loop, model.Offsets(rfb1_mismatch=1.0))
+    lsb_mv = 1e3 * LSB_CURRENT * (loop.rin + model.DAC_SOURCE_OHMS)
+    offsets = model.Offsets(rfb1_mismatch=4.55 * lsb_mv * 1e-3 / per_unit)
+    assert model.trimmed_offset(loop, offsets, LSB_CURRENT)[0] == -5
+    assert model.trimmed_offset(loop, offsets, LSB_CURRENT, model.Search(round_share=0.4))[0] == -4
+    assert model.trimmed_offset(loop, offsets, LSB_CURRENT, model.Search(round_share=0.6))[0] == -5
+
+
+def test_refinement_moves_one_code_only_when_the_neighbour_is_closer():
+    loop = model.Loop(c1=21e-12, r2=16.7e3, c2=8.6e-12)
+    # the search misses by more than an LSB on a large ota2 offset
+    offsets = model.Offsets(ota2=-5e-3)
+    code, offset = model.trimmed_offset(loop, offsets, LSB_CURRENT)
+    refined, better = model.refined_offset(loop, offsets, LSB_CURRENT)
+    assert abs(offset) > 1e-3
+    assert abs(refined - code) == 1 and abs(better) == pytest.approx(abs(offset) - 1e-3, abs=1e-6)
+    # an offset within half an LSB of a code keeps it
+    per_unit = model.closed_loop_offset(loop, model.Offsets(rfb1_mismatch=1.0))
+    near = model.Offsets(rfb1_mismatch=3.2e-3 / per_unit)
+    assert model.refined_offset(loop, near, LSB_CURRENT) == model.trimmed_offset(loop, near, LSB_CURRENT)
+
+
+def test_a_search_current_into_the_first_node_acts_as_the_trim_and_the_second_moves_v2():
+    loop = model.Loop()
+    offsets = model.Offsets(ota1=1e-3, ota2=-2e-3)
+    trimmed = model.search_trajectory(loop, offsets, 3 * LSB_CURRENT)
+    added = model.search_trajectory(loop, offsets, 0.0, model.Search(currents=(3 * LSB_CURRENT, 0.0)))
+    assert added == pytest.approx(trimmed, abs=1e-12)
+    plain = model.search_trajectory(loop, offsets, 0.0)
+    second = model.search_trajectory(loop, offsets, 0.0, model.Search(currents=(0.0, 10e-9)))
+    # v1 sees the second node's current only back through the resonator
+    moved = second[-1] - plain[-1]
+    assert moved[1] > 1e-3 and abs(moved[0]) < 0.1 * moved[1]

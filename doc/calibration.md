@@ -62,17 +62,93 @@ The search decides each bit on the second integrator's output after 32 clocks of
 | Short in place of the 2 kOhm source | | | 0.2 mV |
 | Root sum of squares | | | 2.1 mV |
 
-The capacitors were enlarged by 1.5 and 1.3 times for the integrator swing at fast_hot, and that raised the three OTA and comparator weights by the same factors, so the budget now sits at the 2 mV row instead of 1.5 mV. The ota1 and ota2 offsets dominate, and the loop model's search with the block decks' offsets reproduces the misses (doc/model.md, offset budget).
+The capacitors were enlarged by 1.5 and 1.3 times for the integrator swing at fast_hot, and that raised the three OTA and comparator weights by the same factors, so the budget now sits at the 2 mV row instead of 1.5 mV. The ota1 and ota2 offsets dominate, and the loop model's search with the block decks' offsets reproduces the misses (loop model guide, offset budget).
 
 A 20-seed mismatch run of each OTA in unity feedback at tt, on the schematic, gives an offset sigma of 1.82 mV for ota1 and 2.49 mV for ota2, against the 1 mV and 0.67 mV that the plan's 3-sigma limits allow. In each OTA the input pair, the top sources and the CMC-driven sinks share it (ota1 1.07, 1.07 and 0.93 mV; ota2 0.70, 1.88 and 1.05 mV). Lengthening ota2's top sources and their reference to L 3 um takes ota2 to 1.56 mV with both integrators' margins and the swing rows kept. That change sits on the branch ota-offset and has not been through a whole sign-off run, so the design here keeps the earlier ota2. Larger steps cost the swing or stability. A version of ota1 with four times the pair area and L 2 um top sources reached 1.16 mV but left the fullscale bench 32 mV of headroom at fast_hot on the schematic, L 2.5 um ota2 sinks (1.18 mV) left 188 mV at fast_hot, and a larger ota2 pair lowered int2_pm to 32 degrees at fast_hot with four times the area. Halving both offsets therefore needs the output swing and the second summing node redesigned with them, or the closed-loop refinement of the last bit, which has not been built.
 
 Before the low-threshold reset switches, the 2-clock step reset left 15 to 30 mV on the first integrator at slow_cold, and sample 4 of the sign-off seed kept code 3 against an untrimmed offset of 7 mV (4.32 mV trimmed). The design failure note on switches near mid-supply at slow_cold has the details.
 
-The calibration bench prints the code error in LSB: the kept code plus the signed untrimmed offset in LSB of 1 mV, so a code that cancels the offset exactly reads 0. The untrimmed offset is measured in closed loop and the search works in FORCE, so the code error also holds the FORCE terms above.
+### Calibration bench
 
-| Run | Sample | Untrimmed (mV) | FORCE error (mV) | Code | Code error (LSB) | Trimmed offset (mV) | Line DC (mV) |
+The calibration bench (benches/calibration.sp, bench calibration of the sign-off configuration) runs the whole loop for 820 clocks with the DAC at zero. The loop closes 12.5 clocks after EN, CAL rises at clock 283, and the logic raises SHORT at clock 285.5 and DONE at clock 537.5. Every window is placed from the SHORT and DONE edges that the record shows.
+
+| Figure | Window or moment |
+|---|---|
+| offset_untrimmed_mv, offset_untrimmed_signed_mv | Bridge mean over 2, triangular window of 2×128 clocks ending one clock before SHORT |
+| force_error_mv | Bridge mean over 2, from the end of the settle (40 clocks after SHORT) to the last decision |
+| ota1_reset_offset_mv, ota2_reset_offset_mv | Mean differential output of each integrator in clocks 16 to 40 of the settle reset, signed |
+| int2_at_sign_mv to int2_at_bit0_mv | Second integrator's differential output 3 ns before the clock edge of each decision |
+| offset_mv, offset_signed_mv, line_dc_mv | Bridge mean over 2 and line voltage, triangular window of 2×128 clocks from 26 clocks after DONE |
+| trim_code, code_error_lsb | Held code with its sign, and the code plus the untrimmed offset in LSB of 1 mV |
+
+In the settle reset each OTA works as a follower, so its output reads its own offset for the sample, with the sign of the block decks' offsets (the input that would give the output its imbalance). The window before SHORT starts 16 clocks after the loop closes. In the loop model, started from reset with DC inputs within ±6 mV, a window from the first clock and one from 64 clocks later read the same mean error over 60 draws (0.05 and -0.04 mV), with 0.3 mV rms each. The window after DONE waits 26 clocks, because the 8 clocks of the finish reset leave the bridge at one state and the line filter rings out from there. Worked out on the line filter alone, eight such clocks put about 28 mA into the line, and the rest of that ring moves the line DC of a later window by 0.06 mV after 26 clocks and by 0.04 mV after 32 clocks. The bench used to run 910 clocks, with CAL at clock 330, the untrimmed window ending 14 clocks before SHORT and the trimmed window 32 clocks after DONE. It now runs 90 clocks (10 %) fewer.
+
+Both lengths were run at tt on the same netlists and samples, with the first integrator extracted (with its trim reference in 10 µm fingers, the drawn LSB of 36.2 nA) and a 1 ns largest step. Each is read with its own windows. The 910-clock run repeats the worst figures of the sign-off run of 9a538e2 (2.49 mV trimmed, 5.10 mV untrimmed, 4.88 mV line DC). The runs were `signoff sim signoff/karvane.toml calibration --corner tt -j 4 --out build/work_offset/cal_tt` and the 910-clock deck of commit 13861db, with the integrator outputs saved, as a scratch bench in build/work_offset/cal910_tt.
+
+| Sample | Code, 820 / 910 clocks | Untrimmed (mV), 820 / 910 | Trimmed (mV), 820 / 910 | Line DC (mV), 820 / 910 | Transient CPU s, 820 / 910 |
+|---|---|---|---|---|---|
+| 1 | -6 / -6 | 2.01 / 1.97 | 2.96 / 2.49 | 5.35 / 4.88 | 333 / 352 |
+| 2 | -9 / -9 | 4.87 / 5.10 | 2.13 / 2.07 | 4.08 / 4.25 | 347 / 370 |
+| 3 | -1 / -1 | -0.86 / -0.97 | 1.83 / 1.40 | 2.74 / 3.20 | 359 / 370 |
+| 4 | 0 / 0 | 2.04 / 2.50 | 2.14 / 2.36 | 4.03 / 3.97 | 337 / 378 |
+
+The codes are the same and the second integrator's outputs at the six decisions agree within 0.4 mV, because every step starts from a reset. The closed-loop figures differ by up to 0.47 mV, which is the spread of a single 2×128-clock window of a one-bit loop. Within the 910-clock run, moving the trimmed window's start from 4 to 48 clocks after DONE moves the trimmed offset over 2.29 to 2.88 mV in sample 1 and 1.40 to 1.92 mV in sample 3, with no trend that would show settling. For sample 1 the 820-clock run gives 2.55 to 3.03 mV over starts from 4 to 26 clocks after DONE, which overlaps the 910-clock run's range. The CPU times come from each run's log (Transient analysis time). The 820-clock runs had more simulations beside them than the 910-clock runs (about six against four), so the 6 % saving that they show understates the 10 % of the clocks.
+
+The printed code error takes the LSB as 1 mV, the plan's LSB. The drawn LSB of these runs and of the sign-off runs of e03797b and 9a538e2 was 36.2 nA at tt, 28.8 nA at slow_cold and 43.6 nA at fast_hot, which is 0.75, 0.65 and 0.80 mV as the bench reads the input (half the bridge mean, so a trim current reads times Rfb1/2). The printed code error therefore counted the untrimmed offset in too few LSB, and read 0.34 LSB low for each mV of positive untrimmed offset at tt (0.54 at slow_cold and 0.25 at fast_hot). The code errors below are in LSB of the drawn DAC. With the trim reference drawn from 1 µm units the LSB is 52.2 nA, 1.07 mV at tt.
+
+### Samples against the loop model
+
+`python3 scripts/calibration_study.py build/work_offset/cal_tt build/work_offset/model_tt --blocks build/work_offset/blocks_tt_old/blocks.json` compares each sample of a calibration run with the loop model's search on that sample's own offsets. The runs were `signoff sim signoff/karvane.toml calibration --corner tt -j 4 --out build/work_offset/cal_tt` (the 820-clock bench, four samples of the sign-off seed) and `signoff sim signoff/karvane.toml model --corner tt -j 1 --out build/work_offset/model_tt` for the loop at tt, both with the first integrator extracted as above. The round unit's current came from the block decks rerun on the model run's own netlists (`python3 -m karvane.blocks`), because that model run predates the round unit's figure.
+
+The model takes each sample's follower outputs as its amplifier offsets (with the model's sign, the summing-node voltage), its FORCE error as the leg mismatch, and its untrimmed offset as the sum of every term that acts as a current into the first summing node. The comparator's threshold is taken from the middle of the range that the sample's six decisions allow. The model integrates 31.5 clocks per step, from the release on a falling clock edge to the decision on a rising one, and uses the drawn LSB and a round unit of 0.64 LSB.
+
+| Sample | Untrimmed (mV) | FORCE error (mV) | ota1, ota2 in reset (mV) | Code | Model code | Code error (LSB) | Model code error (LSB) | Trimmed (mV) | Model trimmed (mV) | Line DC (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2.01 | -0.30 | 1.28, 3.11 | -6 | -6 | -3.31 | -3.31 | -2.96 | -2.47 | 5.35 |
+| 2 | 4.87 | 0.07 | 1.68, 2.44 | -9 | -9 | -2.46 | -2.46 | -2.13 | -1.84 | 4.08 |
+| 3 | -0.86 | -0.04 | -0.18, 3.37 | -1 | -1 | -2.15 | -2.15 | -1.83 | -1.60 | 2.74 |
+| 4 | 2.04 | 0.17 | 0.93, -5.35 | 0 | 1 | 2.73 | 3.73 | 2.14 | 2.78 | 4.03 |
+
+The model's trimmed offset is the closed-loop offset at its code, without the window's spread. Its search residual, term by term, is:
+
+| Sample | ota1 (mV) | ota2 (mV) | Comparator (mV) | FORCE (mV) | Sum (LSB) | v2 at the decisions, measured less model (mV) | Comparator threshold within (mV) |
 |---|---|---|---|---|---|---|---|
+| 1 | -0.60 | -1.76 | 0.33 | -0.33 | -3.17 | 12.6 | 5.1 to 20.2 |
+| 2 | -0.80 | -1.38 | 0.04 | 0.08 | -2.75 | -2.6 | -7.5 to 10.8 |
+| 3 | 0.08 | -1.90 | 0.03 | -0.05 | -2.46 | -3.2 | -8.4 to 10.7 |
+| 4 | -0.44 | 3.02 | -0.17 | 0.19 | 3.48 | -1.0 | -10.6 to -2.6 |
 
+The model finds three of the four codes and misses the fourth by one. The mean code error at tt is -1.30 LSB measured and -1.05 LSB in the model, so the samples leave -0.25 LSB (one code in one sample) that the model does not explain. The second integrator's output at the decisions differs from the model's by 1.4 mV on average, 0.09 LSB of the 16.4 mV that one LSB moves it at a decision.
+
+Each sample's outputs over its six steps were also fitted with five small terms that the model leaves out: a step of each integrator's output at its release, an extra current into each summing node, and a scale of the DAC current during the search. With them the model keeps all four measured codes, and the fit leaves 0.12 to 0.27 mV rms.
+
+| Sample | int1 release step (mV) | int1 extra current (LSB) | DAC scale in the search | int2 release step (mV) | int2 extra current (LSB) | Their share of the code error (LSB) |
+|---|---|---|---|---|---|---|
+| 1 | +0.61 | -0.66 | -2.7 % | -1.33 | +0.41 | +0.09 |
+| 2 | -0.58 | -0.09 | -1.4 % | -0.25 | +0.18 | +0.31 |
+| 3 | -0.29 | -0.19 | -1.9 % | -0.23 | -0.03 | +0.41 |
+| 4 | +0.01 | +0.46 | -4.4 % | +0.73 | +0.21 | -0.69 |
+| Mean | -0.06 | -0.12 | -2.6 % | -0.27 | +0.19 | +0.03 |
+
+No term is common to the samples at a size that matters. The candidates were excluded as follows.
+
+- A systematic offset of the search in FORCE would show in the FORCE errors, which are -0.30 to +0.17 mV (mean -0.03 mV), and the model carries each one.
+- The release steps of both integrators take both signs, and their mean shares of the code error are 0.04 LSB for the first integrator and 0.01 LSB for the second. The first integrator's step is most likely ota1's offset moving as its inputs go from the output common mode in reset to the summing-node common mode.
+- The round unit carries 0.64 LSB instead of 0.5 (the design failure note on the round unit), which biases every code away from zero by up to 0.14 LSB. It is common to the samples and sits in the model.
+- The LSB scale explains the lean of the printed code errors, as shown above. In the search the DAC delivers 1.4 to 4.4 % less than the block decks' LSB, most likely because the summing nodes start each step at the output common mode, 0.25 V below their operating point. This is common to the samples but moves the code by 0.12 LSB at most at these codes.
+- The comparator's threshold lies between 5 and 20 mV in sample 1 and between -11 and -3 mV in sample 4, and may be zero in samples 2 and 3, so it has no common sign. Its weight is 0.026 of its offset, so it moves the code by up to 0.44 LSB in sample 1.
+- Layout asymmetry of the extracted first integrator would show as a release step or a current of one sign in every sample, and none does.
+
+The extra currents absorb the spread of the untrimmed window, because the model takes the first summing node's current from the untrimmed offset. On the 910-clock run, whose untrimmed windows read up to 0.46 mV differently, the int1 current of sample 4 moves from +0.46 to +0.09 LSB while the release steps and the DAC scale stay within 0.02 mV and 0.2 %.
+
+The code errors lean to one sign for another reason. Each corner's four samples are the same four mismatch draws, and in three of them ota2's follower output reads +2.4 to +3.4 mV, which the search weighs by 0.56 and closed loop not at all, so their codes come out 2.2 to 3.3 LSB too negative. Sample 4 reads -5.3 mV and ends 2.7 LSB too positive. In the sign-off run of e03797b (table below) the mean code errors in LSB of the drawn DAC are -1.57 at tt, -2.56 at slow_cold and -1.75 at fast_hot, against -2.19, -3.59 and -2.10 as printed in LSB of 1 mV, with samples 1 to 3 negative and sample 4 positive at every corner. The slow_cold and fast_hot samples have not been compared with the model.
+
+### Earlier runs
+
+The rows below were printed by the 910-clock bench and its earlier forms. Their FORCE errors were read in clocks 16 to 40 of the settle reset, where the decay of the line current moves the bridge mean by up to 0.9 mV (the design failure note on the FORCE error and the line current), and their code errors are in LSB of 1 mV.
+
+| Run | Sample | Untrimmed (mV) | FORCE error (mV) | Code | Code error (LSB of 1 mV) | Trimmed offset (mV) | Line DC (mV) |
+|---|---|---|---|---|---|---|---|
 | Sign-off seed at slow_cold, schematic, CAL after 420 clocks | 1 | -3.37 | -0.06 | 4 | 0.63 | 0.08 | 0.22 |
 | | 2 | 0.58 | 1.40 | -3 | -2.42 | 0.87 | 1.52 |
 | | 3 | 6.78 | -0.17 | -7 | -0.22 | 0.55 | 1.33 |
@@ -96,7 +172,24 @@ The calibration bench prints the code error in LSB: the kept code plus the signe
 
 The first four rows come from `signoff sim signoff/karvane.toml calibration --corner slow_cold`, run after the switch change and before the first integrator was drawn. The last twelve rows are the sign-off run itself. The extracted rows come from the same command after the drawn cells were put into the configuration, and with `--seed 11`, with the bench starting CAL after 330 clocks. The extracted layout draws other mismatch than the schematic, because its input pairs and trim units are separate devices, so its samples are not the schematic's samples. Samples 1 and 2 of the sign-off seed and samples 3 and 4 of seed 11 at slow_cold, and both seeds at tt and seed 12, were started and passed the bench's time limit on an oversubscribed machine or were stopped for lack of CPU time, and signoff/pending lists them.
 
-The worst trimmed offset, 2.84 mV, misses both the 2 mV row and the 1 mV aimed at. In the failing samples the code error is about 3 to 4 LSB while the FORCE error is under 1.1 mV, so the search was misled by the OTA terms of the table above, which the enlarged C1 made 1.5 times heavier.
+The worst trimmed offset, 2.84 mV, misses both the 2 mV row and the 1 mV aimed at. In the failing samples the code error is about 3 to 4 LSB while the FORCE error is under 1.1 mV, so the search was misled by the OTA terms of the weights table at the start of this section, which the enlarged C1 made 1.5 times heavier.
+
+### Remedies
+
+The plan's remedies were tried in the model's search on the four tt samples, each with its own offsets and fitted terms as above, by the same study command (`--dac build/work_offset/model_new_tt` gives the mended DAC's LSB and round unit, from `signoff sim signoff/karvane.toml model --corner tt -j 1 --out build/work_offset/model_new_tt`). The figure is the worst closed-loop offset at the kept code. A bench reading adds the window's spread of about ±0.3 mV. No circuit or logic was changed.
+
+| Remedy | Clocks added to a calibration | Net or block it needs | Worst of four, DAC of these runs (36.2 nA) (mV) | Worst of four, mended DAC (52.2 nA) (mV) |
+|---|---|---|---|---|
+| Present search | 0 | | 2.47 | 2.29 |
+| C1 at 0.27 of typical during the search | 0 | C1 select | 0.34 | 0.50 |
+| Second integrator released 8 clocks after the first | 0 | separate second-integrator reset | 2.04 | 2.29 |
+| Second integrator released 16 clocks after the first | 0 | separate second-integrator reset | 1.72 | 1.57 |
+| ota2 offset at 0.63 of its own (L 3 µm top sources) | 0 | ota2 redrawn | 1.72 | 2.29 |
+| Both amplifier offsets halved | 0 | both OTAs redesigned | 1.21 | 1.12 |
+| Closed-loop refinement against one neighbour code | 600 | refinement logic and dither | 1.72 | 1.22 |
+| C1 at 0.27 and the refinement | 600 | both | 0.34 | 0.50 |
+
+Only the smaller C1 during the search brings all four samples under 1 mV, and it costs no clocks. It cuts the ota1 and ota2 weights from 0.47 and 0.56 to 0.10 and 0.10. The model's search is linear, so it keeps int2's sign in the MSB step but does not show int2 saturating there, which the calibration bench must still show. A later release of the second integrator lowers the amplifier weights by about a sixth (8 clocks) or a quarter (16 clocks) and raises the comparator's from 0.026 to 0.039 (16 clocks). The refinement moves a code by one at most, so it cannot reach a sample that the search misses by three LSB. With the LSB near 1 mV, rounding alone leaves about 0.5 mV, and up to 0.64 mV on one side with the present round unit, so the C1 remedy sits at the rounding there.
 
 ## Special cases
 

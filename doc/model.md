@@ -29,7 +29,7 @@ The model bench (`python3 -m karvane.model_bench`, bench model of signoff/karvan
 
 | Parameter | Block deck |
 |---|---|
-| rin, rfb1, c1, r2, rfb2, c2, rres per side, trim LSB current | networks, DC currents at the operating common modes and an AC run |
+| rin, rfb1, c1, r2, rfb2, c2, rres per side, trim LSB and round unit currents | networks, DC currents at the operating common modes and an AC run |
 | ota1 and ota2 gain, dominant pole and unity-gain frequency | amplifiers, a copy of each OTA with its CMFB and its own bias, loaded only by its wiring (and the comparator for ota2), at the operating point |
 | ota1 and ota2 output resistance | amplifiers, the ratio of the copy's response to that of the OTA loaded by its own network with the far ends held, real part over 5 to 30 MHz |
 | delay and dead time of each leg and edge | path, comparator to bridge with the line load, decisions alternating |
@@ -53,8 +53,6 @@ The figures below come from the model bench in `signoff run signoff/karvane.toml
 | Second integrator swing, model, median of eight draws (V peak-to-peak) | 0.786 | 0.588 | 1.050 | |
 | Second integrator swing, transistors, 1 ns largest step (V peak-to-peak) | 0.751 | 0.557 | 1.161 | |
 | Swing difference (%) | 4.6 | 5.6 | 9.5 | model_agreement, at most 10 |
-| Untrimmed offset, worst of four seeds (mV) | 6.87 | 6.50 | 7.28 | printed |
-| Trimmed offset after the modelled search, worst of four seeds (mV) | 4.76 | 5.74 | 3.65 | printed |
 | ota1 own unity-gain frequency and output resistance | 60.4 MHz, 0.58 kohm | 62.0 MHz, 0.52 kohm | 60.7 MHz, 0.63 kohm | |
 | ota2 own unity-gain frequency and output resistance | 66.4 MHz, 1.44 kohm | 73.4 MHz, 1.36 kohm | 63.9 MHz, 1.53 kohm | |
 
@@ -87,15 +85,21 @@ The peak-to-peak swing of a 354-clock window is a wide statistic, on both sides.
 
 ### Offset budget
 
-The model runs the logic's search (sign, then five bits with the half-LSB shift, 2 clocks of reset and 32 of integration each) on the linear loop with each block's offset, and prints the residual that each term leaves alone. Worst of four seeds, in mV at the input:
+The model runs the logic's search (sign, then five bits with the round unit's shift, 2 clocks of reset and 32 of integration each) on the linear loop with each block's offset, and prints the residual that each term leaves alone. An amplifier's offset in the model is the summing-node voltage at which its output balances, which is minus the block deck's figure (the input that would give the output its own imbalance, and the voltage that its follower output reads in reset). The round unit is taken at its measured share of the LSB (0.63 at tt, 0.68 at slow_cold and 0.59 at fast_hot) rather than at one half.
+
+The figures below come from `signoff sim signoff/karvane.toml model --corner C -j 1 --out build/work_offset/model_new_C` for each corner C, on the circuits and layout of commit 2d57ecb (the first integrator extracted, its trim reference in 1 µm units). Worst of four seeds, in mV at the input:
 
 | Term | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | ota1 offset | 1.81 | 2.20 | 1.41 |
-| ota2 offset | 2.97 | 3.60 | 2.29 |
+| ota2 offset | 2.27 | 2.38 | 1.86 |
 | Comparator offset | 0.34 | 0.62 | 0.13 |
 | Rfb1 mismatch | 0.00 | 0.00 | 0.00 |
 | FORCE leg mismatch | 0.67 | 0.86 | 0.61 |
-| Root sum of squares, with ±0.5 LSB of rounding | 3.60 | 4.38 | 2.81 |
+| Root sum of squares, with ±0.5 LSB of rounding | 3.04 | 3.45 | 2.47 |
+| Untrimmed offset | 5.66 | 5.51 | 5.85 |
+| Trimmed offset after the modelled search | 2.85 | 3.18 | 3.09 |
 
-The block decks give ota1 offsets of +3.9 and -3.1 mV and ota2 offsets of -2.6 and +0.5 mV in seeds 1 and 2 at tt, against the plan's block limits of 3 mV and 2 mV (3 sigma). The search weighs ota1's offset by about 0.42 and ota2's by about 0.5, so the two amplifiers set the trimmed offset, as the calibration bench's misses show. A longer integration would lighten both weights (to about 0.15 at 64 clocks), but the specification fixes the search at 32 clocks, so the remedy is smaller amplifier offsets.
+Redrawing the trim reference renumbered the extracted devices, so the seeds draw other ota2 offsets than in the sign-off run of 9a538e2. At tt the block decks now give ota1 offsets of +3.9, -3.1, -1.9 and +1.4 mV and ota2 offsets of +3.5, +1.4, +4.1 and -0.9 mV in seeds 1 to 4, against the plan's block limits of 3 mV and 2 mV (3 sigma). Before the offsets' signs were corrected (the design failure note on the model's offset signs), the sign-off run of 9a538e2 printed 6.87, 6.50 and 7.28 mV untrimmed and 4.76, 5.74 and 3.65 mV trimmed.
+
+The search weighs ota1's offset by about 0.47 and ota2's by about 0.56, so the two amplifiers set the trimmed offset. The calibration logic guide compares the model's search with each sample of the calibration bench at tt, and finds that each sample's own amplifier offsets explain its code, with no term common to the samples beyond the round unit. A longer integration would lighten both weights (to about 0.15 at 64 clocks), but the specification fixes the search at 32 clocks. The same guide gives the model's figures for the remedies, of which a smaller C1 during the search is the only one that brings the four tt samples under 1 mV.
