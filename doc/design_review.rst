@@ -4,8 +4,14 @@ Design review
 The plan was reviewed before any circuit was drawn, by hand calculation from the
 specification, the plan and the kit's corner files. Each finding below was shown
 with a failing case, and the plan was changed. A second reading of the plan added
-row 11, and a review of the first whole loop on transistors added rows 12 to 16. The right column names the bench or run that covers each finding,
-and says where that part is still pending.
+row 11, and a review of the first whole loop on transistors added rows 12 to 16.
+A second review, after the model and the calibration logic had landed, read the
+dither, the cost budget, the offset remedies and the RC tuning, and added rows
+2.1 to 2.10. Before the first integrator's capacitor became a bank with a
+search-only part, that change was read in the same way against the specification
+and the plan alone, and its findings are rows 17 to 23. The right column names
+the bench or run that covers each finding, and says where that part is still
+pending.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +154,141 @@ and says where that part is still pending.
        whole-loop deck writes its CPU time, and the cost of each bench at each
        corner is kept in a table.
      - CPU table of the simulation cost note.
+   * - 2.1
+     - A sign-off run simulates about 33,000 loop clocks with its faults, at 1.2
+       to 1.5 CPU s per clock, so 40,000 to 50,000 CPU s against a budget of
+       about 25,000.
+     - high
+     - A ledger of clocks and CPU seconds per bench, corner, sample and fault
+       sets each record's length. The budget is a whole CI run within 60 minutes
+       on 8 cores, and every drawn cell stays extracted in every bench.
+     - The ledger in the simulation cost note, with the time of each CI run.
+       The 60-minute budget is not met yet (ci_time in signoff/pending).
+   * - 2.2
+     - The noise in the 138 kHz bin of one 2048-clock window lies 40 to 54 dB
+       below the ripple, so the ripple row misses by chance at some corner.
+     - high
+     - Comparator dither, and a 4096-clock ripple record where the ledger
+       allows. Resonator zeros moved to 105 to 110 kHz cost 3 to 5 dB of
+       in-band SQNDR in an ideal loop and were not taken.
+     - Ripple row at every corner, four starting phases at tt and slow_cold.
+       The dither and the longer record are not built yet (signoff/pending).
+   * - 2.3
+     - At the measured OTA offsets and weights the budget predicts about three
+       misses of 2 mV in twelve samples, while the sign-off run had eight, with
+       code errors of mostly one sign at a corner. A term common to the samples
+       is missing.
+     - high
+     - Each sample's residual is compared with the model's search on that
+       sample's own amplifier offsets, term by term, and each corner's mean code
+       error is printed before a remedy is chosen.
+     - Calibration bench (offset, line_dc, code error, the amplifier offsets
+       read in the search's first reset) and the per-sample comparison in the
+       calibration note. Offset and line_dc stay in signoff/pending.
+   * - 2.4
+     - The dither was sized on a C2 of 4.4 pF instead of the landed 8.6 pF, and
+       injected at the second integrator it reaches the resonator and is shaped
+       about 5 dB worse in band than the quantization error.
+     - medium
+     - Cd is sized on 8.6 pF (about 40 fF for 25 mV). The logic drives 2·Cd from
+       s[n] and Cd from the complement of s[n-1]. The model carries the same
+       LFSR.
+     - Model SNDR and ripple with dither, model_agreement with dither on both
+       sides. Not built yet (dither in signoff/pending).
+   * - 2.5
+     - Without dither the resonator's finite DC gain leaves a dead band of about
+       1 mV, so a closed-loop count cannot tell neighbouring codes.
+     - medium
+     - Dither runs in every closed-loop window of a calibration. A refinement,
+       if built, compares the searched code with one neighbour over about 600
+       clocks and is booked in the ledger.
+     - Calibration bench and the ledger. Not built yet.
+   * - 2.6
+     - An RC measurement at each EN starts from reset with the untrimmed offset
+       on the ring's centre, so the second integrator can leave its swing.
+     - high
+     - The ring is measured inside CAL, after the offset search, with the
+       searched code on the DAC and the DAC input at zero.
+     - Calibration bench at every corner and sample (count, code, TUNE_FAIL).
+       Not built yet (rc_tuning in signoff/pending).
+   * - 2.7
+     - The ring's first crossing falls inside the kick, so a count from rising
+       edge to rising edge can last two periods and pass a 400-clock time-out.
+     - high
+     - The count runs from the first change of COMP after the kick to the next
+       change in the same direction, accepts 130 to 300 clocks and gives up at
+       560 with TUNE_FAIL, keeping the previous code.
+     - Logic bench cases and the calibration bench. Not built yet.
+   * - 2.8
+     - Tuning at each EN would cost about 320 clocks in each of ten loop runs per
+       corner.
+     - high
+     - Tuning runs only inside CAL, and the ledger books it.
+     - The ledger. Not built yet.
+   * - 2.9
+     - Benches that do not calibrate would judge an untuned loop where tuning
+       matters.
+     - high
+     - The sqndr and ripple benches raise CAL and record after DONE. The other
+       loop benches judge the loop before CAL, at tuning code 3.
+     - Sqndr and ripple rows at every corner after CAL. Not built yet.
+   * - 2.10
+     - A one-unit C1 during the offset search needs a switch on the fixed part of
+       the bank.
+     - medium
+     - Both banks are (12·f + 4·b2 + 2·b1 + b0)·Cu with the 12-unit part behind
+       its own switch, so the search can run on the 4-unit part.
+     - Calibration bench (offset weights), int1_loop and int2_loop phase margins
+       with the banks. Not built yet.
+   * - 17
+     - Once the RC tuning sets the code, a search that integrates on the tuned
+       part alone would run on 0 to 2 units at codes 0 to 2, and at code 0 the
+       first OTA has no feedback.
+     - high
+     - While FULL is low the tuning code is 3. The logic holds code 3 until the
+       tuning is built, and FULL and TUNE change only while the integrators are
+       in reset.
+     - Logic bench cases (TUNE at code 3 whenever FULL is low, FULL changing only
+       under reset).
+   * - 18
+     - With 3 units the MSB step's trial of 16 LSB drives the second integrator
+       to 1.1 to 1.7 V differential, past its swing, in most samples.
+     - medium
+     - FULL stays high in the MSB step, whose decision needs no small C1. The
+       sign step and bits 3 to 0 integrate on 3 units.
+     - Logic bench (FULL in each step), calibration bench (second integrator at
+       each decision).
+   * - 19
+     - On 4.2 pF the summing-node common mode ripples about ±100 to ±120 mV in
+       FORCE, against ±29 mV on 21 pF.
+     - medium
+     - The first OTA's input pair must take 1.0 to 1.32 V at both extreme
+       corners, which the calibration bench shows at every corner.
+     - Calibration bench at every corner and sample.
+   * - 20
+     - Every term that the small C1 shrinks is a zero-mean mismatch draw, so a
+       common term would pass through unchanged.
+     - medium
+     - The per-sample comparison with the model's search on each sample's own
+       amplifier offsets, and each corner's mean code error, are kept beside the
+       remedy. The half-LSB unit follows SIGN in the schematic.
+     - Per-sample table of the calibration note.
+   * - 21
+     - The search weights of the plan's budget omit the resonator, which turns
+       the 32 clocks into 1.8 to 2.8 rad of its ring with 3 units.
+     - low
+     - The model's search integrates the whole loop's state equations, so its
+       weights include the resonator.
+     - The model bench's offset budget.
+   * - 22
+     - The first integrator's loop had no stability bench with the f part open.
+     - low
+     - A second stability bench runs the loop with FULL low at every corner.
+     - int1_search_loop in the drawn integrator's configuration.
+   * - 23
+     - The plan's four-unit part is b2, which is open at code 3, so it would need
+       four switches to toggle each step where the 3 units at code 3 need one.
+     - low
+     - The search runs on the 3 units of code 3 (0.2 of typical), the better
+       choice for the OTA weights.
+     - Calibration bench, model's offset budget.

@@ -51,9 +51,11 @@ The datasheet (doc/datasheet.md) collects these figures with the supply currents
 
 The project needs ngspice, Verilator (for `vlnggen` and the logic bench), Icarus Verilog, Magic, OpenROAD with Yosys and the stock OpenROAD flow under `$FLOW_HOME`, KLayout, jq, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and gdstk (matplotlib for the plots), and `signoff`, the sign-off command that judges every row of the specification and the drawn cells. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. The list of rows that are still unmet or not yet built is signoff/pending.
 
-Run the whole loop at typical and plot the line spectrum (doc/line_spectrum.png):
+Run the whole loop at typical, with the first integrator extracted from its layout, and plot the line spectrum:
 
     make loop
+
+It builds what the run needs, prints the SQNDR against its row, whether or not the row is met, and writes build/loop/line_spectrum.png. It fails only when the simulation leaves no figure. On a lightly loaded machine the run took 11 minutes (668 CPU s of transient analysis, 2198 clocks).
 
 Run the tests of the measurement code and the loop model:
 
