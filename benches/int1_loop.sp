@@ -24,8 +24,8 @@ Vbridge bridge 0 {vddh/2}
 Rbridgep bridge FBP 5
 Rbridgen bridge FBN 5
 
-* First integrator, broken at the OTA outputs and at CMC
-Xnetwork INP INN FBP FBN SUMP SUMN OUTPY OUTNY 0 0 0 0 0 0 0 0 ib_trim VDD 0 integrator1_network
+* First integrator, broken at the OTA outputs and at CMC, the whole bank at TUNE 011
+Xnetwork INP INN FBP FBN SUMP SUMN OUTPY OUTNY 0 0 0 0 0 0 0 0 VDD 0 VDD VDD ib_trim VDD 0 integrator1_network
 Xota SUMP SUMN OUTPX OUTNX CMCY ib_ota1 VDD 0 ota1
 Xcmfb OUTPY OUTNY CMCX ib_cmfb1 VDD 0 cmfb1
 

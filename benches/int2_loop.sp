@@ -24,8 +24,9 @@ Vbridge bridge 0 {vddh/2}
 Rbridgep bridge FBP 5
 Rbridgen bridge FBN 5
 
-* First integrator as the source
-Xint1 INP INN FBN FBP SUM1P SUM1N OUT1P OUT1N 0 0 0 0 0 0 0 0 ib_ota1 ib_cmfb1 ib_trim VDD 0 integrator1
+* First integrator as the source, with the whole bank at the typical tuning code
+Xint1 INP INN FBN FBP SUM1P SUM1N OUT1P OUT1N 0 0 0 0 0 0 0 0 VDD 0 VDD VDD
++ ib_ota1 ib_cmfb1 ib_trim VDD 0 integrator1
 
 * Second integrator, broken at the OTA outputs and at CMC
 Xnetwork OUT1P OUT1N FBN FBP SUMP SUMN OUTPY OUTNY SUM1P SUM1N 0 VDD 0 integrator2_network

@@ -11,7 +11,7 @@
 .include driver.sp
 .include bridge.sp
 
-.subckt karvane INP INN OUTP OUTN CLK IBIAS EN VDD VDDH VSS COMP RESET SHORT FORCE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN ROUND
+.subckt karvane INP INN OUTP OUTN CLK IBIAS EN VDD VDDH VSS COMP RESET SHORT FORCE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN ROUND FULL TUNE2 TUNE1 TUNE0
 
 * Bias and input short
 Xbias IBIAS EN ib_ota1 ib_cmfb1 ib_ota2 ib_cmfb2 ib_trim VDD VSS bias
@@ -20,7 +20,8 @@ Xshort INP INN SHORT VDD VSS input_switch
 * Loop filter
 * Both integrators take the bridge outputs crossed (OUTN into the P side), which closes
 * the loop with negative feedback because each network integrates non-inverting.
-Xint1 INP INN OUTN OUTP sum1p sum1n out1p out1n RESET TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN ROUND ib_ota1 ib_cmfb1 ib_trim VDD VSS integrator1
+Xint1 INP INN OUTN OUTP sum1p sum1n out1p out1n RESET TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN ROUND FULL TUNE2 TUNE1 TUNE0
++ ib_ota1 ib_cmfb1 ib_trim VDD VSS integrator1
 Xint2 out1p out1n OUTN OUTP sum2p sum2n out2p out2n sum1p sum1n RESET ib_ota2 ib_cmfb2 VDD VSS integrator2
 
 * Quantizer and clock

@@ -397,14 +397,16 @@ class Search:
 
     The second integrator may be released int2_hold_clocks after the first, with the decision
     still integrate_clocks after the first release. C1 during the search is c1_share of the
-    loop's own. round_share is the round unit in LSB. release holds the steps of v1 and v2 at
-    their releases, in volts, and currents the currents that the search alone adds into the
-    two summing nodes, in amperes.
+    loop's own, except in the magnitude steps of full_bits, which integrate on the whole C1.
+    round_share is the round unit in LSB. release holds the steps of v1 and v2 at their
+    releases, in volts, and currents the currents that the search alone adds into the two
+    summing nodes, in amperes.
     """
 
     integrate_clocks: float = 32
     int2_hold_clocks: float = 0
     c1_share: float = 1.0
+    full_bits: tuple = ()
     round_share: float = 0.5
     release: tuple = (0.0, 0.0)
     currents: tuple = (0.0, 0.0)
@@ -461,15 +463,16 @@ def calibration_search(loop, offsets, lsb_current, search=Search(), bits=5, summ
     trial code by the round unit. A positive comparator output sets the sign bit, which steers
     the trim current negative. Returns the signed code.
     """
-    def decide(trim_current):
-        return _search_sensed(loop, offsets, trim_current, search, summing_common_mode) > 0
+    def decide(trim_current, step=search):
+        return _search_sensed(loop, offsets, trim_current, step, summing_common_mode) > 0
 
     sign = decide(0.0)
     polarity = -1.0 if sign else 1.0
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if decide(polarity * (trial - search.round_share) * lsb_current) == sign:
+        step = replace(search, c1_share=1.0) if bit in search.full_bits else search
+        if decide(polarity * (trial - search.round_share) * lsb_current, step) == sign:
             code = trial
     return -code if sign else code
 

@@ -43,6 +43,12 @@ SWING_RECORD_CLOCKS = 354
 SWING_DRAWS = 8
 SWING_STEPS_PER_CLOCK = 64
 
+# Offset search: the sign step and bits 3 to 0 integrate on the 3 units of C1 that tuning
+# code 3 leaves with FULL low; the MSB step keeps the whole bank.
+C1_UNITS = 15
+SEARCH_C1_UNITS = 3
+SEARCH_FULL_BITS = (4,)
+
 # Largest time step of the transistor run. With the 7 ns step of the loop benches the
 # trapezoidal method flips the comparator's latch at some bridge edges at fast_hot, which the
 # circuit does not do; with 1 ns no decision is lost at any corner.
@@ -257,7 +263,8 @@ def transistor_swing_pp(folder, header, netlist):
 def offset_budget(loop, figures, seeds):
     """The search of each mismatch seed in the model, and its residual by term, in mV."""
     lsb = _required(figures, "trim_lsb_a")
-    search = model.Search(round_share=_required(figures, "trim_round_a") / lsb)
+    search = model.Search(c1_share=SEARCH_C1_UNITS / C1_UNITS, full_bits=SEARCH_FULL_BITS,
+                          round_share=_required(figures, "trim_round_a") / lsb)
     terms = {name: [] for name in ("ota1", "ota2", "comparator", "rfb1_mismatch", "force_mismatch")}
     untrimmed, trimmed = [], []
     for seed in seeds:

@@ -18,12 +18,16 @@ module karvane_cal #(
     output logic [4:0] trim,
     output logic       sign,
     output logic       round,
-    output logic       done
+    output logic       done,
+    output logic       full,
+    output logic [2:0] tune
 );
 
     // The sum bounds every count, so the counter fits whichever count is changed.
     localparam int COUNT_WIDTH = $clog2(STARTUP_CLOCKS + SETTLE_CLOCKS + STEP_RESET_CLOCKS
                                         + INTEGRATE_CLOCKS + FINISH_CLOCKS);
+
+    localparam logic [2:0] TUNE_TYPICAL = 3'd3;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -51,6 +55,8 @@ module karvane_cal #(
     logic       reset_int_next, short_input_next, force_bridge_next;
     logic [4:0] trim_next;
     logic       sign_next, round_next, done_next;
+    logic       full_next;
+    logic [2:0] tune_next;
     logic       searching_next;
 
     // Synchronize the pins
@@ -174,6 +180,16 @@ module karvane_cal #(
         round_next        = (state_next == STEP_RESET || state_next == INTEGRATE) && trial_next != '0;
         trim_next         = searching_next ? work_trim_next : held_trim_next;
         sign_next         = searching_next ? work_sign_next : held_sign_next;
+
+        // Integrate on the small part of C1 in the sign step and bits 3 to 0
+        // The MSB step keeps the whole bank, because its 16 LSB trial would drive the second integrator out of
+        // its swing on the small part. FULL changes only on a clock that starts or ends a reset, so the bank
+        // switches while the integrators are held.
+        full_next = !(state_next == INTEGRATE && trial_next != 5'b10000);
+
+        // Hold the tuning code, and give the small part its typical code
+        // No tuning loads the code yet, so synthesis ties the three outputs to code 3.
+        tune_next = full_next ? tune : TUNE_TYPICAL;
     end
 
     // Register state and outputs
@@ -194,6 +210,8 @@ module karvane_cal #(
             sign         <= 1'b0;
             round        <= 1'b0;
             done         <= 1'b0;
+            full         <= 1'b1;
+            tune         <= TUNE_TYPICAL;
         end else begin
             state        <= state_next;
             count        <= count_next;
@@ -209,6 +227,8 @@ module karvane_cal #(
             sign         <= sign_next;
             round        <= round_next;
             done         <= done_next;
+            full         <= full_next;
+            tune         <= tune_next;
         end
     end
 

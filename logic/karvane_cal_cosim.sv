@@ -2,7 +2,7 @@
 
 module karvane_cal_cosim (
     input  logic [4:0]  pins_in,
-    output logic [10:0] pins_out
+    output logic [14:0] pins_out
 );
 
     // Scalar ports are reordered by vlnggen, so the pins travel as two vectors.
@@ -19,7 +19,9 @@ module karvane_cal_cosim (
         .trim         (pins_out[7:3]),
         .sign         (pins_out[8]),
         .round        (pins_out[9]),
-        .done         (pins_out[10])
+        .done         (pins_out[10]),
+        .full         (pins_out[11]),
+        .tune         (pins_out[14:12])
     );
 
 endmodule

@@ -8,9 +8,10 @@ module karvane_cal_reset_tb;
     logic        clk = 1'b0;
     logic        rst_n;
     logic        en, cal, comp;
-    logic        reset_int, short_input, force_bridge, sign, round, done;
+    logic        reset_int, short_input, force_bridge, sign, round, done, full;
     logic [4:0]  trim;
-    logic [10:0] outputs;
+    logic [2:0]  tune;
+    logic [14:0] outputs;
     int          unknown_outputs = 0;
     int          samples = 0;
 
@@ -26,10 +27,12 @@ module karvane_cal_reset_tb;
         .trim         (trim),
         .sign         (sign),
         .round        (round),
-        .done         (done)
+        .done         (done),
+        .full         (full),
+        .tune         (tune)
     );
 
-    assign outputs = {done, round, sign, trim, force_bridge, short_input, reset_int};
+    assign outputs = {tune, full, done, round, sign, trim, force_bridge, short_input, reset_int};
 
     // Count the unknown output bits
     task automatic sample(input string label);

@@ -16,6 +16,9 @@ module karvane_cal_tb;
     localparam int  REPORT_LIMIT   = 40;
     localparam int  MAX_CODE       = 31;
     localparam int  RANDOM_OFFSETS = 200;
+    localparam int  SMALL_STEPS    = 5;
+
+    localparam logic [2:0] TUNE_TYPICAL = 3'd3;
 
     // The 200 ohm short against the 2 kohm source lets this share of the input reach the summing nodes
     localparam real SHORT_LEAK = 200.0 / 2200.0;
@@ -28,6 +31,8 @@ module karvane_cal_tb;
         logic       sign;
         logic       round;
         logic       done;
+        logic       full;
+        logic [2:0] tune;
     } pins_t;
 
     typedef enum int {TIE_RANDOM, TIE_HIGH, TIE_LOW} tie_t;
@@ -38,8 +43,9 @@ module karvane_cal_tb;
     logic       en    = 1'b0;
     logic       cal   = 1'b0;
     logic       comp  = 1'b0;
-    logic       reset_int, short_input, force_bridge, sign, round, done;
+    logic       reset_int, short_input, force_bridge, sign, round, done, full;
     logic [4:0] trim;
+    logic [2:0] tune;
     pins_t      pins;
 
     karvane_cal dut (
@@ -54,10 +60,12 @@ module karvane_cal_tb;
         .trim         (trim),
         .sign         (sign),
         .round        (round),
-        .done         (done)
+        .done         (done),
+        .full         (full),
+        .tune         (tune)
     );
 
-    assign pins = {reset_int, short_input, force_bridge, trim, sign, round, done};
+    assign pins = {reset_int, short_input, force_bridge, trim, sign, round, done, full, tune};
 
     // Clock and watchdog
     int clock_count = 0;
@@ -126,7 +134,8 @@ module karvane_cal_tb;
 
     function automatic pins_t held_pins(input logic reset_level, input logic force_level, input logic done_level);
         return '{reset_int: reset_level, short_input: 1'b0, force_bridge: force_level,
-                 trim: held_trim, sign: held_sign, round: 1'b0, done: done_level};
+                 trim: held_trim, sign: held_sign, round: 1'b0, done: done_level,
+                 full: 1'b1, tune: TUNE_TYPICAL};
     endfunction
 
     function automatic pins_t idle_pins();
@@ -142,15 +151,17 @@ module karvane_cal_tb;
     endfunction
 
     function automatic pins_t search_pins(input logic reset_level, input logic [4:0] work_trim,
-                                          input logic work_sign, input logic round_level);
+                                          input logic work_sign, input logic round_level,
+                                          input logic full_level);
         return '{reset_int: reset_level, short_input: 1'b1, force_bridge: 1'b1,
-                 trim: work_trim, sign: work_sign, round: round_level, done: 1'b0};
+                 trim: work_trim, sign: work_sign, round: round_level, done: 1'b0,
+                 full: full_level, tune: TUNE_TYPICAL};
     endfunction
 
     function automatic string describe(input pins_t value);
-        return $sformatf("reset %b short %b force %b trim %0d sign %b round %b done %b",
+        return $sformatf("reset %b short %b force %b trim %0d sign %b round %b done %b full %b tune %0d",
                          value.reset_int, value.short_input, value.force_bridge,
-                         value.trim, value.sign, value.round, value.done);
+                         value.trim, value.sign, value.round, value.done, value.full, value.tune);
     endfunction
 
     task automatic fail(input string message);
@@ -175,6 +186,26 @@ module karvane_cal_tb;
     always @(posedge clk) begin
         #1;
         compare();
+    end
+
+    // Check the capacitor bank select after every clock edge
+    // FULL may change only on a clock with the integrators in reset before or after it, so the bank never
+    // switches while it integrates, and the small part of C1 is used only at the typical tuning code.
+    logic full_last       = 1'b1;
+    logic reset_int_last  = 1'b1;
+    int   full_low_clocks = 0;
+
+    always @(posedge clk) begin
+        #1;
+        checks += 2;
+        if (full !== 1'b1 && tune !== TUNE_TYPICAL)
+            fail($sformatf("%s: tune %0d with full %b", expected_label, tune, full));
+        if (full !== full_last && reset_int_last !== 1'b1 && reset_int !== 1'b1)
+            fail($sformatf("%s: full changed from %b to %b outside a reset", expected_label, full_last, full));
+        if (full === 1'b0)
+            full_low_clocks++;
+        full_last      = full;
+        reset_int_last = reset_int;
     end
 
     // Predict the next clock, step to it and apply the planned CAL edges
@@ -243,6 +274,7 @@ module karvane_cal_tb;
         logic       decision;
 
         offset_mv          = offset;
+        full_low_clocks    = 0;
         search_abort       = abort;
         search_abort_clock = abort_clock;
         search_clock       = 0;
@@ -258,18 +290,19 @@ module karvane_cal_tb;
 
         // Settle with the working register cleared
         repeat (SETTLE_CLOCKS)
-            search_step({label, ", settle"}, search_pins(1'b1, work_trim, work_sign, 1'b0));
+            search_step({label, ", settle"}, search_pins(1'b1, work_trim, work_sign, 1'b0, 1'b1));
 
         // Decide the sign, then the magnitude from the MSB
+        // Every step but the MSB integrates on the small part of C1.
         for (int step = 0; step < 6; step++) begin
             trial = step == 0 ? 5'b00000 : 5'b10000 >> (step - 1);
             work_trim |= trial;
             repeat (STEP_RESET_CLOCKS)
                 search_step($sformatf("%s, step %0d reset", label, step),
-                            search_pins(1'b1, work_trim, work_sign, step > 0));
+                            search_pins(1'b1, work_trim, work_sign, step > 0, 1'b1));
             repeat (INTEGRATE_CLOCKS)
                 search_step($sformatf("%s, step %0d integrate", label, step),
-                            search_pins(1'b0, work_trim, work_sign, step > 0));
+                            search_pins(1'b0, work_trim, work_sign, step > 0, step == 1));
             if (search_stopped)
                 return;
 
@@ -294,6 +327,10 @@ module karvane_cal_tb;
         searches++;
         expect_clocks({label, ", run"}, 1, run_pins());
         check_code(label, offset + SHORT_LEAK * input_mv);
+        checks++;
+        if (full_low_clocks != SMALL_STEPS * INTEGRATE_CLOCKS)
+            fail($sformatf("%s: full low for %0d clocks, expected %0d", label, full_low_clocks,
+                           SMALL_STEPS * INTEGRATE_CLOCKS));
     endtask
 
     task automatic enable(input string label);
@@ -444,19 +481,23 @@ module karvane_cal_tb;
 
         // EN falling during a search
         // An EN fall up to two clocks before the copy still lands the new code, because of the synchronizer.
+        // Clocks 60, 90, 150 and 240 stop the sign step, the MSB step, bit 2 and bit 0 while they integrate.
         progress("case: EN falling during a search");
-        for (int index = 0; index < 10; index++) begin
+        for (int index = 0; index < 13; index++) begin
             int abort_clock;
             case (index)
                 0: abort_clock = 1;
                 1: abort_clock = 20;
                 2: abort_clock = 40;
                 3: abort_clock = 41;
-                4: abort_clock = 75;
-                5: abort_clock = 150;
-                6: abort_clock = SEARCH_CLOCKS - 2;
-                7: abort_clock = SEARCH_CLOCKS - 1;
-                8: abort_clock = SEARCH_CLOCKS + 2;
+                4: abort_clock = 60;
+                5: abort_clock = 75;
+                6: abort_clock = 90;
+                7: abort_clock = 150;
+                8: abort_clock = 240;
+                9: abort_clock = SEARCH_CLOCKS - 2;
+                10: abort_clock = SEARCH_CLOCKS - 1;
+                11: abort_clock = SEARCH_CLOCKS + 2;
                 default: abort_clock = SEARCH_CLOCKS + FINISH_CLOCKS - SYNC_CLOCKS;
             endcase
             search("previous code, offset +9.6 mV", 9.6, 4);
@@ -472,17 +513,20 @@ module karvane_cal_tb;
         end
 
         // RST_N during a search and in run
+        // Clocks 60 and 200 assert RST_N while the sign step and bit 1 integrate on the small part of C1.
         progress("case: RST_N asserted during a search and in run");
-        for (int index = 0; index < 8; index++) begin
+        for (int index = 0; index < 10; index++) begin
             int abort_clock;
             case (index)
                 0: abort_clock = 1;
                 1: abort_clock = 40;
                 2: abort_clock = 41;
-                3: abort_clock = 100;
-                4: abort_clock = SEARCH_CLOCKS;
-                5: abort_clock = SEARCH_CLOCKS + 1;
-                6: abort_clock = SEARCH_CLOCKS + FINISH_CLOCKS;
+                3: abort_clock = 60;
+                4: abort_clock = 100;
+                5: abort_clock = 200;
+                6: abort_clock = SEARCH_CLOCKS;
+                7: abort_clock = SEARCH_CLOCKS + 1;
+                8: abort_clock = SEARCH_CLOCKS + FINISH_CLOCKS;
                 default: abort_clock = 0;
             endcase
             search("previous code, offset -14.3 mV", -14.3, 4);

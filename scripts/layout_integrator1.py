@@ -288,8 +288,8 @@ class Block:
         self.ports = ports
         self.rows = []
 
-    def row(self, kind, items, gap=0.6):
-        self.rows.append((kind, items, gap))
+    def row(self, kind, items, gap=0.6, order=()):
+        self.rows.append((kind, items, gap, list(order)))
 
     def build(self):
         cell = gdstk.Cell(self.name)
@@ -297,7 +297,7 @@ class Block:
         channels = []
         extents = []
         right = 0.0
-        for kind, items, gap in self.rows:
+        for kind, items, gap, order in self.rows:
             sizes = [item.size() for item in items]
             x0 = 1.2 if kind in ("nmos", "pmos") else 0.0
 
@@ -331,14 +331,15 @@ class Block:
                     box(cell, NWELL, -0.2, bottom, x - gap + 0.4, row_top + 1.1)
                 row_top += 0.9
             right = max(right, x)
-            channels.append((channel_y0, row_y, exits))
+            channels.append((channel_y0, row_y, exits, order))
             extents.append((channel_y0, row_top, x - gap + 0.4))
             y = row_top + 0.6
 
         # Give each net one track per channel and drop the exits onto it
         tracks = {}
-        for index, (channel_y0, row_y, exits) in enumerate(channels):
-            nets = sorted({net for net, _, _ in exits})
+        for index, (channel_y0, row_y, exits, order) in enumerate(channels):
+            rank_of = lambda net: (order.index(net) if net in order else len(order), net)
+            nets = sorted({net for net, _, _ in exits}, key=rank_of)
             for rank, net in enumerate(nets):
                 track_y = row_y - 0.6 - rank * PITCH
                 xs = [x for n, x, _ in exits if n == net]
@@ -465,16 +466,65 @@ def cmfb1(devices):
     return block
 
 
+# C1 bank, bottom row first. Every part but the single TUNE0 unit of each side is made of
+# pairs mirrored through the array centre, and the two TUNE0 units flank the centre.
+# P and N alternate along each row, and two dummies close the middle row.
+C1_ARRAY = [
+    "PF NF P2 NF PF N2 PF NF",
+    "NF PF N2 PF NF P2 NF PF",
+    "dummy N1 P1 P0 N0 P1 N1 dummy",
+    "PF NF P2 NF PF N2 PF NF",
+    "NF PF N2 PF NF P2 NF PF",
+]
+
+# Channel tracks under the bank and its switches, nearest the row first. Keep the two sides'
+# tracks apart, because a coupling across the sides counts twice in the differential loop.
+C1_TRACKS = ["CPF", "CP2", "CP1", "CP0", "SUMP", "VSS", "SUMN", "CN0", "CN1", "CN2", "CNF"]
+SWITCH_TRACKS = ["CPF", "CP2", "CP1", "CP0", "OUTN", "VSS", "VDD", "FULL", "FULLB", "TUNE2",
+                 "TUNE2B", "TUNE1", "TUNE1B", "TUNE0", "TUNE0B", "OUTP", "CN0", "CN1", "CN2", "CNF"]
+
+
 def integrator1_network(devices):
     block = Block("integrator1_network",
                   ["INP", "INN", "FBP", "FBN", "SUMP", "SUMN", "OUTP", "OUTN", "RESET", "TRIM4",
-                   "TRIM3", "TRIM2", "TRIM1", "TRIM0", "SIGN", "ROUND", "IB", "VDD", "VSS"])
+                   "TRIM3", "TRIM2", "TRIM1", "TRIM0", "SIGN", "ROUND", "FULL", "TUNE2", "TUNE1",
+                   "TUNE0", "IB", "VDD", "VSS"])
 
-    # Integrating capacitors, common centroid over two rows
-    plus = lambda: Capacitor(devices, 51.4, 51.4, "SUMP", "OUTN")
-    minus = lambda: Capacitor(devices, 51.4, 51.4, "SUMN", "OUTP")
-    block.row("cap", [plus(), minus(), minus(), plus()], gap=2.0)
-    block.row("cap", [minus(), plus(), plus(), minus()], gap=2.0)
+    # Integrating capacitor bank, common centroid in a ring of dummies
+    ring = " ".join(["dummy"] * len(C1_ARRAY[0].split()))
+    for labels in [ring] + C1_ARRAY + [ring]:
+        units = []
+        for label in ["dummy"] + labels.split() + ["dummy"]:
+            if label == "dummy":
+                units.append(Capacitor(devices, 26.45, 26.45, "VSS", "VSS"))
+            else:
+                side, part = label[0], label[1:]
+                summing, output = ("SUMP", "OUTN") if side == "P" else ("SUMN", "OUTP")
+                units.append(Capacitor(devices, 26.45, 26.45, summing, f"C{side}{part}"))
+        block.row("cap", units, gap=2.0, order=C1_TRACKS)
+
+    # Bank switches on the OTA output side, with their gate inverters
+    controls = [("F", "FULL"), ("2", "TUNE2"), ("1", "TUNE1"), ("0", "TUNE0")]
+    fingers = {"F": (20, 10, 20, 5), "2": (22, 3, 17, 2), "1": (16.5, 2, 17, 1),
+               "0": (17, 1, 8.5, 1)}
+    inverters = {"F": (4, 8)}
+    lvt = lambda kind, w, l, nf, drain, gate, source: Mos(devices, f"{kind}_01v8_lvt", w, l, nf,
+                                                          drain, gate, source)
+    nmos_row, pmos_row = [], []
+    for part, control in controls:
+        wn, wp = inverters.get(part, (0.42, 0.84))
+        nmos_row.append(nmos(devices, wn, 0.15, 1, f"{control}B", control, "VSS"))
+        pmos_row.append(pmos(devices, wp, 0.15, 1, f"{control}B", control, "VDD"))
+    for part, control in controls:
+        wn, nfn, wp, nfp = fingers[part]
+        for side, output in (("P", "OUTN"), ("N", "OUTP")):
+            # Draw each NMOS finger as a device of its own. At l = 0.15 the generator puts half of
+            # a multi-finger device's gate contacts below the diffusion, across the column drops.
+            nmos_row += [lvt("nfet", wn, 0.15, 1, f"C{side}{part}", control, output)
+                         for _ in range(nfn)]
+            pmos_row.append(lvt("pfet", wp, 0.35, nfp, f"C{side}{part}", f"{control}B", output))
+    block.row("nmos", nmos_row, order=SWITCH_TRACKS)
+    block.row("pmos", pmos_row, order=SWITCH_TRACKS)
 
     # Input, feedback and gate filter resistors, interdigitated
     block.row("res", [Resistors(devices, 1, 28.65, ["p", "n"] * 2,

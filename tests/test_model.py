@@ -292,6 +292,23 @@ def test_a_smaller_search_c1_lightens_both_amplifier_offsets():
         assert abs(small) < abs(full) / 2.5
 
 
+def test_the_msb_step_on_the_whole_bank_keeps_the_small_search_code():
+    loop = model.Loop(c1=21e-12, r2=16.7e3, c2=8.6e-12)
+    per_unit = model.closed_loop_offset(loop, model.Offsets(rfb1_mismatch=1.0))
+    lsb_mv = 1e3 * LSB_CURRENT * (loop.rin + model.DAC_SOURCE_OHMS)
+    small = model.Search(c1_share=0.2)
+    mixed = model.Search(c1_share=0.2, full_bits=(4,))
+    # MSB kept (20.2 LSB) and cleared (6.3 LSB), both signs
+    for units in (20.2, -20.2, 6.3, -6.3):
+        offsets = model.Offsets(rfb1_mismatch=units * lsb_mv * 1e-3 / per_unit)
+        expected = model.trimmed_offset(loop, offsets, LSB_CURRENT, small)[0]
+        assert model.trimmed_offset(loop, offsets, LSB_CURRENT, mixed)[0] == expected
+        assert abs(expected) in (20, 6)
+    # an amplifier offset keeps the small capacitor's lighter weight
+    full = model.search_residual(loop, model.Offsets(ota2=1e-3))
+    assert abs(model.search_residual(loop, model.Offsets(ota2=1e-3), mixed)) < abs(full) / 2.5
+
+
 def test_a_larger_round_unit_keeps_the_higher_code():
     loop = model.Loop()
     per_unit = model.closed_loop_offset(loop, model.Offsets(rfb1_mismatch=1.0))

@@ -20,7 +20,7 @@ Vout2 out2 0 $output2
 * First OTA with its CMFB, loaded by its own network and by the second network
 Xota1 a1p a1n o1p o1n cmc1 ib_ota1 vdd 0 ota1
 Xcmfb1 o1p o1n cmc1 ib_cmfb1 vdd 0 cmfb1
-Xnetwork1 in1 in1 fb fb sum1 sum1 o1p o1n 0 0 0 0 0 0 0 0 ib_trim vdd 0 integrator1_network
+Xnetwork1 in1 in1 fb fb sum1 sum1 o1p o1n 0 0 0 0 0 0 0 0 vdd 0 vdd vdd ib_trim vdd 0 integrator1_network
 Xload1 o1p o1n fb fb sum2 sum2 out2 out2 sum1 sum1 0 vdd 0 integrator2_network
 Cwire_o1p o1p 0 50f
 Cwire_o1n o1n 0 50f

@@ -23,7 +23,7 @@ Vout1n out1n 0 dc $output1 ac 1
 Vtrim trim 0 0
 Vsign sign 0 {vdd}
 Vround round 0 0
-Xnetwork1 in1p in1n fb1p fb1n sum1p sum1n out1p out1n 0 trim trim trim trim trim sign round ib_trim vdd 0 integrator1_network
+Xnetwork1 in1p in1n fb1p fb1n sum1p sum1n out1p out1n 0 trim trim trim trim trim sign round vdd 0 vdd vdd ib_trim vdd 0 integrator1_network
 
 * Second network at its operating voltages, resonator ends held at the first summing nodes
 Vin2p in2p 0 $output1

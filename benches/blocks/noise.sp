@@ -33,7 +33,7 @@ Edac1p dac1p dac dac1 0 0.5
 Edac1n dac1n dac dac1 0 -0.5
 Rdac1p dac1p inp 1k
 Rdac1n dac1n inn 1k
-Xint1 inp inn bridge bridge s1p s1n o1p o1n 0 0 0 0 0 0 0 0 ib_ota1 ib_cmfb1 ib_trim vdd 0 integrator1
+Xint1 inp inn bridge bridge s1p s1n o1p o1n 0 0 0 0 0 0 0 0 vdd 0 vdd vdd ib_ota1 ib_cmfb1 ib_trim vdd 0 integrator1
 Xload1 o1p o1n bridge bridge sum2 sum2 out2 out2 s1p s1n 0 vdd 0 integrator2_network
 Cwire_o1p o1p 0 50f
 Cwire_o1n o1n 0 50f

@@ -18,31 +18,38 @@ The calibration logic (module karvane_cal in logic/karvane_cal.sv) sequences the
 | sign | out | Trim DAC sign. |
 | round | out | Half-LSB unit of the trim DAC, high only during the magnitude steps of a search. |
 | done | out | High once a search has finished and the loop is running with the new code. |
+| full | out | FULL. High to connect the 12-unit part of the first integrator's C1 bank, low only while a search step integrates on the small part. |
+| tune[2:0] | out | RC tuning code of the C1 bank. Set to 3 by RST_N and held there, because the tuning measurement is not built yet. |
 
 The FORCE signal is called force_bridge in the SystemVerilog, because force is a reserved word of the language.
+
+Since no tuning loads another code, synthesis folds the three tune flip-flops into tie cells, so TUNE is a constant code 3 in the routed logic.
 
 ## Modes
 
 When EN rises, the logic holds the integrators in reset and the bridge in FORCE for 8 clocks, so the summing nodes reach their operating common mode before the loop closes. The loop then runs with the held code on the trim DAC. With EN low the logic is disabled and only keeps the integrators in reset. From the EN pin to the start of the run there are about 10 clocks, because of the synchronizer.
 
-| Mode | Clocks | reset_int | short_input | force_bridge | trim, sign | round | done |
-|---|---|---|---|---|---|---|---|
-| Disabled (EN low) | | 1 | 0 | 0 | held code | 0 | 0 |
-| Start-up | 8 | 1 | 0 | 1 | held code | 0 | 0 |
-| Run | | 0 | 0 | 0 | held code | 0 | 1 after a search |
-| Settle | 40 | 1 | 1 | 1 | working register | 0 | 0 |
-| Step reset | 2 per step | 1 | 1 | 1 | working register | 1 in magnitude steps | 0 |
-| Integrate | 32 per step | 0 | 1 | 1 | working register | 1 in magnitude steps | 0 |
-| Finish | 8 | 1 | 0 | 0 | held code | 0 | 0 |
+| Mode | Clocks | reset_int | short_input | force_bridge | trim, sign | round | done | full | tune |
+|---|---|---|---|---|---|---|---|---|---|
+| Disabled (EN low) | | 1 | 0 | 0 | held code | 0 | 0 | 1 | 3 |
+| Start-up | 8 | 1 | 0 | 1 | held code | 0 | 0 | 1 | 3 |
+| Run | | 0 | 0 | 0 | held code | 0 | 1 after a search | 1 | 3 |
+| Settle | 40 | 1 | 1 | 1 | working register | 0 | 0 | 1 | 3 |
+| Step reset | 2 per step | 1 | 1 | 1 | working register | 1 in magnitude steps | 0 | 1 | 3 |
+| Integrate | 32 per step | 0 | 1 | 1 | working register | 1 in magnitude steps | 0 | 0, but 1 in the bit 4 step | 3 |
+| Finish | 8 | 1 | 0 | 0 | held code | 0 | 0 | 1 | 3 |
 
 ## Calibration search
 
 A rising edge on CAL while the loop runs starts the search. DONE falls, and SHORT and FORCE are asserted until the last decision. The integrators stay in reset for 40 clocks first, so that the current left in the line inductors by closed-loop operation decays before the sign is read. The search then takes six steps in a working register that is separate from the held code. Each step resets the integrators for 2 clocks, lets them integrate for 32 clocks and reads COMP on the last integrate clock.
 
-| Step | DAC during the step | Decision |
-|---|---|---|
-| Sign | magnitude 0, round low | sign takes the value of COMP |
-| Magnitude bit 4 down to bit 0 | trial bit set, round high | the bit is kept if COMP equals the sign, and cleared otherwise |
+| Step | DAC during the step | C1 while integrating | Decision |
+|---|---|---|---|
+| Sign | magnitude 0, round low | small part | sign takes the value of COMP |
+| Magnitude bit 4 | trial bit set, round high | whole bank | the bit is kept if COMP equals the sign, and cleared otherwise |
+| Magnitude bit 3 down to bit 0 | trial bit set, round high | small part | as for bit 4 |
+
+The first integrator's C1 is a bank of (12·FULL + 4·TUNE2 + 2·TUNE1 + TUNE0) units of 1.4 pF per side. In operation FULL is high and the code is 3, which gives the 21 pF of 15 units. While the sign step and bits 3 to 0 integrate, FULL is low and only the 3 units of code 3 remain, so in those steps τ1 falls to a fifth, and with it the weights of both OTAs and the comparator in the accuracy table below. The bit 4 step integrates on the whole bank, because its 16 LSB trial would drive the second integrator out of its swing on the small part, and a trial that large needs no extra gain to be decided. FULL changes only on the clock that releases or starts a step reset, and every reset shorts the whole bank, so each step starts from a cleared bank and the 12-unit part is reconnected with no charge on it.
 
 The round unit shifts the DAC by half an LSB during the magnitude steps, so the search rounds to the nearest code instead of truncating. The trim DAC shows the working register while the search runs and the held code at every other time. After the last decision the working register is copied into the held code, SHORT and FORCE are released, and the integrators are held in reset for 8 more clocks. The loop then runs with the new code and DONE high. A search takes 252 clocks (14.3 µs at 17.664 MHz) from the synchronized CAL edge, and DONE rises about 254 clocks after the CAL pin.
 
@@ -195,8 +202,8 @@ Only the smaller C1 during the search brings all four samples under 1 mV, and it
 
 | Event | Result |
 |---|---|
-| RST_N low | State machine idle, held code zero, DONE low. |
-| EN falls during a search | State machine idle. The held code keeps its previous value and the partial result is discarded. Because EN passes a two-flop synchronizer, an EN that falls within the last two clocks before the final decision still lets the search finish, and the new code is held. |
+| RST_N low | State machine idle, held code zero, DONE low, FULL high and TUNE at code 3. |
+| EN falls during a search | State machine idle, with the integrators in reset and FULL high. The held code keeps its previous value and the partial result is discarded. Because EN passes a two-flop synchronizer, an EN that falls within the last two clocks before the final decision still lets the search finish, and the new code is held. |
 | CAL rises while EN is low | Ignored and not remembered. |
 | CAL rises during start-up or during a search | Ignored. Only an edge seen in the run mode starts a search. |
 | CAL high when EN rises | No search until CAL falls and rises again. |
@@ -223,6 +230,8 @@ In the whole-circuit benches the logic runs under the d_cosim code model of ngsp
 | 4 | comp | 8 | sign |
 | | | 9 | round |
 | | | 10 | done |
+| | | 11 | full |
+| | | 14 to 12 | tune[2:0] |
 
 Note that d_cosim connects the first node of each bracketed list to the highest bit of the vector. List the nodes from the top bit down, as in this example:
 
@@ -230,12 +239,12 @@ Note that d_cosim connects the first node of each bracketed list to the highest 
 Aadc [clk_loop rst_n en cal comp] [d_clk d_rst_n d_en d_cal d_comp] pin_in
 .model pin_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
 Acal [d_comp d_cal d_en d_rst_n d_clk]
-+ [d_done d_round d_sign d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_force d_short d_reset]
++ [d_tune2 d_tune1 d_tune0 d_full d_done d_round d_sign d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_force d_short d_reset]
 + karvane_cal_logic
 .model karvane_cal_logic d_cosim simulation="build/cosim/karvane_cal_cosim.so" delay=300p
-Adac [d_reset d_short d_force d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sign d_round d_done]
-+ [l_reset l_short l_force l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sign l_round l_done] pin_out
+Adac [d_reset d_short d_force d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sign d_round d_done d_full d_tune2 d_tune1 d_tune0]
++ [l_reset l_short l_force l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sign l_round l_done l_full l_tune2 l_tune1 l_tune0] pin_out
 .model pin_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=100p t_fall=100p
 ```
 
-Each dac_bridge output enters the transistors through a sky130_fd_sc_hd__buf_2 from the PDK. The path in simulation= is taken from the directory that ngspice runs in. The d_cosim delay of 300 ps stands in for the clock-to-output delay of the flip-flops, and the bridges have 100 ps delays and edges because the XSPICE defaults are 1 ns.
+Each dac_bridge output enters the transistors through a sky130_fd_sc_hd__buf_2 from the PDK, and FULL and TUNE carry a 20 fF wire estimate to the bank switches. The path in simulation= is taken from the directory that ngspice runs in. The d_cosim delay of 300 ps stands in for the clock-to-output delay of the flip-flops, and the bridges have 100 ps delays and edges because the XSPICE defaults are 1 ns.
