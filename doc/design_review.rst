@@ -184,7 +184,9 @@ pending.
        error is printed before a remedy is chosen.
      - Calibration bench (offset, line_dc, code error, the amplifier offsets
        read in the search's first reset) and the per-sample comparison in the
-       calibration note. Offset and line_dc stay in signoff/pending.
+       calibration note. No common term beyond the round unit was found, and the
+       remedy taken is the small C1 of rows 17 to 23, with which offset and
+       line_dc hold at every corner and sample.
    * - 2.4
      - The dither was sized on a C2 of 4.4 pF instead of the landed 8.6 pF, and
        injected at the second integrator it reaches the resonator and is shaped
@@ -238,8 +240,9 @@ pending.
      - medium
      - Both banks are (12·f + 4·b2 + 2·b1 + b0)·Cu with the 12-unit part behind
        its own switch, so the search can run on the 4-unit part.
-     - Calibration bench (offset weights), int1_loop and int2_loop phase margins
-       with the banks. Not built yet.
+     - Calibration bench (offset weights), int1_loop and int1_search_loop phase
+       margins with the first integrator's bank, which is built. The second
+       integrator's bank is not built yet (rc_tuning in signoff/pending).
    * - 17
      - Once the RC tuning sets the code, a search that integrates on the tuned
        part alone would run on 0 to 2 units at codes 0 to 2, and at code 0 the

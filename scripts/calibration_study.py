@@ -17,7 +17,8 @@ CLOCK_S = model.CLOCK_S
 
 # The logic releases the integrators on a falling clock edge and the comparator decides on a
 # rising edge, so each step integrates 31.5 clocks from its release to its decision.
-SEARCH = model.Search(integrate_clocks=31.5)
+SEARCH = model.Search(integrate_clocks=31.5, c1_share=model_bench.SEARCH_C1_UNITS / model_bench.C1_UNITS,
+                      full_bits=model_bench.SEARCH_FULL_BITS)
 RELEASE_CLOCKS = post.SETTLE_CLOCKS + 2
 CODES = 31
 

@@ -44,7 +44,7 @@ def main():
     axis.set_ylim(-160, 10)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Line voltage (dBV peak)")
-    axis.set_title(f"Line spectrum, -6 dBFS 34.5 kHz, SQNDR {figure:.1f} dB {arguments.label}".strip())
+    axis.set_title(f"Line spectrum, -6 dBFS 34.5 kHz, SQNDR {figure:.1f} dB\n{arguments.label}".strip(), fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="upper right")
     fig.tight_layout()

@@ -14,36 +14,37 @@ Karvane is a switching line driver for the upstream transmitter of an ADSL custo
 
 ## Results
 
-The figures below come from one sign-off run, `signoff run signoff/karvane.toml --only spec` of commit 9a538e2 in the working tree; the clean-clone CI of the same circuits and benches repeats them. Every whole-loop figure and the first integrator's phase margins come from transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout, capacitance only, and every other block as a schematic with junction areas and estimated wire loads. The second integrator's phase margins come from its schematic. The offset rows hold four mismatch samples at each corner and give the worst. The loop benches run with a 1 ns largest time step since commit 9a538e2; the earlier 7 ns step lost comparator decisions at fast_hot (see the failure note on comparator decisions), and the sqndr and ripple windows differ from the earlier ones by up to 4 and 12 dB.
+The figures below come from one clean-clone CI run of commit 5953722 (`bash .ci/run` with HOME empty, 8 cores). Every whole-loop figure and the first integrator's phase margins come from transistors with the first integrator (ota1, cmfb1 and integrator1_network, with its capacitor bank and trim DAC) extracted from its layout, capacitance only, and every other block as a schematic with junction areas and estimated wire loads. The second integrator's phase margins come from its schematic. The offset rows hold four mismatch samples at each corner and give the worst. The loop benches run with a 1 ns largest time step. The sqndr and ripple figures are single 2048-clock windows of a chaotic loop, so any change to the circuits draws other windows; the record-window note keeps their spread over starting phases.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| In-band SQNDR at the line, -6 dBFS 34.5 kHz (sqndr_tt, sqndr) | at least 64 dB | 63.7, unmet | 62.4, unmet | 62.2, unmet |
-| Line gain error, -6 dBFS 100 kHz (line_gain) | within 1 dB | -0.29 | -0.25 | -0.34 |
-| Ripple rejection, 50 mV 138 kHz on VDDH (ripple_rejection) | at least 40 dB | 49.6 | 37.2, unmet | 38.0, unmet |
-| Offset after calibration, worst of four samples (offset) | at most 2 mV | 2.49, unmet | 4.65, unmet | 2.95, unmet |
-| Offset before calibration, worst of four samples (offset_untrimmed) | printed | 5.10 | 4.77 | 5.39 |
-| Line DC after calibration, worst of four samples (line_dc) | at most 5 mV | 4.88 | 8.68, unmet | 5.84, unmet |
-| Efficiency, -6 dBFS 100 kHz (efficiency) | at least 30 % | 62.0 | 66.8 | 58.0 |
+| In-band SQNDR at the line, -6 dBFS 34.5 kHz (sqndr_tt, sqndr) | at least 64 dB | 67.0 | 67.0 | 62.6, unmet |
+| Line gain error, -6 dBFS 100 kHz (line_gain) | within 1 dB | -0.31 | -0.24 | -0.36 |
+| Ripple rejection, 50 mV 138 kHz on VDDH (ripple_rejection) | at least 40 dB | 43.5 | 40.7 | 40.1 |
+| Offset after calibration, worst of four samples (offset) | at most 2 mV | 1.29 | 1.43 | 0.55 |
+| Offset before calibration, worst of four samples (offset_untrimmed) | printed | 8.36 | 9.38 | 7.77 |
+| Line DC after calibration, worst of four samples (line_dc) | at most 5 mV | 2.47 | 2.70 | 0.54 |
+| Efficiency, -6 dBFS 100 kHz (efficiency) | at least 30 % | 61.6 | 66.5 | 56.7 |
 | 1.8 V domain power (vdd_power) | at most 4 mW at tt | 1.20 |  |  |
-| Integrator headroom at 0 dBFS (swing) | at least 250 mV | 591 | 593 | 485 |
-| Integrator headroom at 0 dBFS, fast_hot with VDD at 1.71 V (swing_fast_low_vdd) | at least 250 mV | | | 437 |
-| Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.13 |
+| Integrator headroom at 0 dBFS (swing) | at least 250 mV | 621 | 595 | 496 |
+| Integrator headroom at 0 dBFS, fast_hot with VDD at 1.71 V (swing_fast_low_vdd) | at least 250 mV | | | 434 |
+| Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.12 |
 | Line voltage before EN, both supply orders | at most 5 mV | below 0.001 | below 0.001 | below 0.001 |
-| First integrator phase margin, differential and common mode, extracted | at least 45 degrees | 67.9, 68.9 | 71.6, 71.1 | 64.9, 66.9 |
-| Second integrator phase margin, differential and common mode | at least 45 degrees | 77.2, 75.4 | 81.0, 77.0 | 72.7, 72.7 |
+| First integrator phase margin, differential and common mode, extracted | at least 45 degrees | 55.8, 64.0 | 60.0, 67.1 | 52.8, 61.8 |
+| First integrator phase margin with FULL low (the search), differential and common mode, extracted | at least 45 degrees | 67.3, 65.7 | 68.2, 68.3 | 66.3, 63.5 |
+| Second integrator phase margin, differential and common mode | at least 45 degrees | 77.1, 75.4 | 81.0, 77.0 | 72.6, 72.7 |
 
 The rows judged by the loop model come from its bench in the same run (the model's parameters from block decks on the same netlists, the swing comparison against the bench's own transistor run), and so do the calibration logic's rows.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| SNDR, -6 dBFS 30 kHz, model with noise from .noise (sndr) | at least 64 dB | 66.8 | 65.4 | 65.7 |
-| MTPR, upstream multitone, model (mtpr, stretch) | at least 55 dB | 64.6 | 63.7 | 64.3 |
-| Second integrator swing, model against transistors (model_agreement) | at most 10 % | 4.6 | 5.6 | 9.5 |
+| SNDR, -6 dBFS 30 kHz, model with noise from .noise (sndr) | at least 64 dB | 67.3 | 65.3 | 67.4 |
+| MTPR, upstream multitone, model (mtpr, stretch) | at least 55 dB | 64.5 | 63.9 | 61.9 |
+| Second integrator swing, model against transistors (model_agreement) | at most 10 % | 0.7 | 3.8 | 5.9 |
 | Calibration logic bench failures, reset test unknown outputs (logic_bench, logic_reset) | 0 | 0, 0 | | |
-| Routing and antenna violations, worst slack at the slow and fast corners with 5 % derate (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns | 0; 0.659 ns, 0.200 ns | | |
+| Routing and antenna violations, worst slack at the slow and fast corners with 5 % derate (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns | 0; 0.678 ns, 0.208 ns | | |
 
-The datasheet (doc/datasheet.md) collects these figures with the supply currents, the calibration sequence and the plots, and the loop model guide (doc/model.md) has the model's equations, what each error costs and the offset budget. signoff/pending lists every row that is unmet or not yet built, with its reason. The drawn first integrator is checked by `signoff run signoff/integrator.toml` (the first integrator layout guide has its figures). The sqndr and ripple figures are single 2048-clock windows, and the record-window note keeps their spread over starting phases. The line spectrum below comes from the sqndr bench at tt in the same run, with the first integrator extracted (SQNDR 63.7 dB).
+The offset search integrates on 3 of the 15 units of the first integrating capacitor in its sign step and bits 3 to 0, which cuts the weight of the amplifier offsets about fivefold. The calibration logic guide (doc/calibration.md) has the per-sample figures and their comparison with the model's search. The datasheet (doc/datasheet.md) collects these figures with the supply currents, the calibration sequence and the plots, and the loop model guide (doc/model.md) has the model's equations, what each error costs and the offset budget. signoff/pending lists every row that is unmet or not yet built, with its reason. The drawn first integrator is checked by `signoff run signoff/integrator.toml` (the first integrator layout guide has its figures). The simulation cost note keeps the ledger of clocks and CPU seconds of a sign-off run. The line spectrum below comes from the sqndr bench at tt in the same run.
 
 ![Line spectrum at tt](doc/line_spectrum.png)
 

@@ -198,6 +198,31 @@ The plan's remedies were tried in the model's search on the four tt samples, eac
 
 Only the smaller C1 during the search brings all four samples under 1 mV, and it costs no clocks. It cuts the ota1 and ota2 weights from 0.47 and 0.56 to 0.10 and 0.10. The model's search is linear, so it keeps int2's sign in the MSB step but does not show int2 saturating there, which the calibration bench must still show. A later release of the second integrator lowers the amplifier weights by about a sixth (8 clocks) or a quarter (16 clocks) and raises the comparator's from 0.026 to 0.039 (16 clocks). The refinement moves a code by one at most, so it cannot reach a sample that the search misses by three LSB. With the LSB near 1 mV, rounding alone leaves about 0.5 mV, and up to 0.64 mV on one side with the present round unit, so the C1 remedy sits at the rounding there.
 
+### The search on the small capacitor
+
+The first integrating capacitor is now a bank of 19 units of 1.4 pF per side, of which FULL switches 12 and TUNE[2:0] the other 4, 2 and 1 (the first integrator layout guide). In run, FULL is high and TUNE holds code 3, so 15 units give 21 pF as before. In the sign step and in bits 3 to 0 the logic drives FULL low while the step integrates, so the search integrates on the 3 units of code 3, 0.2 of the run value, and the weights of ota1's and ota2's offsets fall about fivefold. The MSB step keeps the whole bank, because its trial of 16 LSB would otherwise drive the second integrator past its swing. FULL changes only while the integrators are in reset, so each step reset clears the whole bank. The loop model's search follows the same steps (karvane/model_bench.py, SEARCH_C1_UNITS and SEARCH_FULL_BITS).
+
+The figures below come from the clean-clone CI run of commit 5953722 (transistors, the first integrator with its bank extracted, the 820-clock bench), compared with the loop model's search on each sample's own amplifier offsets by `python3 scripts/calibration_study.py CALIBRATION MODEL`, with the calibration samples of one corner and that corner's model bench folder of the same run. Code errors are in LSB of the drawn DAC (52.2, 48.9 and 54.4 nA at tt, slow_cold and fast_hot, about 1 mV at the input). The extracted network draws other mismatch than before, so these samples are not the earlier ones.
+
+| Sample | Untrimmed (mV) | FORCE error (mV) | ota1, ota2 in reset (mV) | Code | Model code | Code error (LSB) | Trimmed (mV) | Model trimmed (mV) | Line DC (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1 | 7.23 | -0.21 | 3.08, -1.05 | -7 | -7 | -0.27 | -0.23 | -0.29 | 0.22 |
+| tt 2 | -8.36 | 0.35 | -4.29, 4.81 | 7 | 8 | -0.78 | -0.59 | 0.24 | 0.67 |
+| tt 3 | 0.46 | -0.02 | -0.11, 3.66 | -1 | -1 | -0.57 | -1.29 | -0.61 | 2.47 |
+| tt 4 | 5.85 | 0.00 | 2.02, -1.38 | -6 | -5 | -0.56 | -0.93 | 0.48 | 1.78 |
+| slow_cold 1 | 9.38 | -0.13 | 3.06, -1.14 | -7 | -9 | 1.51 | -1.43 | -0.54 | 2.70 |
+| slow_cold 2 | -7.52 | 0.41 | -4.06, 4.26 | 7 | 7 | 0.18 | 0.07 | 0.20 | 0.14 |
+| slow_cold 3 | 0.75 | 0.13 | -0.08, 3.99 | -1 | -1 | -0.32 | -0.89 | -0.35 | 2.10 |
+| slow_cold 4 | 5.93 | -0.08 | 1.93, -1.15 | -5 | -6 | 0.38 | -0.34 | -0.69 | 0.37 |
+| fast_hot 1 | 7.40 | -0.25 | 3.12, -1.03 | -8 | -8 | -0.57 | 0.10 | -0.57 | 0.54 |
+| fast_hot 2 | -7.77 | 0.68 | -4.44, 5.20 | 8 | 9 | 0.21 | -0.55 | 1.20 | 0.26 |
+| fast_hot 3 | 0.93 | 0.04 | -0.23, 3.67 | 0 | -1 | 0.93 | 0.25 | -0.07 | 0.44 |
+| fast_hot 4 | 6.32 | -0.02 | 2.00, -1.54 | -6 | -7 | 0.34 | -0.08 | -0.66 | 0.01 |
+
+Every sample now trims within 1.43 mV and its line DC within 2.70 mV, under the 1.5 mV and 3.5 mV aimed at. The mean code errors are -0.54, +0.44 and +0.23 LSB at tt, slow_cold and fast_hot, so no corner leans by more than half an LSB. The model finds 6 of the 12 codes and misses the other 6 by one LSB (two by two at slow_cold sample 1), and its second integrator output at the decisions differs from the bench's by 18 to 96 mV on average, against 1.4 mV on the whole capacitor. On 3 units the summing-node common mode moves by about ±100 mV in FORCE and the second integrator comes near its swing, which the linear model does not hold, so its per-step fit (the int1 and int2 terms of the study's third table) does not apply to this search and its remedy table was not repeated. The trimmed offsets at tt are all negative (-0.23 to -1.29 mV) while their code errors are not, so the closed-loop offset after the search is not exactly the untrimmed offset plus the code times the LSB. One 2×128-clock window spreads by about ±0.3 mV, and this has not been separated further.
+
+The untrimmed window reads the closed loop before the search with the DAC at zero. In slow_cold sample 1 it reads 9.38 mV while code -7 (about -7.7 mV) leaves -1.43 mV, so the two windows disagree by about 3 mV in that sample, which the other eleven samples do not show. Its cause has not been found.
+
 ## Special cases
 
 | Event | Result |

@@ -52,53 +52,54 @@ Calibrate once after start-up, with both supplies and the temperature at their o
 2. Raise CAL for at least three clocks while the loop runs. A rising edge while EN is low, or during start-up or a search, is ignored.
 3. Wait for DONE, 254 clocks (14.4 us) after CAL. The line then carries the trimmed loop.
 
-The search shorts the input, switches both bridge legs together at half duty, and finds the sign and five magnitude bits from the MSB, each by resetting the integrators for 2 clocks, integrating for 32 clocks and reading the comparator. The calibration logic guide (calibration.md) has the sequence, the logic's ports and the accuracy of the search.
+The search shorts the input, switches both bridge legs together at half duty, and finds the sign and five magnitude bits from the MSB, each by resetting the integrators for 2 clocks, integrating for 32 clocks and reading the comparator. The sign step and bits 3 to 0 integrate on 3 of the 15 units of the first integrating capacitor, which cuts the weight of the amplifier offsets in the search about fivefold. The MSB step keeps the whole capacitor, so that its trial of 16 LSB leaves the second integrator within its swing. The calibration logic guide (calibration.md) has the sequence, the logic's ports and the accuracy of the search.
 
 ## Results
 
-Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. All of them come from one sign-off run, `signoff run signoff/karvane.toml --only spec` of commit 9a538e2 in the working tree, the first with the loop benches at a 1 ns largest time step.
+Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. All of them come from one clean-clone CI run of commit 5953722 (`bash .ci/run`), with the loop benches at a 1 ns largest time step.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz | at least 64 dB | 66.8 | 65.4 | 65.7 | model, noise estimated from .noise |
-| MTPR, upstream multitone, 12 dB crest factor (stretch) | at least 55 dB | 64.6 | 63.7 | 64.3 | model |
-| In-band SQNDR at the line, -6 dBFS 34.5 kHz, one 2048-clock window | at least 64 dB | 63.7, unmet | 62.4, unmet | 62.2, unmet | transistors |
-| Line gain error against 2, -6 dBFS 100 kHz | within 1 dB | -0.29 | -0.25 | -0.34 | transistors |
-| Ripple rejection, 50 mV 138 kHz on VDDH, half-scale DC input | at least 40 dB | 49.6 | 37.2, unmet | 38.0, unmet | transistors |
-| Ripple rejection, same conditions over 16 windows | printed | 34.1 | 62.7 | 58.8 | model |
-| Offset after calibration, worst of four samples | at most 2 mV | 2.49, unmet | 4.65, unmet | 2.95, unmet | transistors |
-| Offset before calibration, worst of four samples | printed | 5.10 | 4.77 | 5.39 | transistors |
-| Line DC after calibration, worst of four samples | at most 5 mV | 4.88 | 8.68, unmet | 5.84, unmet | transistors |
-| Efficiency, -6 dBFS 100 kHz | at least 30 % | 62.0 | 66.8 | 58.0 | transistors |
+| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz | at least 64 dB | 67.3 | 65.3 | 67.4 | model, noise estimated from .noise |
+| MTPR, upstream multitone, 12 dB crest factor (stretch) | at least 55 dB | 64.5 | 63.9 | 61.9 | model |
+| In-band SQNDR at the line, -6 dBFS 34.5 kHz, one 2048-clock window | at least 64 dB | 67.0 | 67.0 | 62.6, unmet | transistors |
+| Line gain error against 2, -6 dBFS 100 kHz | within 1 dB | -0.31 | -0.24 | -0.36 | transistors |
+| Ripple rejection, 50 mV 138 kHz on VDDH, half-scale DC input | at least 40 dB | 43.5 | 40.7 | 40.1 | transistors |
+| Ripple rejection, same conditions over 16 windows | printed | 33.6 | 50.4 | 59.1 | model |
+| Offset after calibration, worst of four samples | at most 2 mV | 1.29 | 1.43 | 0.55 | transistors |
+| Offset before calibration, worst of four samples | printed | 8.36 | 9.38 | 7.77 | transistors |
+| Line DC after calibration, worst of four samples | at most 5 mV | 2.47 | 2.70 | 0.54 | transistors |
+| Efficiency, -6 dBFS 100 kHz | at least 30 % | 61.6 | 66.5 | 56.7 | transistors |
 | 1.8 V domain power, -6 dBFS 100 kHz | at most 4 mW at tt | 1.20 | | | transistors |
-| Integrator headroom to either rail, 0 dBFS 100 kHz | at least 250 mV | 591 | 593 | 485 (437 with VDD at 1.71 V) | transistors |
-| Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.13 | transistors |
-| First integrator phase margin, differential and common mode | at least 45 degrees | 67.9, 68.9 | 71.6, 71.1 | 64.9, 66.9 | extracted layout |
-| Second integrator phase margin, differential and common mode | at least 45 degrees | 77.2, 75.4 | 81.0, 77.0 | 72.7, 72.7 | schematic |
-| Second integrator swing, model against transistors | at most 10 % | 4.6 | 5.6 | 9.5 | model and transistors |
+| Integrator headroom to either rail, 0 dBFS 100 kHz | at least 250 mV | 621 | 595 | 496 (434 with VDD at 1.71 V) | transistors |
+| Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.12 | transistors |
+| First integrator phase margin, differential and common mode | at least 45 degrees | 55.8, 64.0 | 60.0, 67.1 | 52.8, 61.8 | extracted layout |
+| First integrator phase margin in the search (FULL low), differential and common mode | at least 45 degrees | 67.3, 65.7 | 68.2, 68.3 | 66.3, 63.5 | extracted layout |
+| Second integrator phase margin, differential and common mode | at least 45 degrees | 77.1, 75.4 | 81.0, 77.0 | 72.6, 72.7 | schematic |
+| Second integrator swing, model against transistors | at most 10 % | 0.7 | 3.8 | 5.9 | model and transistors |
 | Calibration logic: bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic bench and Icarus reset test |
-| Calibration logic flow: violations, slack slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.659 ns, 0.200 ns | | | OpenROAD flow on sky130hd |
+| Calibration logic flow: violations, slack slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.678 ns, 0.208 ns | | | OpenROAD flow on sky130hd |
 
 The corners are tt (27 C, VDD 1.8 V, VDDH 3.3 V, typical passives), slow_cold (ss, -40 C, 1.71 V, 3.0 V, high passives) and fast_hot (ff, 85 C, 1.89 V, 3.6 V, low passives).
 
-The in-band SQNDR, the ripple rejection at slow_cold and fast_hot, the offset and the line DC at slow_cold and fast_hot are not met yet. The project's pending list keeps each with its best figure and reason. In short, the search is misled by the offsets of ota1 and ota2, which exceed the plan's block limits; the ripple is set by the quantization noise of a second-order one-bit loop at the band edge; and the three transistor SQNDR windows lie in the low part of the spread that the model's own 2048-clock windows show, so the transistor loop may lose 2 to 3 dB that the model does not hold, which has not been decided yet.
+The in-band SQNDR window at fast_hot is not met. The project's pending list keeps it with its best figure and reason. The sqndr and ripple figures are single 2048-clock windows of a chaotic loop, and the ripple row holds by 0.7 and 0.1 dB at slow_cold and fast_hot in this run while the model gives 33.6 dB at tt over 16 windows, so the ripple row has no margin yet. The offset and line DC rows hold at every corner and sample since the search integrates on the small part of the capacitor bank.
 
 ## Supply currents
 
 | Condition, tt | VDD current | VDDH current | Source |
 |---|---|---|---|
-| Run, -6 dBFS 100 kHz tone | 0.67 mA (1.20 mW) | 1.92 mA (6.34 mW) | transistors, tone bench, sign-off run of commit 9a538e2 |
-| EN low, clock running, both supplies up | 17.1 uA | 0.24 uA | transistors, power_sequence_vddh bench, sign-off run of commit 9a538e2 (16.1 and 0.05 uA at slow_cold, 26.7 and 0.52 uA at fast_hot) |
+| Run, -6 dBFS 100 kHz tone | 0.67 mA (1.20 mW) | 1.93 mA (6.36 mW) | transistors, tone bench, CI run of commit 5953722 |
+| EN low, clock running, both supplies up | 17.1 uA | 0.24 uA | transistors, power_sequence_vddh bench, CI run of commit 5953722 (16.1 and 0.05 uA at slow_cold, 27.0 and 0.52 uA at fast_hot) |
 
 ## Plots
 
 ![Line spectrum at tt](line_spectrum.png)
 
-The line spectrum comes from the sqndr bench at tt in the sign-off run of commit 9a538e2 (transistors, first integrator extracted, SQNDR 63.7 dB).
+The line spectrum comes from the sqndr bench at tt in the CI run of commit 5953722 (transistors, first integrator extracted, SQNDR 67.0 dB).
 
 ![Efficiency and supply power against amplitude](efficiency_amplitude.png)
 
-Efficiency and supply power come from the tone bench at six amplitudes at tt (transistors, first integrator extracted, scripts/datasheet_runs.py), run before commit 9a538e2 with the 7 ns largest step that the loop benches used then; the sign-off tone run at -6 dBFS gives 62.0 % with the 1 ns step against 60.0 % with the 7 ns step. The 1.8 V domain draws 1.20 mW at every amplitude. The efficiency is 31.9 % at -12 dBFS and 79.1 % at 0 dBFS.
+Efficiency and supply power come from the tone bench at six amplitudes at tt (transistors, first integrator extracted, scripts/datasheet_runs.py), run before commit 9a538e2 with the 7 ns largest step that the loop benches used then, and on the circuits before the capacitor bank and the trim units were drawn. The CI tone run of commit 5953722 at -6 dBFS gives 61.6 % against the plot's 60.0 %. The 1.8 V domain draws 1.20 mW at every amplitude. The efficiency is 31.9 % at -12 dBFS and 79.1 % at 0 dBFS.
 
 ![SNDR against amplitude and excess delay](model_stability.png)
 

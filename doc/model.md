@@ -42,21 +42,21 @@ The noise is an estimate. ngspice has no periodic noise analysis and its devices
 
 ## Results
 
-The figures below come from the model bench in `signoff run signoff/karvane.toml --only spec` on commit 9a538e2, one run per corner, with the first integrator extracted in the block decks and in the transistor run. The noise seed is 1 and the offsets come from mismatch seeds 1 to 4 of the block decks, which draw other values than the whole-loop samples of the calibration bench because the netlists differ.
+The figures below come from the model bench in the clean-clone CI run of commit 5953722, one run per corner, with the first integrator (its capacitor bank and trim DAC included) extracted in the block decks and in the transistor run. The noise seed is 1 and the offsets come from mismatch seeds 1 to 4 of the block decks, which draw other values than the whole-loop samples of the calibration bench because the netlists differ.
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
-| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz (dB) | 66.8 | 65.4 | 65.7 | sndr, at least 64 |
-| SNDR of the ideal loop with the same coefficients (dB) | 69.0 | 65.2 | 67.8 | printed |
-| MTPR, upstream multitone, 12 dB crest factor (dB) | 64.6 | 63.7 | 64.3 | mtpr, stretch, at least 55 |
-| Ripple rejection over 16 windows of the ripple bench (dB) | 34.1 | 62.7 | 58.8 | printed beside the transistors' single window |
-| Second integrator swing, model, median of eight draws (V peak-to-peak) | 0.786 | 0.588 | 1.050 | |
-| Second integrator swing, transistors, 1 ns largest step (V peak-to-peak) | 0.751 | 0.557 | 1.161 | |
-| Swing difference (%) | 4.6 | 5.6 | 9.5 | model_agreement, at most 10 |
-| ota1 own unity-gain frequency and output resistance | 60.4 MHz, 0.58 kohm | 62.0 MHz, 0.52 kohm | 60.7 MHz, 0.63 kohm | |
-| ota2 own unity-gain frequency and output resistance | 66.4 MHz, 1.44 kohm | 73.4 MHz, 1.36 kohm | 63.9 MHz, 1.53 kohm | |
+| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz (dB) | 67.3 | 65.3 | 67.4 | sndr, at least 64 |
+| SNDR of the ideal loop with the same coefficients (dB) | 68.9 | 65.3 | 67.2 | printed |
+| MTPR, upstream multitone, 12 dB crest factor (dB) | 64.5 | 63.9 | 61.9 | mtpr, stretch, at least 55 |
+| Ripple rejection over 16 windows of the ripple bench (dB) | 33.6 | 50.4 | 59.1 | printed beside the transistors' single window |
+| Second integrator swing, model, median of eight draws (V peak-to-peak) | 0.780 | 0.581 | 1.054 | |
+| Second integrator swing, transistors, 1 ns largest step (V peak-to-peak) | 0.774 | 0.560 | 1.119 | |
+| Swing difference (%) | 0.7 | 3.8 | 5.9 | model_agreement, at most 10 |
+| ota1 own unity-gain frequency and output resistance | 60.4 MHz, 0.62 kohm | 62.2 MHz, 0.55 kohm | 60.7 MHz, 0.68 kohm | |
+| ota2 own unity-gain frequency and output resistance | 66.4 MHz, 1.44 kohm | 73.7 MHz, 1.36 kohm | 63.9 MHz, 1.53 kohm | |
 
-The sndr row holds at every corner with 1.4 dB in hand at slow_cold, where the ideal loop with the same coefficients gives 65.2 dB, so the margin is set by the loop's coefficients at the high-RC corner and not by the blocks. Before the amplifiers were taken from their own response (commit 43ad30c and earlier) the model gave 66.5, 64.7 and 65.8 dB, and four draws at slow_cold gave 64.4 to 65.1 dB.
+The sndr row holds at every corner with 1.3 dB in hand at slow_cold, where the ideal loop with the same coefficients gives 65.3 dB, so the margin is set by the loop's coefficients at the high-RC corner and not by the blocks. Before the amplifiers were taken from their own response (commit 43ad30c and earlier) the model gave 66.5, 64.7 and 65.8 dB, and four draws at slow_cold gave 64.4 to 65.1 dB.
 
 ### What each error costs at tt
 
@@ -87,19 +87,19 @@ The peak-to-peak swing of a 354-clock window is a wide statistic, on both sides.
 
 The model runs the logic's search (sign, then five bits with the round unit's shift, 2 clocks of reset and 32 of integration each) on the linear loop with each block's offset, and prints the residual that each term leaves alone. An amplifier's offset in the model is the summing-node voltage at which its output balances, which is minus the block deck's figure (the input that would give the output its own imbalance, and the voltage that its follower output reads in reset). The round unit is taken at its measured share of the LSB (0.63 at tt, 0.68 at slow_cold and 0.59 at fast_hot) rather than at one half.
 
-The figures below come from `signoff sim signoff/karvane.toml model --corner C -j 1 --out build/work_offset/model_new_C` for each corner C, on the circuits and layout of commit 2d57ecb (the first integrator extracted, its trim reference in 1 µm units). Worst of four seeds, in mV at the input:
+The search integrates on 3 of the 15 units of the first capacitor in its sign step and bits 3 to 0, and on the whole bank in the MSB step, as the logic does (the calibration logic guide). The figures below come from the model bench in the clean-clone CI run of commit 5953722. Worst of four seeds, in mV at the input:
 
 | Term | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| ota1 offset | 1.81 | 2.20 | 1.41 |
-| ota2 offset | 2.27 | 2.38 | 1.86 |
-| Comparator offset | 0.34 | 0.62 | 0.13 |
+| ota1 offset | 0.23 | 0.34 | 0.09 |
+| ota2 offset | 0.18 | 0.27 | 0.05 |
+| Comparator offset | 0.10 | 0.05 | 0.13 |
 | Rfb1 mismatch | 0.00 | 0.00 | 0.00 |
-| FORCE leg mismatch | 0.67 | 0.86 | 0.61 |
-| Root sum of squares, with ±0.5 LSB of rounding | 3.04 | 3.45 | 2.47 |
-| Untrimmed offset | 5.66 | 5.51 | 5.85 |
-| Trimmed offset after the modelled search | 2.85 | 3.18 | 3.09 |
+| FORCE leg mismatch | 0.60 | 0.76 | 0.56 |
+| Root sum of squares, with ±0.5 LSB of rounding | 0.84 | 1.01 | 0.77 |
+| Untrimmed offset | 6.17 | 5.87 | 6.51 |
+| Trimmed offset after the modelled search | 0.23 | 0.70 | 0.91 |
 
-Redrawing the trim reference renumbered the extracted devices, so the seeds draw other ota2 offsets than in the sign-off run of 9a538e2. At tt the block decks now give ota1 offsets of +3.9, -3.1, -1.9 and +1.4 mV and ota2 offsets of +3.5, +1.4, +4.1 and -0.9 mV in seeds 1 to 4, against the plan's block limits of 3 mV and 2 mV (3 sigma). Before the offsets' signs were corrected (the design failure note on the model's offset signs), the sign-off run of 9a538e2 printed 6.87, 6.50 and 7.28 mV untrimmed and 4.76, 5.74 and 3.65 mV trimmed.
+On the whole capacitor, with the circuits of commit 2d57ecb (`signoff sim signoff/karvane.toml model --corner C -j 1 --out build/work_offset/model_new_C`), the same seeds gave ota1 terms of 1.81, 2.20 and 1.41 mV, ota2 terms of 2.27, 2.38 and 1.86 mV, a root sum of 3.04, 3.45 and 2.47 mV and trimmed offsets of 2.85, 3.18 and 3.09 mV. Before the offsets' signs were corrected (the design failure note on the model's offset signs), the sign-off run of 9a538e2 printed 4.76, 5.74 and 3.65 mV trimmed.
 
-The search weighs ota1's offset by about 0.47 and ota2's by about 0.56, so the two amplifiers set the trimmed offset. The calibration logic guide compares the model's search with each sample of the calibration bench at tt, and finds that each sample's own amplifier offsets explain its code, with no term common to the samples beyond the round unit. A longer integration would lighten both weights (to about 0.15 at 64 clocks), but the specification fixes the search at 32 clocks. The same guide gives the model's figures for the remedies, of which a smaller C1 during the search is the only one that brings the four tt samples under 1 mV.
+On the whole capacitor the search weighed ota1's offset by about 0.47 and ota2's by about 0.56, so the two amplifiers set the trimmed offset, and on the 3 units both weights fall to about a tenth, which leaves the FORCE leg mismatch and the rounding as the largest terms. The calibration logic guide compares the model's search with each sample of the calibration bench at tt, and finds that each sample's own amplifier offsets explain its code, with no term common to the samples beyond the round unit. A longer integration would lighten both weights (to about 0.15 at 64 clocks), but the specification fixes the search at 32 clocks. The same guide gives the model's figures for the remedies, of which a smaller C1 during the search is the only one that brings the four tt samples under 1 mV.

@@ -1,71 +1,45 @@
 # Simulation cost
 
-The whole-loop benches are set by the cost of one simulated clock. The cost bench runs the whole loop for 50 clocks from power-up with the -6 dBFS tone and prints the CPU time and the accepted time points per clock. On the schematic at tt, with the configuration's settings (reltol 1e-3, KLU, xtrtol 7) and the machine otherwise idle, `signoff sim signoff/karvane.toml cost --corner tt` gave these figures on the first-cut circuits:
+A sign-off run is set by the cost of one simulated loop clock. Every whole-loop deck writes its CPU time (`rusage all`), and `python3 scripts/study.py ledger FOLDER` sums the clocks and the transient CPU seconds of every run under a sign-off folder, bench by bench. The model bench's block decks print their CPU time as a whole, and the ledger adds it on a line of its own.
 
-| Figure | Value |
-|---|---|
-| CPU time per clock | 0.50 s |
-| Accepted time points per clock | 83 |
-| Newton iterations per clock | 367 |
-| Circuit equations | 1845 |
-| MOSFETs, kit cells included | 299 |
-| Share of the transient time spent loading the matrix | 71 % |
+## Ledger
 
-The device evaluations set the cost. About 300 BSIM4 devices are loaded at each of about 370 Newton iterations per clock, and the factor and solve steps take less than a fifth of the time. With XSPICE present ngspice would lower the truncation tolerance to 1, which gave about 300 time points and 2 s per clock, so the configuration restores the usual value of 7.
+The table below comes from the clean-clone CI run of commit 5953722 (`bash .ci/run` with HOME empty, 8 cores), the first with the first integrator's capacitor bank and the trim reference drawn from 1 µm units. It covers the spec check of signoff/karvane.toml (`python3 scripts/study.py ledger build/signoff/karvane/spec`).
 
-Two things have raised the cost since. The drawn first integrator is simulated extracted, and its netlists hold 135 transistors where the schematics held 70, because every finger, trim unit and dummy is a device (the layout guide has the counts). The cost also grows when every core runs a simulation: the same cost bench gave 0.92 CPU seconds per clock with all eight cores busy. Every whole-loop deck now writes its CPU time (`rusage all`), and `python3 scripts/study.py cost FOLDER` tabulates it from a sign-off folder.
+| Bench | Runs | Clocks per run | Clocks | CPU s | CPU s per clock | Longest run, CPU s |
+|---|---|---|---|---|---|---|
+| calibration (4 samples at each corner) | 12 | 820 | 9840 | 6531 | 0.66 | 647 |
+| sqndr | 3 | 2198 | 6594 | 3962 | 0.60 | 1461 |
+| ripple | 3 | 2168 | 6504 | 3950 | 0.61 | 1555 |
+| model, transistor run | 3 | 474 | 1422 | 1067 | 0.75 | 431 |
+| fullscale (with fast_hot at VDD 1.71 V) | 4 | 474 | 1896 | 985 | 0.52 | 282 |
+| tone | 3 | 474 | 1422 | 824 | 0.58 | 308 |
+| power_sequence_vdd | 3 | 347 | 1042 | 221 | 0.21 | 85 |
+| power_sequence_vddh | 3 | 347 | 1042 | 202 | 0.19 | 70 |
+| all loop transients | 34 | | 29761 | 17743 | 0.60 | 1555 (ripple at slow_cold) |
+| model block decks | 3 | | | 536 | | 193 |
 
-## Cost of each bench
+The spec check took 2,349 s, which is the 18,279 CPU seconds above spread over 8 cores with little idle time, so the check is set by the sum and not by its longest run (26 CPU minutes). The planted faults add the model bench at three corners for the Rfb2 fault (sign-off runs it two at a time), the second integrator's loop bench and the logic bench. The drawn integrator's configuration runs beside the whole loop's in CI. The whole CI run took 3,307 s (55 minutes), of which the faults took 915 s while 16 calibration study runs shared the machine.
 
-The table below comes from the sign-off run of a fresh clone of commit e03797b (`bash .ci/run`, eight simulations at a time on 8 cores), with the first integrator extracted.
+Two changes to the circuits raised the cost per clock. The trim reference drawn as 40 separate 1 µm units adds 36 transistors, and the capacitor bank adds 38 capacitor units, 16 switches and their wiring to the extracted network. On the same machine the calibration bench at tt went from 0.41 to 0.60 CPU s per clock with the same 103 accepted points per clock (`signoff sim signoff/karvane.toml calibration --corner tt`, before and after).
 
-| Bench | Run | Clocks | CPU s | CPU s per clock | Accepted points per clock |
-|---|---|---|---|---|---|
-| calibration | fast_hot_sample_1 | 910 | 1158 | 1.27 | 65 |
-| calibration | fast_hot_sample_2 | 910 | 1147 | 1.26 | 65 |
-| calibration | fast_hot_sample_3 | 910 | 1142 | 1.25 | 64 |
-| calibration | fast_hot_sample_4 | 910 | 1155 | 1.27 | 63 |
-| calibration | slow_cold_sample_1 | 910 | 1392 | 1.53 | 73 |
-| calibration | slow_cold_sample_2 | 910 | 1312 | 1.44 | 72 |
-| calibration | slow_cold_sample_3 | 910 | 1265 | 1.39 | 71 |
-| calibration | slow_cold_sample_4 | 910 | 1382 | 1.52 | 72 |
-| calibration | tt_sample_1 | 910 | 1980 | 2.18 | 68 |
-| calibration | tt_sample_2 | 910 | 1946 | 2.14 | 66 |
-| calibration | tt_sample_3 | 910 | 1356 | 1.49 | 68 |
-| calibration | tt_sample_4 | 910 | 1314 | 1.44 | 68 |
-| fullscale | fast_hot | 474 | 553 | 1.17 | 56 |
-| fullscale | fast_hot_vdd_1.71 | 474 | 525 | 1.11 | 55 |
-| fullscale | slow_cold | 474 | 584 | 1.23 | 57 |
-| fullscale | tt | 474 | 541 | 1.14 | 57 |
-| power_sequence_vdd | fast_hot | 347 | 170 | 0.49 | 29 |
-| power_sequence_vdd | slow_cold | 347 | 190 | 0.55 | 30 |
-| power_sequence_vdd | tt | 347 | 179 | 0.51 | 30 |
-| power_sequence_vddh | fast_hot | 347 | 182 | 0.52 | 29 |
-| power_sequence_vddh | slow_cold | 347 | 215 | 0.62 | 30 |
-| power_sequence_vddh | tt | 347 | 194 | 0.56 | 30 |
-| ripple | fast_hot | 2168 | 3119 | 1.44 | 52 |
-| ripple | slow_cold | 2168 | 3400 | 1.57 | 55 |
-| ripple | tt | 2168 | 3001 | 1.38 | 54 |
-| sqndr | fast_hot | 2198 | 3265 | 1.49 | 57 |
-| sqndr | slow_cold | 2198 | 3419 | 1.56 | 57 |
-| sqndr | tt | 2198 | 3174 | 1.44 | 58 |
-| tone | fast_hot | 474 | 597 | 1.26 | 59 |
-| tone | slow_cold | 474 | 618 | 1.30 | 58 |
-| tone | tt | 474 | 584 | 1.23 | 60 |
+## Levers
 
-The transient runs took 41,059 CPU seconds in all, 16,549 of them in the twelve calibration runs and 19,378 in the six 2048-clock records, and the spec check took 5,259 s on 8 cores. The critical path is one sqndr or ripple record at about 3,400 CPU seconds, so a spec check near 30 minutes would need both records and the calibration runs at well under half their present cost per clock. The 2-core machine of a later session would need about 5.7 hours for the spec check alone, over CI's limit of 2 hours, and signoff/pending lists this.
+Each lever below was shown against the spread of the figures that it touches.
 
-## Model bench
+| Lever | Saving | Figures it touches, and the check |
+|---|---|---|
+| Calibration bench from 910 to 820 clocks (CAL at clock 283, the trimmed window 26 clocks after DONE) | 10 % of the calibration clocks | The four tt samples keep their codes, and the second integrator at the six decisions agrees within 0.4 mV. The closed-loop windows move by up to 0.47 mV, the spread of one 2×128-clock window (the calibration logic guide). |
+| Model bench starts its transistor run beside the block decks and the model records | wall time of the model bench, and of the Rfb2 fault, from about 5 to 2.5 minutes at tt | The figures repeat exactly (int2_swing_error_pct 4.6268 % at tt, the sign-off run's figure). |
+| The drawn integrator's sign-off beside the whole loop's in CI | its 2 minutes of wall time | none |
+| Device bypass (`bypass=1`) | 22 % of the sqndr transient at tt (522 against 668 CPU s) | One window at tt and phase 0 on the circuits of 13861db read 64.40 dB against 63.71 dB without it. On another machine four phases showed a median of 64.9 dB against 68.8 dB without it, so bypass costs SQNDR and is not used. |
+| Device bypass with vntol 1e-9 and abstol 1e-15 | 11 % (593 against 668 CPU s, with more runs beside it) | One window at tt and phase 0 read 66.72 dB. The bypass criterion of the BSIM4 model is relative to reltol, so tighter absolute tolerances keep most of its error; one window cannot show that the loss is gone, and the setting is not used. |
 
-The model bench adds three runs of its own per corner. `signoff sim signoff/karvane.toml model` on commit 4653565, with two other workers sharing the machine, took:
+The bypass runs were `signoff sim build/study/study.toml sqndr_bypass --corner tt --at tclock=0` and the same with sqndr_bypass_tight (`make study` writes both decks).
 
-| Corner | Block decks (23 decks, CPU s) | Transistor run of 474 clocks (CPU s) | Model records (wall s, about) |
-|---|---|---|---|
-| tt | 307 | 435 | 60 |
-| slow_cold | 361 | 471 | 60 |
-| fast_hot | 343 | 476 | 60 |
+## Machines
 
-The planted Rfb2 fault reruns the model bench at every corner, so the bench and its fault add about 4,800 CPU seconds to a sign-off run. None of it lies on the critical path, which is still one sqndr or ripple record.
+The CPU time of a clock differs between machines far more than between settings. The sqndr bench at tt on the circuits of 13861db took 668 CPU s of transient analysis (0.30 s per clock) on the machine of this ledger with a few runs beside it, 0.72 s per clock on another 8-core machine in a whole sign-off run, and 1.20 to 1.45 s per clock in the sign-off runs of the landings of e03797b and 9a538e2. Eight runs at once on this machine cost no more per clock than one (the cost bench at tt gave 0.375 CPU s per clock with eight simulations running and 0.415 with five), so the machine and not the load sets the difference. The whole CI runs of the landings of e03797b, b0d9ef2 and 9a538e2 took 78 to 106 minutes, and the same run on the slowest of those machines would take about 80 to 100 minutes even with the levers above, which is why signoff/pending keeps ci_time.
 
 ## Simulator settings
 
@@ -80,9 +54,7 @@ The sqndr figure of one record depends on the simulator settings as well as on t
 
 The CPU figures were taken with about twice as many simulations as cores on the machine, so they are high against an idle machine, but they were taken under the same load. The runs were made one phase at a time with commands such as `signoff sim build/study/study.toml sqndr_gear --corner tt --at tclock=0`, and the sign-off runs with `signoff sim signoff/karvane.toml sqndr --corner tt --at tclock=...`. Runs marked as timed out passed the bench's 60-minute limit, and the reltol 1e-4 run was stopped after 79 CPU minutes to leave the machine to the sign-off run.
 
-Both tighter settings read lower than the sign-off settings at the same phase, Gear by 1.3 dB and the 1 ns step by 3.3 dB, and the Gear runs at two phases agree within 0.1 dB where the sign-off runs at two phases differ by 4.7 dB. The tighter settings therefore give a lower and steadier figure, near 64 to 66 dB at tt, and the sign-off settings read about 2 to 3 dB high. The time step matters more than the Newton tolerance. With a 7 ns largest step, the steps across a bridge edge or a comparator regeneration are set by the truncation error alone and can be placed late, so some decisions and some edge charges come out slightly wrong, which adds noise that the loop does not fully shape. The failure note on comparator decisions under trapezoidal integration shows such a wrong decision on the switching path alone. Which of the two, the comparator or the bridge edges into the feedback resistors, carries most of it has not been separated.
-
-These are one or two draws per setting. They show that the sqndr rows at the sign-off settings do not carry a margin that covers the difference to the tighter settings, and at typical the rows may be met partly by the simulator's error. signoff/pending lists the difference and the runs that are missing.
+Each of these runs is one window of a chaotic loop, and a change of settings draws another window just as a change of phase does. A comparison of one window per setting therefore says nothing about convergence, and the earlier reading of this table, that the tighter settings read 2 to 3 dB lower, is withdrawn. Only the median over the same four phases under each setting can decide it, and those runs have not been made on the present circuits (signoff/pending, sqndr_convergence).
 
 ## Largest step of 1 ns
 
