@@ -221,6 +221,29 @@ The figures below come from the clean-clone CI run of commit 5953722 (transistor
 
 Every sample now trims within 1.43 mV and its line DC within 2.70 mV, under the 1.5 mV and 3.5 mV aimed at. The mean code errors are -0.54, +0.44 and +0.23 LSB at tt, slow_cold and fast_hot, so no corner leans by more than half an LSB. The model finds 6 of the 12 codes and misses the other 6 by one LSB (two by two at slow_cold sample 1), and its second integrator output at the decisions differs from the bench's by 18 to 96 mV on average, against 1.4 mV on the whole capacitor. On 3 units the summing-node common mode moves by about ±100 mV in FORCE and the second integrator comes near its swing, which the linear model does not hold, so its per-step fit (the int1 and int2 terms of the study's third table) does not apply to this search and its remedy table was not repeated. The trimmed offsets at tt are all negative (-0.23 to -1.29 mV) while their code errors are not, so the closed-loop offset after the search is not exactly the untrimmed offset plus the code times the LSB. One 2×128-clock window spreads by about ±0.3 mV, and this has not been separated further.
 
+Two more mismatch seeds were run once at tt and slow_cold, four samples each, on the same commit with `signoff sim signoff/karvane.toml calibration --corner C --seed S -j 4 --out build/study/runs/calibration_C_seedS` (what `make calibration_seeds` runs), with 16 simulations sharing 8 cores:
+
+| Seed and corner | Sample | Untrimmed (mV) | FORCE error (mV) | ota1, ota2 in reset (mV) | Code | Code error (LSB) | Trimmed (mV) | Line DC (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 11, tt | 1 | -3.50 | -0.30 | -1.82, -1.04 | 2 | -1.50 | -0.72 | 1.78 |
+| | 2 | -2.45 | 0.41 | -0.36, 0.02 | 2 | -0.45 | 0.15 | 0.00 |
+| | 3 | -2.74 | -0.28 | -0.53, -0.80 | 2 | -0.74 | -0.45 | 1.20 |
+| | 4 | -5.89 | 0.68 | -3.55, -1.78 | 6 | 0.11 | 0.23 | 0.26 |
+| 11, slow_cold | 1 | -1.65 | -0.35 | -1.81, -1.12 | 3 | 1.35 | 0.31 | 0.59 |
+| | 2 | -2.42 | 0.33 | -0.16, 0.06 | 2 | -0.42 | -0.07 | 0.58 |
+| | 3 | -2.52 | -0.34 | -0.58, -0.57 | 2 | -0.52 | 0.17 | 0.14 |
+| | 4 | -6.56 | 0.97 | -3.61, -1.88 | 7 | 0.44 | 1.51, above the 1.5 aimed at | 2.91 |
+| 12, tt | 1 | -2.87 | -0.29 | -1.14, -1.51 | 3 | 0.13 | 0.19 | 0.30 |
+| | 2 | -0.20 | -0.08 | -0.01, 1.07 | 0 | -0.20 | -0.06 | 0.23 |
+| | 3 | -9.72 | 0.03 | -5.40, -0.32 | 9 | -0.72 | -0.01 | 0.08 |
+| | 4 | 6.90 | -0.62 | 3.19, -1.14 | -7 | -0.10 | -1.31 | 2.29 |
+| 12, slow_cold | 1 | -3.08 | -0.13 | -1.18, -1.49 | 3 | -0.08 | 0.26 | 0.62 |
+| | 2 | 0.01 | -0.13 | 0.21, 0.92 | 0 | 0.01 | -0.31 | 0.12 |
+| | 3 | -9.77 | 0.01 | -5.47, -0.50 | 9 | -0.77 | 0.29 | 0.70 |
+| | 4 | 8.66 | -0.54 | 3.02, -0.93 | -7 | 1.66 | -1.54, above the 1.5 aimed at | 2.67 |
+
+Every one of the 16 samples meets the 2 mV and 5 mV rows. Two samples at slow_cold trim to 1.51 and 1.54 mV, just above the 1.5 mV aimed at, and every line DC stays under the 3.5 mV aimed at (worst 2.91 mV). The worst trimmed offsets again sit in samples with a large untrimmed offset (6.6 to 8.7 mV) and a code error of about 0.4 to 1.7 LSB, so rounding and the FORCE term are now the largest parts of the residual.
+
 The untrimmed window reads the closed loop before the search with the DAC at zero. In slow_cold sample 1 it reads 9.38 mV while code -7 (about -7.7 mV) leaves -1.43 mV, so the two windows disagree by about 3 mV in that sample, which the other eleven samples do not show. Its cause has not been found.
 
 ## Special cases
