@@ -21,6 +21,8 @@ The table below comes from the clean-clone CI run of commit 5953722 (`bash .ci/r
 
 The spec check took 2,349 s, which is the 18,279 CPU seconds above spread over 8 cores with little idle time, so the check is set by the sum and not by its longest run (26 CPU minutes). The planted faults add the model bench at three corners for the Rfb2 fault (sign-off runs it two at a time), the second integrator's loop bench and the logic bench. The drawn integrator's configuration runs beside the whole loop's in CI. The whole CI run took 3,307 s (55 minutes), of which the faults took 915 s while 16 calibration study runs shared the machine.
 
+The final clean-clone CI run of commit 96f2aa2 (the same circuits and benches, with documents changed) took 3,468 s (58 minutes): the drawn integrator's sign-off PASS beside the whole loop's, a spec check of 2,886 s and faults of 503 s, SIGNOFF OPEN with only the sqndr window at fast_hot open, and every figure equal to the run above. For its first 14 minutes the same 16 calibration study runs shared the machine, 25 simulations on 8 cores, and its loop transients took 21,628 CPU s (0.73 s per clock, the longest run 1,955 CPU s) against 17,743 CPU s above, so a machine held by more simulations than cores pays in CPU time per clock as well as in waiting. Its faults took 776 CPU s of transients and 479 CPU s of block decks, all in the Rfb2 fault's three model bench runs (`python3 scripts/study.py ledger build/signoff/karvane/faults`). With the machine to itself, the same run is expected near the first run's spec check plus the faults and the build, about 50 minutes.
+
 Two changes to the circuits raised the cost per clock. The trim reference drawn as 40 separate 1 µm units adds 36 transistors, and the capacitor bank adds 38 capacitor units, 16 switches and their wiring to the extracted network. On the same machine the calibration bench at tt went from 0.41 to 0.60 CPU s per clock with the same 103 accepted points per clock (`signoff sim signoff/karvane.toml calibration --corner tt`, before and after).
 
 ## Levers
@@ -39,7 +41,7 @@ The bypass runs were `signoff sim build/study/study.toml sqndr_bypass --corner t
 
 ## Machines
 
-The CPU time of a clock differs between machines far more than between settings. The sqndr bench at tt on the circuits of 13861db took 668 CPU s of transient analysis (0.30 s per clock) on the machine of this ledger with a few runs beside it, 0.72 s per clock on another 8-core machine in a whole sign-off run, and 1.20 to 1.45 s per clock in the sign-off runs of the landings of e03797b and 9a538e2. Eight runs at once on this machine cost no more per clock than one (the cost bench at tt gave 0.375 CPU s per clock with eight simulations running and 0.415 with five), so the machine and not the load sets the difference. The whole CI runs of the landings of e03797b, b0d9ef2 and 9a538e2 took 78 to 106 minutes, and the same run on the slowest of those machines would take about 80 to 100 minutes even with the levers above, which is why signoff/pending keeps ci_time.
+The CPU time of a clock differs between machines far more than between settings. The sqndr bench at tt on the circuits of 13861db took 668 CPU s of transient analysis (0.30 s per clock) on the machine of this ledger with a few runs beside it, 0.72 s per clock on another 8-core machine in a whole sign-off run, and 1.20 to 1.45 s per clock in the sign-off runs of the landings of e03797b and 9a538e2. Eight runs at once on this machine cost no more per clock than one (the cost bench at tt gave 0.375 CPU s per clock with eight simulations running and 0.415 with five), so the machine and not the load sets the difference, as long as no more simulations run than there are cores. The whole CI runs of the landings of e03797b, b0d9ef2 and 9a538e2 took 78 to 106 minutes, and the same run on the slowest of those machines would take about 80 to 100 minutes even with the levers above, which is why signoff/pending keeps ci_time.
 
 ## Simulator settings
 
