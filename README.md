@@ -56,7 +56,7 @@ Run the whole loop at typical, with the first integrator extracted from its layo
 
     make loop
 
-It builds what the run needs, prints the SQNDR against its row, whether or not the row is met, and writes build/loop/line_spectrum.png. It fails only when the simulation leaves no figure. On a lightly loaded machine the run took 11 minutes (668 CPU s of transient analysis, 2198 clocks).
+It builds what the run needs, prints the SQNDR against its row, whether or not the row is met, and writes build/loop/line_spectrum.png. It fails only when the simulation leaves no figure. On a fresh clone of an 8-core machine with little else running, the whole command took about 20 minutes, 1,241 CPU s of them in the transient analysis of 2198 clocks.
 
 Run the tests of the measurement code and the loop model:
 
