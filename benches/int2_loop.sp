@@ -4,6 +4,7 @@
 .include ../circuits/ota2.sp
 .include ../circuits/cmfb2.sp
 .include ../circuits/integrator2_network.sp
+.include ../circuits/dither.sp
 .include ../circuits/integrator1.sp
 .include ../circuits/comparator.sp
 
@@ -42,6 +43,9 @@ Idmn 0 OUTNX dc 0 ac {idm} 180
 * Common-mode probe
 Vcmc CMCX CMCY dc 0 ac {vcm}
 Icmc 0 CMCX dc 0 ac {icm}
+
+* Dither capacitors on the summing nodes, driven low as in start-up
+Xdither 0 0 0 0 SUMP SUMN VDD 0 dither
 
 * Comparator as the load
 Xcomp OUTPY OUTNY 0 Q QB VDD 0 comparator

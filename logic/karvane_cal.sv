@@ -20,7 +20,11 @@ module karvane_cal #(
     output logic       round,
     output logic       done,
     output logic       full,
-    output logic [2:0] tune
+    output logic [2:0] tune,
+    output logic       dither_p1,
+    output logic       dither_p0,
+    output logic       dither_n1,
+    output logic       dither_n0
 );
 
     // The sum bounds every count, so the counter fits whichever count is changed.
@@ -28,6 +32,9 @@ module karvane_cal #(
                                         + INTEGRATE_CLOCKS + FINISH_CLOCKS);
 
     localparam logic [2:0] TUNE_TYPICAL = 3'd3;
+
+    // Any non-zero state of the 23-bit sequence
+    localparam logic [22:0] LFSR_SEED = 23'h4F1BD3;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -58,6 +65,8 @@ module karvane_cal #(
     logic       full_next;
     logic [2:0] tune_next;
     logic       searching_next;
+    logic [22:0] lfsr, lfsr_next;
+    logic       dither_next;
 
     // Synchronize the pins
     always_ff @(posedge clk or negedge rst_n) begin
@@ -190,7 +199,14 @@ module karvane_cal #(
         // Hold the tuning code, and give the small part its typical code
         // No tuning loads the code yet, so synthesis ties the three outputs to code 3.
         tune_next = full_next ? tune : TUNE_TYPICAL;
+
+        // Dither only while the loop runs closed
+        dither_next = state_next == RUN;
     end
+
+    // Advance the sequence on every clock
+    // x^23 + x^18 + 1 is maximal, so s[n] = lfsr[0] repeats only after 2^23 - 1 clocks.
+    assign lfsr_next = {lfsr[21:0], lfsr[22] ^ lfsr[17]};
 
     // Register state and outputs
     // Every output is a flop so that no decode glitch reaches the analog switches.
@@ -212,6 +228,11 @@ module karvane_cal #(
             done         <= 1'b0;
             full         <= 1'b1;
             tune         <= TUNE_TYPICAL;
+            lfsr         <= LFSR_SEED;
+            dither_p1    <= 1'b0;
+            dither_p0    <= 1'b0;
+            dither_n1    <= 1'b0;
+            dither_n0    <= 1'b0;
         end else begin
             state        <= state_next;
             count        <= count_next;
@@ -229,6 +250,13 @@ module karvane_cal #(
             done         <= done_next;
             full         <= full_next;
             tune         <= tune_next;
+            lfsr         <= lfsr_next;
+
+            // Drive 2*Cd from s[n] and Cd from the complement of s[n-1]
+            dither_p1    <= dither_next &&  lfsr_next[0];
+            dither_p0    <= dither_next && !lfsr_next[1];
+            dither_n1    <= dither_next && !lfsr_next[0];
+            dither_n0    <= dither_next &&  lfsr_next[1];
         end
     end
 

@@ -2,7 +2,7 @@
 
 module karvane_cal_cosim (
     input  logic [4:0]  pins_in,
-    output logic [14:0] pins_out
+    output logic [18:0] pins_out
 );
 
     // Scalar ports are reordered by vlnggen, so the pins travel as two vectors.
@@ -21,7 +21,11 @@ module karvane_cal_cosim (
         .round        (pins_out[9]),
         .done         (pins_out[10]),
         .full         (pins_out[11]),
-        .tune         (pins_out[14:12])
+        .tune         (pins_out[14:12]),
+        .dither_p1    (pins_out[15]),
+        .dither_p0    (pins_out[16]),
+        .dither_n1    (pins_out[17]),
+        .dither_n0    (pins_out[18])
     );
 
 endmodule

@@ -11,7 +11,8 @@ module karvane_cal_reset_tb;
     logic        reset_int, short_input, force_bridge, sign, round, done, full;
     logic [4:0]  trim;
     logic [2:0]  tune;
-    logic [14:0] outputs;
+    logic        dither_p1, dither_p0, dither_n1, dither_n0;
+    logic [18:0] outputs;
     int          unknown_outputs = 0;
     int          samples = 0;
 
@@ -29,10 +30,15 @@ module karvane_cal_reset_tb;
         .round        (round),
         .done         (done),
         .full         (full),
-        .tune         (tune)
+        .tune         (tune),
+        .dither_p1    (dither_p1),
+        .dither_p0    (dither_p0),
+        .dither_n1    (dither_n1),
+        .dither_n0    (dither_n0)
     );
 
-    assign outputs = {tune, full, done, round, sign, trim, force_bridge, short_input, reset_int};
+    assign outputs = {dither_n0, dither_n1, dither_p0, dither_p1, tune, full, done, round, sign, trim,
+                      force_bridge, short_input, reset_int};
 
     // Count the unknown output bits
     task automatic sample(input string label);

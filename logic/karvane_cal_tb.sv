@@ -12,13 +12,22 @@ module karvane_cal_tb;
     localparam int SEARCH_CLOCKS     = SETTLE_CLOCKS + 6 * (STEP_RESET_CLOCKS + INTEGRATE_CLOCKS);
 
     localparam real HALF_PERIOD_NS = 28.305;
-    localparam int  CLOCK_LIMIT    = 400000;
+    localparam int  CLOCK_LIMIT    = 600000;
     localparam int  REPORT_LIMIT   = 40;
     localparam int  MAX_CODE       = 31;
     localparam int  RANDOM_OFFSETS = 200;
     localparam int  SMALL_STEPS    = 5;
 
     localparam logic [2:0] TUNE_TYPICAL = 3'd3;
+
+    // Dither sequence of x^23 + x^18 + 1 and its balance window
+    // A random sequence spreads each level's count by about 0.5 % and the mean by about 0.003 units (1 sigma)
+    // over 2^17 clocks, so the bounds sit near 6 sigma and a stuck or short sequence lands far outside them.
+    localparam logic [22:0] DITHER_SEED          = 23'h4F1BD3;
+    localparam int          DITHER_PERIOD        = 2 ** 23 - 1;
+    localparam int          BALANCE_CLOCKS       = 2 ** 17;
+    localparam real         BALANCE_SHARE_SPREAD = 0.03;
+    localparam real         BALANCE_MEAN_LIMIT   = 0.02;
 
     // The 200 ohm short against the 2 kohm source lets this share of the input reach the summing nodes
     localparam real SHORT_LEAK = 200.0 / 2200.0;
@@ -46,6 +55,8 @@ module karvane_cal_tb;
     logic       reset_int, short_input, force_bridge, sign, round, done, full;
     logic [4:0] trim;
     logic [2:0] tune;
+    logic       dither_p1, dither_p0, dither_n1, dither_n0;
+    logic [3:0] dither;
     pins_t      pins;
 
     karvane_cal dut (
@@ -62,10 +73,15 @@ module karvane_cal_tb;
         .round        (round),
         .done         (done),
         .full         (full),
-        .tune         (tune)
+        .tune         (tune),
+        .dither_p1    (dither_p1),
+        .dither_p0    (dither_p0),
+        .dither_n1    (dither_n1),
+        .dither_n0    (dither_n0)
     );
 
-    assign pins = {reset_int, short_input, force_bridge, trim, sign, round, done, full, tune};
+    assign pins   = {reset_int, short_input, force_bridge, trim, sign, round, done, full, tune};
+    assign dither = {dither_p1, dither_p0, dither_n1, dither_n0};
 
     // Clock and watchdog
     int clock_count = 0;
@@ -122,6 +138,22 @@ module karvane_cal_tb;
         end
     end
 
+    // Reference dither sequence
+    // Bit k of the history holds s[n-k], and s[n] = s[n-23] xor s[n-18]. RST_N loads the seed without a
+    // clock, and every later clock advances it whatever the mode, as in the logic.
+    logic [22:0] history;
+
+    function automatic logic [22:0] advance(input logic [22:0] value);
+        return {value[21:0], value[22] ^ value[17]};
+    endfunction
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            history <= DITHER_SEED;
+        else
+            history <= advance(history);
+    end
+
     // Expected state of the logic
     logic [4:0] held_trim  = '0;
     logic       held_sign  = 1'b0;
@@ -131,6 +163,14 @@ module karvane_cal_tb;
     int failures = 0;
     int searches = 0;
     int cal_toggles[$];
+
+    int dither_run_clocks       = 0;
+    int dither_reset_clocks     = 0;
+    int dither_held_clocks      = 0;
+    int dither_start_clocks     = 0;
+    int dither_step_clocks      = 0;
+    int dither_integrate_clocks = 0;
+    int dither_stops            = 0;
 
     function automatic pins_t held_pins(input logic reset_level, input logic force_level, input logic done_level);
         return '{reset_int: reset_level, short_input: 1'b0, force_bridge: force_level,
@@ -176,10 +216,49 @@ module karvane_cal_tb;
     pins_t expected;
     string expected_label = "power-on";
 
+    // Only the run mode has the integrators released with the input open
+    function automatic logic dither_runs(input pins_t prediction);
+        return !prediction.reset_int && !prediction.short_input;
+    endfunction
+
+    function automatic logic dither_running();
+        return (dither_p1 ^ dither_n1) === 1'b1 && (dither_p0 ^ dither_n0) === 1'b1;
+    endfunction
+
+    // Differential dither in units of Cd, with 2*Cd on DP1 and DN1
+    function automatic int dither_level();
+        return 2 * int'(dither_p1) + int'(dither_p0) - 2 * int'(dither_n1) - int'(dither_n0);
+    endfunction
+
+    // Compare the dither with the reference, or with all four low outside the run mode
+    task automatic compare_dither();
+        logic [3:0] prediction = 4'b0000;
+        checks++;
+        if (dither_runs(expected)) begin
+            prediction = {history[0], !history[1], !history[0], history[1]};
+            dither_run_clocks++;
+        end else if (rst_n !== 1'b1) begin
+            dither_reset_clocks++;
+        end else if (expected.short_input && expected.reset_int) begin
+            dither_step_clocks++;
+        end else if (expected.short_input) begin
+            dither_integrate_clocks++;
+        end else if (expected.force_bridge) begin
+            dither_start_clocks++;
+        end else begin
+            dither_held_clocks++;
+        end
+        if (dither !== prediction)
+            fail($sformatf("%s: dither p1 %b p0 %b n1 %b n0 %b, expected %b %b %b %b", expected_label,
+                           dither_p1, dither_p0, dither_n1, dither_n0,
+                           prediction[3], prediction[2], prediction[1], prediction[0]));
+    endtask
+
     task automatic compare();
         checks++;
         if (pins !== expected)
             fail($sformatf("%s: %s, expected %s", expected_label, describe(pins), describe(expected)));
+        compare_dither();
     endtask
 
     // Compare the outputs with the prediction after every clock edge
@@ -272,6 +351,7 @@ module karvane_cal_tb;
         logic       work_sign = 1'b0;
         logic [4:0] trial;
         logic       decision;
+        logic       dither_before;
 
         offset_mv          = offset;
         full_low_clocks    = 0;
@@ -288,8 +368,20 @@ module karvane_cal_tb;
         expect_clocks({label, ", CAL synchronizer"}, SYNC_CLOCKS, run_pins());
         calibrated = 1'b0;
 
+        // Stop the dither on the first settle clock
+        // The last synchronizer clock is still in run, so the dither must be seen running there.
+        dither_before = dither_running();
+        search_step({label, ", settle"}, search_pins(1'b1, work_trim, work_sign, 1'b0, 1'b1));
+        checks++;
+        if (!dither_before)
+            fail($sformatf("%s: dither not running on the last clock before the search", label));
+        else if (dither !== 4'b0000)
+            fail($sformatf("%s: dither %b on the first settle clock", label, dither));
+        else
+            dither_stops++;
+
         // Settle with the working register cleared
-        repeat (SETTLE_CLOCKS)
+        repeat (SETTLE_CLOCKS - 1)
             search_step({label, ", settle"}, search_pins(1'b1, work_trim, work_sign, 1'b0, 1'b1));
 
         // Decide the sign, then the magnitude from the MSB
@@ -366,12 +458,65 @@ module karvane_cal_tb;
         expect_clocks({label, ", run after RST_N"}, 10, run_pins());
     endtask
 
+    // Count the dither levels over a long run
+    task automatic dither_balance();
+        int  level_counts[4] = '{0, 0, 0, 0};
+        int  level_sum       = 0;
+        int  level;
+        real share;
+        real mean;
+
+        for (int clock = 0; clock < BALANCE_CLOCKS; clock++) begin
+            next_clock("dither balance", run_pins());
+            level = dither_level();
+            if (level == -3 || level == -1 || level == 1 || level == 3)
+                level_counts[(level + 3) / 2]++;
+            level_sum += level;
+            if (clock % 32768 == 32767)
+                progress($sformatf("  %0d clocks", clock + 1));
+        end
+
+        // Judge each level's share and the mean
+        for (int index = 0; index < 4; index++) begin
+            share = real'(level_counts[index]) / real'(BALANCE_CLOCKS);
+            checks++;
+            if (share < 0.25 * (1.0 - BALANCE_SHARE_SPREAD) || share > 0.25 * (1.0 + BALANCE_SHARE_SPREAD))
+                fail($sformatf("dither level %0d on %0d of %0d clocks", 2 * index - 3, level_counts[index],
+                               BALANCE_CLOCKS));
+        end
+        mean = real'(level_sum) / real'(BALANCE_CLOCKS);
+        checks++;
+        if (mean > BALANCE_MEAN_LIMIT || mean < -BALANCE_MEAN_LIMIT)
+            fail($sformatf("dither mean %.4f units over %0d clocks", mean, BALANCE_CLOCKS));
+        progress($sformatf("  levels -3, -1, +1, +3 on %0d, %0d, %0d, %0d clocks, mean %.4f units",
+                           level_counts[0], level_counts[1], level_counts[2], level_counts[3], mean));
+    endtask
+
+    // Step the reference from the seed until it returns
+    task automatic reference_period();
+        logic [22:0] value  = advance(DITHER_SEED);
+        int          period = 1;
+
+        while (value != DITHER_SEED && period <= DITHER_PERIOD) begin
+            value = advance(value);
+            period++;
+        end
+        checks++;
+        if (period != DITHER_PERIOD)
+            fail($sformatf("reference dither sequence repeats after %0d clocks, expected %0d", period, DITHER_PERIOD));
+        progress($sformatf("  the reference repeats after %0d clocks", period));
+    endtask
+
     real offset;
     int  half_searches;
     int  half_larger;
 
     initial begin
         progress("testbench of karvane_cal around an offset and comparator model");
+
+        // Maximal length of the reference
+        progress("case: period of the reference dither sequence");
+        reference_period();
 
         // Power-on reset
         progress("case: power-on reset with EN low");
@@ -409,6 +554,10 @@ module karvane_cal_tb;
         progress("case: first search");
         search("offset +7.3 mV", 7.3, 4);
         expect_clocks("run after the first search", 20, run_pins());
+
+        // Dither balance
+        progress($sformatf("case: dither levels over %0d run clocks", BALANCE_CLOCKS));
+        dither_balance();
 
         // Offset sweep
         progress("case: offset sweep from -34 to +34 mV in steps of 0.25 mV");
@@ -542,7 +691,11 @@ module karvane_cal_tb;
         search("offset +5.0 mV after RST_N", 5.0, 4);
         expect_clocks("run after the last search", 20, run_pins());
 
-        progress($sformatf("end of the testbench after %0d searches and %0d checks", searches, checks));
+        progress($sformatf("  dither against the reference on %0d run clocks, off on %0d under RST_N, %0d disabled or finishing,",
+                           dither_run_clocks, dither_reset_clocks, dither_held_clocks));
+        progress($sformatf("  %0d in start-up, %0d in settle and step resets and %0d integrating, stopped on the first settle clock of %0d searches",
+                           dither_start_clocks, dither_step_clocks, dither_integrate_clocks, dither_stops));
+        progress($sformatf("end of the testbench after %0d searches, %0d checks and %0d clocks", searches, checks, clock_count));
         $display("failures = %0d", failures);
         $fflush();
         $finish;

@@ -7,7 +7,7 @@ The calibration logic (module karvane_cal in logic/karvane_cal.sv) sequences the
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | Logic clock, active on the rising edge. It is the inverted loop clock. |
-| rst_n | in | Power-on reset, active low and asynchronous. Clears the state machine, the held code and DONE. |
+| rst_n | in | Power-on reset, active low and asynchronous. Clears the state machine, the held code and DONE, and seeds the dither sequence. |
 | en | in | Enable pin, synchronized with two flip-flops. |
 | cal | in | Calibrate pin, synchronized with two flip-flops. A search starts on its rising edge. |
 | comp | in | Comparator output, high when the second integrator has OUTP above OUTN at the decision. |
@@ -20,24 +20,30 @@ The calibration logic (module karvane_cal in logic/karvane_cal.sv) sequences the
 | done | out | High once a search has finished and the loop is running with the new code. |
 | full | out | FULL. High to connect the 12-unit part of the first integrator's C1 bank, low only while a search step integrates on the small part. |
 | tune[2:0] | out | RC tuning code of the C1 bank. Set to 3 by RST_N and held there, because the tuning measurement is not built yet. |
+| dither_p1 | out | DP1, the 2·Cd dither capacitor of the positive side. s[n] in run. |
+| dither_p0 | out | DP0, the Cd dither capacitor of the positive side. The complement of s[n-1] in run. |
+| dither_n1 | out | DN1, the 2·Cd dither capacitor of the negative side. The complement of s[n] in run. |
+| dither_n0 | out | DN0, the Cd dither capacitor of the negative side. s[n-1] in run. |
 
 The FORCE signal is called force_bridge in the SystemVerilog, because force is a reserved word of the language.
 
 Since no tuning loads another code, synthesis folds the three tune flip-flops into tie cells, so TUNE is a constant code 3 in the routed logic.
 
+The dither bit s[n] is bit 0 of a 23-bit LFSR of x^23 + x^18 + 1 (seed 0x4F1BD3), which advances on every clock in every mode. In run the differential dither is 2·s[n] − s[n−1] units of Cd, at the levels −3, −1, +1 and +3. In every other mode all four dither outputs are low.
+
 ## Modes
 
 When EN rises, the logic holds the integrators in reset and the bridge in FORCE for 8 clocks, so the summing nodes reach their operating common mode before the loop closes. The loop then runs with the held code on the trim DAC. With EN low the logic is disabled and only keeps the integrators in reset. From the EN pin to the start of the run there are about 10 clocks, because of the synchronizer.
 
-| Mode | Clocks | reset_int | short_input | force_bridge | trim, sign | round | done | full | tune |
-|---|---|---|---|---|---|---|---|---|---|
-| Disabled (EN low) | | 1 | 0 | 0 | held code | 0 | 0 | 1 | 3 |
-| Start-up | 8 | 1 | 0 | 1 | held code | 0 | 0 | 1 | 3 |
-| Run | | 0 | 0 | 0 | held code | 0 | 1 after a search | 1 | 3 |
-| Settle | 40 | 1 | 1 | 1 | working register | 0 | 0 | 1 | 3 |
-| Step reset | 2 per step | 1 | 1 | 1 | working register | 1 in magnitude steps | 0 | 1 | 3 |
-| Integrate | 32 per step | 0 | 1 | 1 | working register | 1 in magnitude steps | 0 | 0, but 1 in the bit 4 step | 3 |
-| Finish | 8 | 1 | 0 | 0 | held code | 0 | 0 | 1 | 3 |
+| Mode | Clocks | reset_int | short_input | force_bridge | trim, sign | round | done | full | tune | dither |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Disabled (EN low) | | 1 | 0 | 0 | held code | 0 | 0 | 1 | 3 | low |
+| Start-up | 8 | 1 | 0 | 1 | held code | 0 | 0 | 1 | 3 | low |
+| Run | | 0 | 0 | 0 | held code | 0 | 1 after a search | 1 | 3 | sequence |
+| Settle | 40 | 1 | 1 | 1 | working register | 0 | 0 | 1 | 3 | low |
+| Step reset | 2 per step | 1 | 1 | 1 | working register | 1 in magnitude steps | 0 | 1 | 3 | low |
+| Integrate | 32 per step | 0 | 1 | 1 | working register | 1 in magnitude steps | 0 | 0, but 1 in the bit 4 step | 3 | low |
+| Finish | 8 | 1 | 0 | 0 | held code | 0 | 0 | 1 | 3 | low |
 
 ## Calibration search
 
@@ -250,7 +256,7 @@ The untrimmed window reads the closed loop before the search with the DAC at zer
 
 | Event | Result |
 |---|---|
-| RST_N low | State machine idle, held code zero, DONE low, FULL high and TUNE at code 3. |
+| RST_N low | State machine idle, held code zero, DONE low, FULL high, TUNE at code 3, the dither low and its sequence at the seed. |
 | EN falls during a search | State machine idle, with the integrators in reset and FULL high. The held code keeps its previous value and the partial result is discarded. Because EN passes a two-flop synchronizer, an EN that falls within the last two clocks before the final decision still lets the search finish, and the new code is held. |
 | CAL rises while EN is low | Ignored and not remembered. |
 | CAL rises during start-up or during a search | Ignored. Only an edge seen in the run mode starts a search. |
@@ -280,6 +286,10 @@ In the whole-circuit benches the logic runs under the d_cosim code model of ngsp
 | | | 10 | done |
 | | | 11 | full |
 | | | 14 to 12 | tune[2:0] |
+| | | 15 | dither_p1 |
+| | | 16 | dither_p0 |
+| | | 17 | dither_n1 |
+| | | 18 | dither_n0 |
 
 Note that d_cosim connects the first node of each bracketed list to the highest bit of the vector. List the nodes from the top bit down, as in this example:
 
@@ -287,11 +297,14 @@ Note that d_cosim connects the first node of each bracketed list to the highest 
 Aadc [clk_loop rst_n en cal comp] [d_clk d_rst_n d_en d_cal d_comp] pin_in
 .model pin_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
 Acal [d_comp d_cal d_en d_rst_n d_clk]
-+ [d_tune2 d_tune1 d_tune0 d_full d_done d_round d_sign d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_force d_short d_reset]
++ [d_dn0 d_dn1 d_dp0 d_dp1 d_tune2 d_tune1 d_tune0 d_full d_done d_round d_sign d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++ d_force d_short d_reset]
 + karvane_cal_logic
 .model karvane_cal_logic d_cosim simulation="build/cosim/karvane_cal_cosim.so" delay=300p
-Adac [d_reset d_short d_force d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sign d_round d_done d_full d_tune2 d_tune1 d_tune0]
-+ [l_reset l_short l_force l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sign l_round l_done l_full l_tune2 l_tune1 l_tune0] pin_out
+Adac [d_reset d_short d_force d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sign d_round d_done d_full d_tune2 d_tune1 d_tune0
++ d_dp1 d_dp0 d_dn1 d_dn0]
++ [l_reset l_short l_force l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sign l_round l_done l_full l_tune2 l_tune1 l_tune0
++ l_dp1 l_dp0 l_dn1 l_dn0] pin_out
 .model pin_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=100p t_fall=100p
 ```
 
