@@ -9,11 +9,11 @@ Rvdd vddsrc VDD 0.2
 Vvddh vddhsrc 0 DC {vddh} SIN({vddh} 50m 138k)
 Rvddh vddhsrc VDDH 0.2
 
-* Record of 2048 clocks, 16 ripple cycles, after 120 to settle
+* Record of 4096 clocks, 32 ripple cycles, after 120 to settle
 .save v(LINEP) v(LINEN)
 * Largest step 1 ns: with the 7 ns default the trapezoidal method can flip the
 * comparator's latch at a bridge edge, a decision that the circuit does not make
-.tran 7.07654n 122.73151u 6.79348u 1n
+.tran 7.07654n 238.67754u 6.79348u 1n
 
 .control
 set num_threads=1

@@ -113,7 +113,7 @@ pending.
        a table. The ripple content at 138 kHz was traced in the loop model to
        quantization noise in the band-edge bin and, at slow_cold, to a collapse
        of the comparator's gain for the ripple. The remedy found (comparator
-       dither with a longer record) is an architecture change and is not built.
+       dither with a longer record) was reviewed into the plan and is built.
      - Window table in the record-window note, and the supply ripple note.
        Margin shortfalls listed in signoff/pending.
    * - 13
@@ -172,8 +172,11 @@ pending.
      - Comparator dither, and a 4096-clock ripple record where the ledger
        allows. Resonator zeros moved to 105 to 110 kHz cost 3 to 5 dB of
        in-band SQNDR in an ideal loop and were not taken.
-     - Ripple row at every corner, four starting phases at tt and slow_cold.
-       The dither and the longer record are not built yet (signoff/pending).
+     - Ripple row at every corner with the dither and the 4096-clock record,
+       and four starting phases at tt and slow_cold (the record-window note and
+       the ripple note). The row holds, but its 43 dB aim is missed at slow_cold,
+       where the bin is set by quantization noise (ripple_margin in
+       signoff/pending).
    * - 2.3
      - At the measured OTA offsets and weights the budget predicts about three
        misses of 2 mV in twelve samples, while the sign-off run had eight, with
@@ -193,11 +196,16 @@ pending.
        injected at the second integrator it reaches the resonator and is shaped
        about 5 dB worse in band than the quantization error.
      - medium
-     - Cd is sized on 8.6 pF (about 40 fF for 25 mV). The logic drives 2·Cd from
-       s[n] and Cd from the complement of s[n-1]. The model carries the same
-       LFSR.
-     - Model SNDR and ripple with dither, model_agreement with dither on both
-       sides. Not built yet (dither in signoff/pending).
+     - Cd is sized on 8.6 pF, at 32 fF for 20 mV, the low end of the plan's range
+       because the model's SNDR at slow_cold pays for a larger dither. Edge
+       resistors keep the charge step from kicking the second integrator. The
+       logic drives 2·Cd from s[n] and Cd from the complement of s[n-1]. The
+       model carries the same LFSR.
+     - Model SNDR, MTPR and ripple windows with and without the dither at
+       every corner, and model_agreement with the dither on both sides, the
+       model carrying the same sequence, start clock and measured step (the
+       loop model guide). The logic bench checks the sequence against its own
+       reference on every run clock.
    * - 2.5
      - Without dither the resonator's finite DC gain leaves a dead band of about
        1 mV, so a closed-loop count cannot tell neighbouring codes.
@@ -205,7 +213,10 @@ pending.
      - Dither runs in every closed-loop window of a calibration. A refinement,
        if built, compares the searched code with one neighbour over about 600
        clocks and is booked in the ledger.
-     - Calibration bench and the ledger. Not built yet.
+     - The logic bench checks that the dither is off from the first clock of
+       every search. The present calibration has no closed-loop window inside
+       the search, and the refinement is not built, so nothing is booked in
+       the ledger for it.
    * - 2.6
      - An RC measurement at each EN starts from reset with the untrimmed offset
        on the ring's centre, so the second integrator can leave its swing.

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "blocks"
 CLOCK_S = 1 / measure.LOOP_CLOCK_HZ
 PARALLEL = 2
+DITHER_DRIVES = ("dp1", "dp0", "dn1", "dn0")
 
 # Network drive
 # Each resistor is read from a step of 20 mV either side of its operating point, so the
@@ -65,7 +66,12 @@ KEYS = NETWORK_KEYS + [
     "ron_p_high", "ron_p_low", "ron_n_high", "ron_n_low",
     "comparator_hysteresis",
     "int1_noise_density", "int2_noise_density", "int1_resistor_noise_share",
+    "dither_dp1", "dither_dp0", "dither_dn1", "dither_dn0",
+    "dither_settled_unit", "dither_settled_spread", "dither_asymmetry", "dither_superposition_error",
+    "dither_response_grid_s", "dither_peak_2", "dither_peak_4", "dither_peak_6",
+    "dither_peak_time_2", "dither_peak_time_4", "dither_peak_time_6",
 ]
+TABLE_KEYS = ["dither_response_2", "dither_response_4", "dither_response_6"]
 SEED_KEYS = ["ota1_offset", "ota2_offset", "comparator_offset", "rfb1_mismatch", "force_mismatch"]
 
 
@@ -439,6 +445,163 @@ def network_steps(point, vdd):
     return "\n".join(lines)
 
 
+def dither_deck(header, netlist, summing):
+    """One copy of the dither cell for each drive, which alone carries a unit AC voltage.
+
+    The summing nodes are held at the second integrator's operating point, so each copy's
+    summing node current gives the capacitance from its drive into its own side.
+    """
+    lines = ["* Karvane dither capacitances", "", f".include {header}", f".include {netlist}", "",
+             "Vvdd vdd 0 {vdd}"]
+    for drive in DITHER_DRIVES:
+        pins = [f"{drive}_drive" if other == drive else "0" for other in DITHER_DRIVES]
+        lines += ["", f"* Drive {drive.upper()}",
+                  f"V{drive} {drive}_drive 0 dc 0 ac 1",
+                  f"V{drive}_sump {drive}_sump 0 {summing:.9g}",
+                  f"V{drive}_sumn {drive}_sumn 0 {summing:.9g}",
+                  f"X{drive} {' '.join(pins)} {drive}_sump {drive}_sumn vdd 0 dither"]
+    lines += ["", ".control", "set num_threads=1", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
+    for drive in DITHER_DRIVES:
+        own, other = ("sump", "sumn") if drive.startswith("dp") else ("sumn", "sump")
+        lines += [f"let {drive}_current = imag(i(v{drive}_{own}))", f"print {drive}_current",
+                  f"let {drive}_crossed = imag(i(v{drive}_{other}))", f"print {drive}_crossed"]
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def dither_figures(values, deck):
+    """Capacitance from each dither drive into its summing node, none into the other side."""
+    figures = {}
+    for drive in DITHER_DRIVES:
+        value = capacitance(printed(values, f"{drive}_current", deck), AC_HZ)
+        crossed = printed(values, f"{drive}_crossed", deck) / (2 * np.pi * AC_HZ)
+        if abs(crossed) > 0.01 * value:
+            raise MeasurementError(f"drive {drive.upper()} reaches the other summing node")
+        figures[f"dither_{drive}"] = value
+    return figures
+
+
+# Dither response
+# Each level change of the logic's sequence leaves from one level only: +2 from -3, +4 from
+# -1, +6 from -3, and each negative change from the mirrored level. The sequence below holds
+# every change once, each level long enough for the output to settle.
+RESPONSE_LEVELS = (-3, -1, 3, 1, -3, 3, -3)
+RESPONSE_HOLD_S = 200e-9
+RESPONSE_RISE_S = 100e-12
+RESPONSE_SPAN_S = 60e-9
+RESPONSE_GRID_S = 0.1e-9
+RESPONSE_FINAL_S = (100e-9, 190e-9)
+RESPONSE_SETTLED = 0.005
+RESPONSE_SIZES = (2, 4, 6)
+
+
+def level_drives(level):
+    """DP1, DP0, DN1 and DN0 (0 or 1) for a differential dither level of -3, -1, 1 or 3."""
+    if level not in (-3, -1, 1, 3):
+        raise ValueError(f"{level} is not a dither level")
+    pair, unit = int(level > 0), int(level in (-1, 3))
+    return pair, unit, 1 - pair, 1 - unit
+
+
+def response_edges():
+    """Moments of the drive edges of the response deck, at their midpoints."""
+    return [(index + 1) * RESPONSE_HOLD_S + RESPONSE_RISE_S / 2 for index in range(len(RESPONSE_LEVELS) - 1)]
+
+
+def dither_response_deck(header, netlist, point, vdd, vddh):
+    """The second integrator with the dither cell and the comparator's load, stepped through every level change.
+
+    The first integrator's outputs, the resonator's far ends and the bridge are held at the
+    operating point, so the second integrator's output moves with the dither alone.
+    """
+    # Step each drive at the level changes
+    drives = np.array([level_drives(level) for level in RESPONSE_LEVELS])
+    sources = []
+    for column, drive in enumerate(DITHER_DRIVES):
+        points = [(0.0, vdd * drives[0, column])]
+        for index, edge in enumerate(response_edges(), start=1):
+            start = edge - RESPONSE_RISE_S / 2
+            points += [(start, vdd * drives[index - 1, column]), (start + RESPONSE_RISE_S, vdd * drives[index, column])]
+        sources.append(f"V{drive} {drive} 0 PWL({pwl(points)})")
+    stop = len(RESPONSE_LEVELS) * RESPONSE_HOLD_S
+    lines = [
+        "* Karvane dither response", "", f".include {header}", f".include {netlist}",
+        without_includes(ROOT / "circuits" / "integrator2.sp"),
+        "* Supplies and bias", "Vvdd vddsrc 0 {vdd}", "Rvdd vddsrc vdd 0.2", "Ibias vdd ibias 10u",
+        "Ven en 0 {vdd}", "Xbias ibias en ib_ota1 ib_cmfb1 ib_ota2 ib_cmfb2 ib_trim vdd 0 bias", "",
+        "* First integrator and resonator ends at the operating point, bridge at its mean level",
+        f"Vout1p out1p 0 {point['output1']:.9g}", f"Vout1n out1n 0 {point['output1']:.9g}",
+        f"Vsum1p sum1p 0 {point['sum1']:.9g}", f"Vsum1n sum1n 0 {point['sum1']:.9g}",
+        f"Vbridge bridge 0 {vddh / 2:.9g}", "Rbridgep bridge outp 5", "Rbridgen bridge outn 5", "",
+        "* Second integrator, dither cell and the comparator in precharge",
+        "* No DC paths. With mismatch off the outputs balance by symmetry, and a 1 uS path as in",
+        "* the operating point deck would pull each settled step back by about 1 % in 50 ns.",
+        "Xint2 out1p out1n outn outp sum2p sum2n out2p out2n sum1p sum1n 0 ib_ota2 ib_cmfb2 vdd 0 integrator2",
+        "Xdither dp1 dp0 dn1 dn0 sum2p sum2n vdd 0 dither",
+        "Xcomp out2p out2n 0 q qb vdd 0 comparator",
+        "Cwire_out2p out2p 0 30f", "Cwire_out2n out2n 0 30f", "",
+        "* Drives with the logic buffers' edges", *sources, "",
+        ".save v(out2p) v(out2n)",
+        f".tran 50p {stop:.6e} 0 50p",
+        ".control", "set num_threads=1", "run", "let response = v(out2p) - v(out2n)",
+        "set wr_singlescale", "set wr_vecnames", "wrdata dither_response.txt response", ".endc", "", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def settled_level(time, value, start, stop, step):
+    """Mean of a trace over a window, which must stay within a small share of a step."""
+    values = sample(time, value, np.linspace(start, stop, 41))
+    if np.ptp(values) > RESPONSE_SETTLED * abs(step):
+        raise MeasurementError(f"the output moves by {1e3 * np.ptp(values):.3g} mV between "
+                               f"{1e9 * start:.0f} and {1e9 * stop:.0f} ns")
+    return float(np.mean(values))
+
+
+def dither_response_figures(folder, record_name):
+    """Settled step per unit of level change, and the response after a change of each size.
+
+    A response is the output's deviation from its settled step, per volt of that step, from
+    the drive edge's midpoint, and each size's table is the mean of its two signs. A change
+    of 2 moves the units and one of 4 the pairs, so the changes of 6, which move both, show
+    how far the two add.
+    """
+    data = record(folder, record_name)
+    time, response = data["time"], data["response"]
+    grid = RESPONSE_GRID_S * np.arange(round(RESPONSE_SPAN_S / RESPONSE_GRID_S) + 1)
+
+    # Read each change's settled step and response, judging the settling against its rough size
+    units, curves = {}, {}
+    for index, edge in enumerate(response_edges()):
+        change = RESPONSE_LEVELS[index + 1] - RESPONSE_LEVELS[index]
+        rough = sample(time, response, [edge + RESPONSE_FINAL_S[1]])[0] - sample(time, response, [edge - 1e-9])[0]
+        before = settled_level(time, response, edge - 20e-9, edge - 1e-9, rough)
+        final = settled_level(time, response, edge + RESPONSE_FINAL_S[0], edge + RESPONSE_FINAL_S[1], rough)
+        if (final - before) * change <= 0:
+            raise MeasurementError(f"a change of {change:+d} units moves the output the other way")
+        units[change] = (final - before) / change
+        curves[change] = (sample(time, response, edge + grid) - final) / (final - before)
+
+    # Average the two signs of each size, and compare the signs and the two kinds of capacitor
+    tables = {size: (curves[size] + curves[-size]) / 2 for size in RESPONSE_SIZES}
+    asymmetry = max(np.max(np.abs(curves[size] - curves[-size])) / np.max(np.abs(tables[size]))
+                    for size in RESPONSE_SIZES)
+    added = (4 * tables[4] + 2 * tables[2]) / 6
+    superposition = np.max(np.abs(tables[6] - added)) / np.max(np.abs(tables[6]))
+    steps = np.array(list(units.values()))
+    figures = {
+        "dither_settled_unit": float(np.mean(steps)),
+        "dither_settled_spread": float(np.ptp(steps) / np.mean(steps)),
+        "dither_asymmetry": float(asymmetry),
+        "dither_superposition_error": float(superposition),
+        "dither_response_grid_s": RESPONSE_GRID_S,
+    }
+    for size, table in tables.items():
+        figures[f"dither_peak_{size}"] = float(table[np.argmax(np.abs(table))])
+        figures[f"dither_peak_time_{size}"] = float(grid[np.argmax(np.abs(table))])
+    return figures, {f"dither_response_{size}": table for size, table in tables.items()}
+
+
 AMPLIFIER_AC = """ac dec 20 1 1G
 let gain1 = (v(o1p) - v(o1n)) / (v(a1p) - v(a1n))
 let gain2 = (v(o2p) - v(o2n)) / (v(a2p) - v(a2n))
@@ -678,6 +841,8 @@ def measure(workdir, header, netlist, vdd, vddh, seeds=()):
         span, clocks = (RAMP_SPAN_V, RAMP_CLOCKS) if seed is None else (SAMPLE_SPAN_V, SAMPLE_CLOCKS)
         decks[f"comparator{suffix}"], ramps[seed] = comparator_deck(fields, f"comparator{suffix}.txt", span, clocks)
         if seed is None:
+            decks["dither"] = dither_deck(seed_header, netlist, point["sum2"])
+            decks["dither_response"] = dither_response_deck(seed_header, netlist, point, vdd, vddh)
             decks["noise"] = compose("noise", **fields, hierarchy=hierarchy())
             decks["path"], windows = path_deck(fields, "path.txt", force=False)
             decks["ron"] = compose("ron", **fields, vddh=f"{vddh:.9g}")
@@ -685,7 +850,7 @@ def measure(workdir, header, netlist, vdd, vddh, seeds=()):
             decks[f"force{suffix}"], _ = path_deck(fields, f"force{suffix}.txt", force=True)
 
     # Start the long transients first, so that the short decks fill in beside them
-    order = ("path", "comparator", "force", "noise", "amplifiers", "networks", "ron")
+    order = ("path", "comparator", "force", "noise", "amplifiers", "networks", "ron", "dither")
     queue = sorted(decks, key=lambda name: order.index(name.split("_")[0]))
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         futures = {name: pool.submit(run_deck, folder, name, decks[name]) for name in queue}
@@ -707,6 +872,9 @@ def measure(workdir, header, netlist, vdd, vddh, seeds=()):
     results.update(noise_figures(folder))
     results.update(path_figures(folder, "path.txt", windows, vdd, vddh))
     results.update(ron_figures(folder))
+    results.update(dither_figures(outcomes["dither"][0], "dither"))
+    response, tables = dither_response_figures(folder, "dither_response.txt")
+    results.update(response)
     rising, falling = comparator_thresholds(folder, "comparator.txt", ramps[None], vdd)
     results["comparator_hysteresis"] = rising - falling
 
@@ -726,10 +894,13 @@ def measure(workdir, header, netlist, vdd, vddh, seeds=()):
 
     expected = KEYS + [f"{key}_{seed}" for seed in seeds for key in SEED_KEYS]
     missing = [key for key in expected if key not in results or not np.isfinite(results[key])]
+    missing += [key for key in TABLE_KEYS if key not in tables or not np.all(np.isfinite(tables[key]))]
     if missing:
         raise DeckError("missing or non-finite: " + ", ".join(missing))
     print(f"blocks: {len(decks) + 1} decks, {cpu:.1f} CPU s", flush=True)
-    return {key: float(results[key]) for key in expected}
+    figures = {key: float(results[key]) for key in expected}
+    figures.update({key: [float(value) for value in tables[key]] for key in TABLE_KEYS})
+    return figures
 
 
 def environment(name):
@@ -758,7 +929,10 @@ def main(arguments=None):
         return 1
     (folder / "blocks.json").write_text(json.dumps(results, indent=1) + "\n")
     for key, value in results.items():
-        print(f"{key} = {value:.6g}")
+        if key in TABLE_KEYS:
+            print(f"{key}: {len(value)} points, peak {max(value, key=abs):.4g}")
+        else:
+            print(f"{key} = {value:.6g}")
     return 0
 
 

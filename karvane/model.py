@@ -11,6 +11,18 @@ DAC_SOURCE_OHMS = 1e3
 EDGES = ("p_rise", "p_fall", "n_rise", "n_fall")
 NETWORK_UNKNOWNS = ("i1", "i2", "x1", "x2", "v1", "v2")
 
+# Dither sequence of the calibration logic, x^23 + x^18 + 1 in Fibonacci form
+LFSR_LENGTH = 23
+LFSR_TAPS = (22, 17)
+LFSR_SEED = 0x4F1BD3
+DITHER_START_CLOCK = 13
+
+# The logic clocks on the loop clock's falling edge, half a period before the next decision
+LOGIC_CLOCK_S = CLOCK_S / 2
+
+# Sizes of the dither level changes, each with its own response table
+DITHER_CHANGES = (2, 4, 6)
+
 
 @dataclass(frozen=True)
 class Loop:
@@ -18,6 +30,8 @@ class Loop:
 
     An OTA gain of None is an ideal amplifier. The bridge timing is the same for every edge
     unless leg_timing gives each leg and edge its own (turn-on delay, dead time) pair.
+    threshold_dither is a uniform random threshold for studies. The circuit's own dither is the
+    dither cell, a charge step into the second summing nodes on each logic clock.
     """
 
     rin: float = 19e3
@@ -61,11 +75,35 @@ class Loop:
     int1_noise_density: float = 0.0
     int2_noise_density: float = 0.0
 
+    # Dither cell
+    # The capacitances are those from DP1, DP0, DN1 and DN0 into their summing nodes, and None
+    # leaves the dither out. The drives swing from ground to vdd.
+    dither_capacitance: tuple | None = None
+    vdd: float = 1.8
+    dither_seed: int = LFSR_SEED
+    dither_start: int = DITHER_START_CLOCK
+
+    # Response of the transistor second integrator to the dither edges
+    # One table for each size of DITHER_CHANGES: the output's deviation from its settled step,
+    # per volt of that step, every dither_response_step from the edge. None leaves it out.
+    dither_response: tuple | None = None
+    dither_response_step: float = 0.1e-9
+
     def at_passives(self, resistance, capacitance):
         """The same loop with every resistor and capacitor scaled, as at a process corner."""
+        dither = None if self.dither_capacitance is None else tuple(
+            value * capacitance for value in self.dither_capacitance)
         return replace(self, rin=self.rin * resistance, rfb1=self.rfb1 * resistance,
                        r2=self.r2 * resistance, rfb2=self.rfb2 * resistance, rres=self.rres * resistance,
-                       c1=self.c1 * capacitance, c2=self.c2 * capacitance)
+                       c1=self.c1 * capacitance, c2=self.c2 * capacitance, dither_capacitance=dither)
+
+    @property
+    def dither_unit(self):
+        """Step of v2 for one unit of the differential dither level, Cd VDD / C2 with Cd the mean unit."""
+        if self.dither_capacitance is None:
+            return 0.0
+        p1, p0, n1, n0 = self.dither_capacitance
+        return (p1 + p0 + n1 + n0) / 6 * self.vdd / self.c2
 
     def edge(self, name):
         """Turn-off and turn-on times of one leg's edge after the clock."""
@@ -187,6 +225,112 @@ def output_matrices(loop):
     return c, d
 
 
+def charge_index(loop):
+    """Index of the state that holds the second integrator's capacitor voltage."""
+    return 1 if loop.ideal_amplifiers else 2
+
+
+def lfsr_sequence(seed, clocks):
+    """Bit 0 of the logic's LFSR after 0 to clocks logic clocks from the seed."""
+    mask = (1 << LFSR_LENGTH) - 1
+    if not 0 < seed <= mask:
+        raise ValueError("the LFSR seed must be a non-zero 23-bit state")
+    state = seed
+    bits = np.empty(clocks + 1, dtype=np.int8)
+    bits[0] = state & 1
+    for clock in range(1, clocks + 1):
+        feedback = ((state >> LFSR_TAPS[0]) ^ (state >> LFSR_TAPS[1])) & 1
+        state = ((state << 1) & mask) | feedback
+        bits[clock] = feedback
+    return bits
+
+
+def dither_drives(loop, clocks):
+    """DP1, DP0, DN1 and DN0 (0 or 1) after each of logic clocks 1 to clocks.
+
+    The pair 2 Cd follows s[k] and the unit Cd the complement of s[k - 1], from the logic
+    clock at which the loop first runs. Before it every drive is low.
+    """
+    bits = lfsr_sequence(loop.dither_seed, clocks)
+    now, before = bits[1:], bits[:-1]
+    on = (np.arange(1, clocks + 1) >= loop.dither_start).astype(np.int8)
+    return np.stack([on * now, on * (1 - before), on * (1 - now), on * before], axis=1)
+
+
+def dither_levels(loop, clocks):
+    """Differential dither in units of Cd after each logic clock: -3, -1, 1 or 3, and 0 while off."""
+    return dither_drives(loop, clocks) @ np.array([2, 1, -2, -1])
+
+
+def dither_steps(loop, clocks):
+    """Step of the second capacitor's differential voltage at each logic clock, in volts.
+
+    The drives move the charge on the dither capacitors, and the second amplifier carries the
+    change onto C2, so a charge step Q into the P summing node raises v2 by Q / C2.
+    """
+    if loop.dither_capacitance is None:
+        return np.zeros(clocks)
+    weights = np.array(loop.dither_capacitance) * np.array([1, 1, -1, -1]) * loop.vdd
+    charge = dither_drives(loop, clocks) @ weights
+    return np.diff(charge, prepend=0.0) / loop.c2
+
+
+def own_dither_response(loop, count, step):
+    """The model's own v2 after a unit step of the second capacitor's voltage, every step from it.
+
+    Returns the samples and the settled value, taken at the last sample.
+    """
+    a, _, _ = state_matrices(loop)
+    output, _ = output_matrices(loop)
+    transition = _expm(a * step)
+    state = np.zeros(a.shape[0])
+    state[charge_index(loop)] = 1.0
+    samples = np.empty(count)
+    for index in range(count):
+        samples[index] = output[1] @ state
+        state = transition @ state
+    return samples, samples[-1]
+
+
+def dither_kicks(loop, clocks, steps_per_clock):
+    """Output term of the dither edges at each decision and at each sub-step mark of v2.
+
+    Each edge adds its step times the transistors' response, scaled to the model's own
+    settled step, less the model's own response, so v2 follows the transistors' shape and
+    ends where the model's state has taken it. Only changes of DITHER_CHANGES have a table.
+    The first edge from every drive low moves both summing nodes the same way and keeps the
+    model's own response. It comes long before any record.
+    """
+    decisions = np.zeros(clocks)
+    marks = np.zeros((clocks, steps_per_clock))
+    if loop.dither_capacitance is None or loop.dither_response is None:
+        return decisions, marks
+
+    # Build the correction tables, zero beyond their span
+    count = len(loop.dither_response[0])
+    own, settled = own_dither_response(loop, count, loop.dither_response_step)
+    grid = loop.dither_response_step * np.arange(count)
+    corrections = {size: settled * (1 + np.asarray(table)) - own
+                   for size, table in zip(DITHER_CHANGES, loop.dither_response)}
+
+    def correction(size, delays):
+        delays = np.asarray(delays, dtype=float)
+        inside = (delays > 1e-15) & (delays <= grid[-1])
+        return np.where(inside, np.interp(delays, grid, corrections[size]), 0.0)
+
+    # Add each earlier edge's term by the size of its change
+    steps = dither_steps(loop, clocks)
+    changes = np.abs(np.diff(dither_levels(loop, clocks), prepend=0))
+    delays = (np.arange(steps_per_clock) + 1) * CLOCK_S / steps_per_clock - LOGIC_CLOCK_S
+    for lag in range(int(grid[-1] // CLOCK_S) + 2):
+        for size in DITHER_CHANGES:
+            earlier = np.zeros(clocks)
+            earlier[lag:] = np.where(changes == size, steps, 0.0)[:max(clocks - lag, 0)]
+            decisions += earlier * correction(size, lag * CLOCK_S - LOGIC_CLOCK_S)
+            marks += earlier[:, None] * correction(size, lag * CLOCK_S + delays)[None, :]
+    return decisions, marks
+
+
 def discretize(a, b, span):
     """Exact step over span with the inputs held: x' = F x + G u."""
     size = a.shape[0]
@@ -230,6 +374,8 @@ def _schedule(loop, old, new, steps_per_clock):
     sub = CLOCK_S / steps_per_clock
     marks = {index * sub: index - 1 for index in range(1, steps_per_clock + 1)}
     times = set(marks)
+    if min(abs(time - LOGIC_CLOCK_S) for time in times) > 1e-15:
+        times.add(LOGIC_CLOCK_S)
     if old != new:
         for name in EDGES:
             times.update(t for t in loop.edge(name) if 0 < t < CLOCK_S)
@@ -256,9 +402,11 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
     """Run the loop for a number of clocks.
 
     source(time) gives the differential DAC voltage, held over each interval. ripple(time),
-    if given, is added to VDDH. The comparator decides sign(v2 + offset - dither + hysteresis
-    times the held decision) on each clock edge and each leg follows at its own delay, open
-    for its dead time, when its body diodes carry the line current. Noise is held over each
+    if given, is added to VDDH. The comparator decides sign(v2 + offset - threshold dither +
+    hysteresis times the held decision) on each clock edge and each leg follows at its own
+    delay, open for its dead time, when its body diodes carry the line current. Half a clock
+    after each edge the logic clock steps the second capacitor's voltage by the dither cell's
+    charge step, and v2 carries the transistors' response to that edge. Noise is held over each
     sub-step. Returns times, line voltage, v1, v2 and the decisions.
     """
     _check_timing(loop)
@@ -289,11 +437,23 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
             cache[key] = discretize(a_bridge, b, span)
         return cache[key]
 
+    # Flag the interval that starts at the logic clock in each plan
     plans = {}
     for old in (1.0, -1.0):
         for new in (1.0, -1.0):
-            plans[(old, new)] = [(system(span, modes), span, modes, mark)
-                                 for span, modes, mark in _schedule(loop, old, new, steps_per_clock)]
+            schedule = _schedule(loop, old, new, steps_per_clock)
+            starts = np.cumsum([0.0] + [span for span, _, _ in schedule[:-1]])
+            logic = int(np.argmin(np.abs(starts - LOGIC_CLOCK_S)))
+            plans[(old, new)] = [(system(span, modes), span, modes, mark, index == logic)
+                                 for index, (span, modes, mark) in enumerate(schedule)]
+
+    # Dither steps of each logic clock, clock k + 1 falling inside loop clock k
+    # The transistors' kick at each edge is charge that rests on the summing node and output
+    # capacitances while ota2 catches up. It leaves C2 and the resonator as they were, so it
+    # is added to v2 where the comparator and the records see it, and kept out of the state.
+    steps = dither_steps(loop, clocks)
+    charge = charge_index(loop)
+    kick_decisions, kick_marks = dither_kicks(loop, clocks, steps_per_clock)
 
     # Noise held over each sub-step, as a two-sided white density
     generator = np.random.default_rng(seed)
@@ -310,14 +470,16 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
     decisions = np.empty(clocks)
     for clock in range(clocks):
         start = clock * CLOCK_S
-        dither = loop.threshold_dither * (2 * generator.random() - 1)
-        sensed = outputs(state, *last)[1] + loop.comparator_offset
-        new_level = 1.0 if sensed > dither - loop.hysteresis * level else -1.0
+        threshold = loop.threshold_dither * (2 * generator.random() - 1)
+        sensed = outputs(state, *last)[1] + kick_decisions[clock] + loop.comparator_offset
+        new_level = 1.0 if sensed > threshold - loop.hysteresis * level else -1.0
         decisions[clock] = new_level
         noise = noise_scale[:, None] * generator.standard_normal((2, steps_per_clock))
         moment = start
         step = 0
-        for (transition, gain), span, modes, mark in plans[(level, new_level)]:
+        for (transition, gain), span, modes, mark, logic in plans[(level, new_level)]:
+            if logic:
+                state[charge] += steps[clock]
             supply = loop.vddh + (ripple(moment) if ripple else 0.0)
 
             # Open legs are clamped by the body diode that the line current forward-biases
@@ -335,6 +497,7 @@ def simulate(loop, clocks, source, ripple=None, seed=1, steps_per_clock=4):
                 position = clock * steps_per_clock + mark
                 line[position] = state[line_index]
                 v1[position], v2[position] = outputs(state, *last)
+                v2[position] += kick_marks[clock, mark]
                 step = min(mark + 1, steps_per_clock - 1)
         level = new_level
     return times, line, v1, v2, decisions

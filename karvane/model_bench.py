@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from karvane import blocks, measure, model
+from karvane.blocks import DITHER_DRIVES
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_S = model.CLOCK_S
@@ -31,17 +32,20 @@ MTPR_EMPTY = 18
 MTPR_RECORD_CLOCKS = 16 * 4096
 MTPR_RMS = FULL_SCALE / 4
 
-# Ripple bench conditions over 16 of its windows
+# Ripple bench conditions over 16 of its 4096-clock windows
 RIPPLE_VOLTS = 0.05
 RIPPLE_HZ = 138e3
-RIPPLE_RECORD_CLOCKS = 16 * 2048
+RIPPLE_WINDOW_CLOCKS = 4096
+RIPPLE_WINDOWS = 16
+RIPPLE_RECORD_CLOCKS = RIPPLE_WINDOWS * RIPPLE_WINDOW_CLOCKS
 
 # Tone bench conditions for the swing comparison
 SWING_HZ = 100e3
 SWING_SETTLE_CLOCKS = 120
 SWING_RECORD_CLOCKS = 354
 SWING_DRAWS = 8
-SWING_STEPS_PER_CLOCK = 64
+SWING_STEPS_PER_CLOCK = 128
+SWING_DECISION_LEAD_S = 2e-9
 
 # Offset search: the sign step and bits 3 to 0 integrate on the 3 units of C1 that tuning
 # code 3 leaves with FULL low; the MSB step keeps the whole bank.
@@ -100,7 +104,24 @@ def _required(blocks, key):
     return value
 
 
-def loop_from_blocks(blocks, vddh):
+def _required_tables(blocks, keys, step):
+    """Response tables of equal length that reach past the decision after their edge."""
+    tables = []
+    for key in keys:
+        if key not in blocks:
+            raise BenchError(f"block table {key} is missing")
+        table = np.asarray(blocks[key], dtype=float)
+        if table.ndim != 1 or len(table) < 2 or not np.all(np.isfinite(table)):
+            raise BenchError(f"block table {key} is not a finite list")
+        tables.append(tuple(float(value) for value in table))
+    if len({len(table) for table in tables}) != 1:
+        raise BenchError(f"the tables {', '.join(keys)} differ in length")
+    if not step > 0 or (len(tables[0]) - 1) * step <= model.LOGIC_CLOCK_S:
+        raise BenchError("the dither response tables end before the decision after their edge")
+    return tuple(tables)
+
+
+def loop_from_blocks(blocks, vdd, vddh):
     """The loop with every parameter taken from the block decks of one corner."""
     side = {name: (_required(blocks, f"{name}_p") + _required(blocks, f"{name}_n")) / 2
             for name in ("rin", "rfb1", "c1", "r2", "rfb2", "c2", "rres")}
@@ -124,7 +145,17 @@ def loop_from_blocks(blocks, vddh):
         ron_n_low=_required(blocks, "ron_n_low"),
         int1_noise_density=_required(blocks, "int1_noise_density"),
         int2_noise_density=_required(blocks, "int2_noise_density"),
+        dither_capacitance=tuple(_required(blocks, f"dither_{drive}") for drive in DITHER_DRIVES),
+        vdd=vdd,
+        dither_response=_required_tables(blocks, [f"dither_response_{size}" for size in model.DITHER_CHANGES],
+                                         _required(blocks, "dither_response_grid_s")),
+        dither_response_step=_required(blocks, "dither_response_grid_s"),
     )
+
+
+def without_dither(loop):
+    """The same loop with the dither cell left out."""
+    return replace(loop, dither_capacitance=None)
 
 
 def ideal_of(loop):
@@ -157,27 +188,46 @@ def mtpr_db(loop, seed=1):
 
 
 def ripple_rejection_db(loop, seed=1):
-    """Half-scale DC input with 50 mV at 138 kHz on VDDH, over 16 windows of the ripple bench."""
+    """Half-scale DC input with 50 mV at 138 kHz on VDDH, over 16 windows of the ripple bench.
+
+    Returns the rejection over the whole record and that of each window.
+    """
     ripple = lambda time: RIPPLE_VOLTS * np.sin(2 * np.pi * RIPPLE_HZ * time)
     times, line, *_ = model.simulate(loop, SETTLE_CLOCKS + RIPPLE_RECORD_CLOCKS, held(lambda time: 0.5 * FULL_SCALE),
                                      ripple=ripple, seed=seed)
-    return 20 * np.log10(RIPPLE_VOLTS / measure.fundamental(*_tail(times, line, RIPPLE_RECORD_CLOCKS), RIPPLE_HZ))
+    times, line = _tail(times, line, RIPPLE_RECORD_CLOCKS)
+    whole = 20 * np.log10(RIPPLE_VOLTS / measure.fundamental(times, line, RIPPLE_HZ))
+    size = len(line) // RIPPLE_WINDOWS
+    windows = [20 * np.log10(RIPPLE_VOLTS / measure.fundamental(times[index * size:(index + 1) * size],
+                                                                 line[index * size:(index + 1) * size], RIPPLE_HZ))
+               for index in range(RIPPLE_WINDOWS)]
+    return float(whole), windows
+
+
+def decision_moments():
+    """Moments SWING_DECISION_LEAD_S before each clock edge of the tone bench's window."""
+    edges = np.arange(SWING_SETTLE_CLOCKS + 1, SWING_SETTLE_CLOCKS + SWING_RECORD_CLOCKS + 1)
+    return edges * CLOCK_S - SWING_DECISION_LEAD_S
 
 
 def int2_swing_pp(loop, seed=1, draws=SWING_DRAWS):
     """Peak-to-peak second integrator output in the tone bench's window, median of draws.
 
+    Returns the swing of the whole window and that of the samples ahead of each decision.
     The peak of so short a window is a wide statistic, so the model gives the median over
     noise seeds seed, seed + 1, ... It samples often enough to catch the step that each
-    bridge edge puts on the output through the amplifier's output resistance.
+    bridge edge puts on the output through the amplifier's output resistance, and the peak of
+    each dither edge's kick about a nanosecond after it.
     """
-    swings = []
+    swings, sampled = [], []
     for draw in range(draws):
-        _, _, _, v2, _ = model.simulate(loop, SWING_SETTLE_CLOCKS + SWING_RECORD_CLOCKS,
-                                        tone(0.5 * FULL_SCALE, SWING_HZ), seed=seed + draw,
-                                        steps_per_clock=SWING_STEPS_PER_CLOCK)
-        swings.append(np.ptp(v2[-SWING_RECORD_CLOCKS * SWING_STEPS_PER_CLOCK:]))
-    return float(np.median(swings))
+        times, _, _, v2, _ = model.simulate(loop, SWING_SETTLE_CLOCKS + SWING_RECORD_CLOCKS,
+                                            tone(0.5 * FULL_SCALE, SWING_HZ), seed=seed + draw,
+                                            steps_per_clock=SWING_STEPS_PER_CLOCK)
+        count = SWING_RECORD_CLOCKS * SWING_STEPS_PER_CLOCK
+        swings.append(np.ptp(v2[-count:]))
+        sampled.append(np.ptp(np.interp(decision_moments(), times[-count:], v2[-count:])))
+    return float(np.median(swings)), float(np.median(sampled))
 
 
 def stability_sweep(loop, amplitudes, delays, clocks=8 * 2048, seed=1):
@@ -233,31 +283,63 @@ def transistor_deck(header, netlist, stimulus, cosim):
         f".include {stimulus}\n",
         harness,
         "Vvdd vddsrc 0 {vdd}\nRvdd vddsrc VDD 0.2\nVvddh vddhsrc 0 {vddh}\nRvddh vddhsrc VDDH 0.2\n",
-        ".save v(xdut.out2p) v(xdut.out2n)\n",
+        ".save v(xdut.out2p) v(xdut.out2n) v(dp1) v(dp0) v(dn1) v(dn0)\n",
         f".tran 7.07654n {(SWING_SETTLE_CLOCKS + SWING_RECORD_CLOCKS) * CLOCK_S:.6e} {SWING_SETTLE_CLOCKS * CLOCK_S:.6e}"
         f" {TRANSISTOR_MAX_STEP}\n",
         ".control\nset num_threads=1\nset xtrtol=7\nrun\nrusage all\n",
         "let int2 = v(xdut.out2p) - v(xdut.out2n)\nset wr_singlescale\nset wr_vecnames\n",
-        "wrdata swing_int2.txt int2\n.endc\n.end\n",
+        f"wrdata swing_int2.txt int2 {' '.join(DITHER_DRIVES)}\n.endc\n.end\n",
     ]
     return "".join(parts)
 
 
-def transistor_swing_pp(folder, header, netlist):
+def check_dither_sequence(record, vdd):
+    """Fail unless the dither drives before each decision of a transistor record are the model's.
+
+    The sample is taken a quarter clock before each clock edge, after the logic clock's new
+    levels have settled. The drives depend on the seed and the start clock alone.
+    """
+    time = record["time"]
+    clocks = SWING_SETTLE_CLOCKS + SWING_RECORD_CLOCKS
+    edges = np.arange(SWING_SETTLE_CLOCKS + 1, clocks + 1)
+    moments = (edges - 0.25) * CLOCK_S
+    moments = moments[moments <= time[-1]]
+    if len(moments) < SWING_RECORD_CLOCKS - 1:
+        raise BenchError("the transistor record does not reach the decisions of its window")
+    expected = model.dither_drives(model.Loop(), clocks)[edges[:len(moments)] - 1]
+    for column, drive in enumerate(DITHER_DRIVES):
+        seen = np.interp(moments, time, record[drive]) > vdd / 2
+        wrong = np.nonzero(seen != expected[:, column].astype(bool))[0]
+        if len(wrong):
+            raise BenchError(f"{drive.upper()} of the transistor run differs from the model's sequence "
+                             f"before clock {edges[wrong[0]]}")
+
+
+def transistor_swing_pp(folder, header, netlist, vdd):
+    """Swing of the transistor run's window, and that of its samples ahead of each decision."""
     stimulus = ROOT / "build" / "stimuli" / "tone.sp"
     cosim = ROOT / "build" / "cosim" / "karvane_cal_cosim.so"
     for path in (stimulus, cosim):
         if not path.is_file():
             raise BenchError(f"{path} is missing: run make all first")
+
+    # The dither cell comes with the leaf cells of the netlist, as every other block does
+    if not re.search(r"(?im)^\.subckt\s+dither\s", Path(netlist).read_text()):
+        raise BenchError(f"{netlist} does not hold the dither cell")
     print("model bench: transistor run of the tone stimulus (second integrator swing)", flush=True)
     try:
         blocks.run_deck(folder, "swing", transistor_deck(header, netlist, stimulus, cosim))
-        values = blocks.record(folder, "swing_int2.txt")["int2"]
+        record = blocks.record(folder, "swing_int2.txt")
+        values = record["int2"]
     except blocks.DeckError as error:
         raise BenchError(f"the transistor run failed: {error}") from None
     if len(values) < 100 or not np.all(np.isfinite(values)):
         raise BenchError("the transistor record is short or non-finite")
-    return float(np.ptp(values))
+    check_dither_sequence(record, vdd)
+    moments = decision_moments()
+    if moments[-1] > record["time"][-1] or moments[0] < record["time"][0]:
+        raise BenchError("the transistor record does not hold every decision of its window")
+    return float(np.ptp(values)), float(np.ptp(np.interp(moments, record["time"], values)))
 
 
 def offset_budget(loop, figures, seeds):
@@ -306,7 +388,7 @@ def main(arguments=None):
 
     # Start the transistor run beside the block decks and the model, which do not need it
     with ThreadPoolExecutor(max_workers=1) as pool:
-        transistor = pool.submit(transistor_swing_pp, folder, header, netlist)
+        transistor = pool.submit(transistor_swing_pp, folder, header, netlist, vdd)
         status = model_figures(options, folder, header, netlist, vdd, vddh, transistor)
     return status
 
@@ -317,8 +399,26 @@ def model_figures(options, folder, header, netlist, vdd, vddh, transistor):
         print(f"model bench: block decks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", flush=True)
         seeds = [int(seed) for seed in options.mismatch_seeds.split(",") if seed]
         figures = blocks.measure(folder / "blocks", header, netlist, vdd, vddh, seeds=seeds)
-        (folder / "model_loop.json").write_text(json.dumps({**figures, "vddh": vddh}, indent=1))
-        loop = loop_from_blocks(figures, vddh)
+        (folder / "model_loop.json").write_text(json.dumps({**figures, "vdd": vdd, "vddh": vddh}, indent=1))
+        loop = loop_from_blocks(figures, vdd, vddh)
+        plain = without_dither(loop)
+        report("dither_cd_p_ff", 1e15 * figures["dither_dp0"])
+        report("dither_cd_n_ff", 1e15 * figures["dither_dn0"])
+        report("dither_unit_mv", 1e3 * loop.dither_unit)
+        report("dither_peak_mv", 3e3 * loop.dither_unit)
+
+        # Dither response of the transistors against the model's own
+        grid = loop.dither_response_step * np.arange(len(loop.dither_response[0]))
+        _, settled = model.own_dither_response(loop, len(grid), loop.dither_response_step)
+        report("dither_model_settled_unit_mv", 1e3 * loop.dither_unit * settled)
+        report("dither_settled_unit_mv", 1e3 * figures["dither_settled_unit"])
+        report("dither_settled_spread_pct", 100 * figures["dither_settled_spread"])
+        for size, table in zip(model.DITHER_CHANGES, loop.dither_response):
+            report(f"dither_peak_{size}", figures[f"dither_peak_{size}"])
+            report(f"dither_peak_time_{size}_ns", 1e9 * figures[f"dither_peak_time_{size}"])
+            report(f"dither_at_decision_{size}", float(np.interp(model.LOGIC_CLOCK_S, grid, table)))
+        report("dither_asymmetry_pct", 100 * figures["dither_asymmetry"])
+        report("dither_superposition_error_pct", 100 * figures["dither_superposition_error"])
 
         # Offset budget of the search
         terms, untrimmed, trimmed = offset_budget(loop, figures, seeds)
@@ -329,18 +429,36 @@ def model_figures(options, folder, header, netlist, vdd, vddh, transistor):
         report("model_offset_untrimmed_mv", max(abs(value) for value in untrimmed))
         report("model_offset_trimmed_mv", max(abs(value) for value in trimmed))
 
-        # Loop figures
+        # Loop figures, with the dither and without it
         print("model bench: SNDR, 30 kHz tone", flush=True)
         report("sndr_db", sndr_db(loop, options.seed))
         report("ideal_sndr_db", sndr_db(ideal_of(loop), options.seed))
+        report("sndr_no_dither_db", sndr_db(plain, options.seed))
         print("model bench: MTPR, upstream multitone", flush=True)
         report("mtpr_db", mtpr_db(loop, options.seed))
-        print("model bench: ripple rejection, 16 windows", flush=True)
-        report("ripple_rejection_db", ripple_rejection_db(loop, options.seed))
+        report("mtpr_no_dither_db", mtpr_db(plain, options.seed))
+        print(f"model bench: ripple rejection, {RIPPLE_WINDOWS} windows of {RIPPLE_WINDOW_CLOCKS} clocks", flush=True)
+        for name, variant in (("", loop), ("_no_dither", plain)):
+            whole, windows = ripple_rejection_db(variant, options.seed)
+            label = "without dither" if name else "with dither"
+            print(f"model bench: ripple windows {label}: {' '.join(f'{value:.2f}' for value in windows)} dB",
+                  flush=True)
+            report(f"ripple_rejection{name}_db", whole)
+            report(f"ripple_window_median{name}_db", float(np.median(windows)))
+            report(f"ripple_window_min{name}_db", float(np.min(windows)))
 
         # Agreement with the transistors
-        model_swing = int2_swing_pp(loop, options.seed)
-        transistor_swing = transistor.result()
+        print("model bench: second integrator swing", flush=True)
+        model_swing, model_sampled = int2_swing_pp(loop, options.seed)
+        plain_swing, plain_sampled = int2_swing_pp(plain, options.seed)
+        unkicked_swing, _ = int2_swing_pp(replace(loop, dither_response=None), options.seed)
+        transistor_swing, transistor_sampled = transistor.result()
+        report("int2_swing_no_dither_pp_v", plain_swing)
+        report("int2_swing_no_response_pp_v", unkicked_swing)
+        report("int2_sampled_pp_v", model_sampled)
+        report("int2_sampled_no_dither_pp_v", plain_sampled)
+        report("transistor_int2_sampled_pp_v", transistor_sampled)
+        report("int2_sampled_error_pct", 100 * abs(model_sampled - transistor_sampled) / transistor_sampled)
         report("int2_swing_pp_v", model_swing)
         report("transistor_int2_swing_pp_v", transistor_swing)
         report("int2_swing_error_pct", 100 * abs(model_swing - transistor_swing) / transistor_swing)

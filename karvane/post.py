@@ -23,6 +23,9 @@ STEP_CLOCKS = 34
 SEARCH_STEPS = ("sign", "bit4", "bit3", "bit2", "bit1", "bit0")
 DECISION_LEAD_S = 3e-9
 
+# Ripple record, 32 cycles of 138 kHz
+RIPPLE_RECORD_CLOCKS = 4096
+
 
 class RecordError(RuntimeError):
     """A record that is missing or cannot be read."""
@@ -114,7 +117,7 @@ def fullscale():
 def ripple():
     record = read_record(folder() / "ripple_line.txt")
     time, line = column(record, "time"), column(record, "line")
-    span = window(time, time[0], 2048 * CLOCK_S)
+    span = window(time, time[0], RIPPLE_RECORD_CLOCKS * CLOCK_S)
     ripple_volts = 0.05
     report("rejection_db", 20 * np.log10(ripple_volts / measure.fundamental(time[span], line[span], 138e3)))
     report("floor_db", 20 * np.log10(ripple_volts / measure.neighbour_floor(time[span], line[span], 138e3)))

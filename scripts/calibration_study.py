@@ -44,7 +44,7 @@ def load_loop(model_folder, extra):
         if key not in figures:
             raise SystemExit(f"study: no {key} in {found[0]}; give a block decks' blocks.json with --blocks")
     print(f"study: model loop from {found[0]}", flush=True)
-    return model_bench.loop_from_blocks(figures, float(figures["vddh"])), figures
+    return model_bench.loop_from_blocks(figures, float(figures["vdd"]), float(figures["vddh"])), figures
 
 
 def bench_scale(loop):

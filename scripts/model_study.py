@@ -19,7 +19,7 @@ DELAY_SHARES = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6
 def load_loop(path):
     figures = json.loads(Path(path).read_text())
     vddh = float(figures.get("vddh", 3.3))
-    return model_bench.loop_from_blocks(figures, vddh)
+    return model_bench.loop_from_blocks(figures, float(figures["vdd"]), vddh)
 
 
 def costs(loop, seeds):
@@ -59,6 +59,29 @@ def sweeps(loop):
     return by_amplitude, by_delay
 
 
+def dither_sweep(loop, peaks_mv, seeds):
+    """Ripple windows, SNDR and MTPR with the dither cell scaled to each peak, and without it.
+
+    Each seed gives its own noise draw, and the SNDR its own tone phase as in costs.
+    """
+    present = 3e3 * loop.dither_unit
+    variants = [("none", model_bench.without_dither(loop))]
+    variants += [(f"{peak:g} mV", replace(loop, dither_capacitance=tuple(value * peak / present
+                                                                        for value in loop.dither_capacitance)))
+                 for peak in peaks_mv]
+    rows = []
+    for name, variant in variants:
+        windows, sndr = [], []
+        for index, seed in enumerate(seeds):
+            windows += model_bench.ripple_rejection_db(variant, seed)[1]
+            sndr.append(model_bench.sndr_db(variant, seed, phase=index * np.pi / 2))
+        mtpr = model_bench.mtpr_db(variant, seeds[0])
+        print(f"model study: dither {name}: ripple median {np.median(windows):.2f} dB, min {np.min(windows):.2f} dB, "
+              f"SNDR {', '.join(f'{value:.2f}' for value in sndr)} dB, MTPR {mtpr:.2f} dB", flush=True)
+        rows.append((name, windows, sndr, mtpr))
+    return rows
+
+
 def plot(curves, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -88,10 +111,25 @@ def main():
     parser.add_argument("--labels", default="tt,slow_cold,fast_hot")
     parser.add_argument("--plot", type=Path)
     parser.add_argument("--seeds", default="1,2,3,4")
+    parser.add_argument("--dither-peaks", default="", help="peaks of the dither in mV, comma separated")
+    parser.add_argument("--dither-only", action="store_true", help="run the dither sweep alone")
     options = parser.parse_args()
     loops = [load_loop(path) for path in options.loops]
     labels = options.labels.split(",")[:len(loops)]
     seeds = [int(seed) for seed in options.seeds.split(",")]
+
+    # Dither amplitude at each corner
+    peaks = [float(peak) for peak in options.dither_peaks.split(",") if peak]
+    if peaks:
+        for label, loop in zip(labels, loops):
+            print(f"model study: dither sweep at {label}, present peak {3e3 * loop.dither_unit:.2f} mV", flush=True)
+            rows = dither_sweep(loop, peaks, seeds)
+            print(f"| Dither peak at {label} | Ripple windows, median and min (dB) | SNDR, median (dB) | MTPR (dB) |")
+            print("|---|---|---|---|")
+            for name, windows, sndr, mtpr in rows:
+                print(f"| {name} | {np.median(windows):.1f}, {np.min(windows):.1f} | {np.median(sndr):.1f} | {mtpr:.1f} |")
+    if options.dither_only:
+        return
 
     # Cost of each error at the first corner
     rows = costs(loops[0], seeds)

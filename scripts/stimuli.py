@@ -19,7 +19,7 @@ STIMULI = {
     "tone": (0.5, 100e3, 474),
     "fullscale": (1.0, 100e3, 474),
     "sqndr": (0.5, 4 * CLOCK_HZ / 2048, 2198),
-    "ripple": (0.5, 0.0, 2168),
+    "ripple": (0.5, 0.0, 4216),
     "calibration": (0.0, 0.0, 820),
     "power_sequence": (0.0, 0.0, 400),
 }

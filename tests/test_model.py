@@ -1,9 +1,11 @@
 """Ideal loop model tests"""
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
-from karvane import measure, model, model_bench
+from karvane import blocks, measure, model, model_bench
 
 
 def test_dc_gain_is_the_resistor_ratio_for_either_sign():
@@ -344,3 +346,313 @@ def test_a_search_current_into_the_first_node_acts_as_the_trim_and_the_second_mo
     # v1 sees the second node's current only back through the resonator
     moved = second[-1] - plain[-1]
     assert moved[1] > 1e-3 and abs(moved[0]) < 0.1 * moved[1]
+
+
+# Dither cell and the logic's sequence
+
+DITHER_CELL = (86.5e-15, 43.2e-15, 86.5e-15, 43.2e-15)
+
+
+def reference_sequence(seed, clocks):
+    """s[0] to s[clocks] by the recurrence s[n] = s[n - 23] xor s[n - 18], seed bit i as s[-i]."""
+    bits = [(seed >> index) & 1 for index in reversed(range(23))]
+    for _ in range(clocks):
+        bits.append(bits[-23] ^ bits[-18])
+    return np.array(bits[22:])
+
+
+def test_lfsr_follows_the_polynomial_from_the_seed():
+    expected = reference_sequence(model.LFSR_SEED, 5000)
+    assert np.array_equal(model.lfsr_sequence(model.LFSR_SEED, 5000), expected)
+    assert model.lfsr_sequence(model.LFSR_SEED, 0)[0] == model.LFSR_SEED & 1
+    # about as many ones as zeros, as a maximal sequence gives
+    assert abs(expected.mean() - 0.5) < 0.02
+
+
+def test_lfsr_rejects_the_zero_state():
+    with pytest.raises(ValueError):
+        model.lfsr_sequence(0, 10)
+
+
+def test_first_dither_levels_are_those_of_the_logic_cosimulation():
+    # The harness's logic, with RST_N released at 20 ns and EN at 100 ns, put these levels
+    # on DP1 to DN0 before decisions 13 to 17.
+    levels = model.dither_levels(model.Loop(), 17)
+    assert list(levels[:12]) == [0] * 12
+    assert list(levels[12:]) == [-1, -1, 3, 1, -3]
+
+
+def test_dither_takes_four_balanced_levels_from_its_start_clock():
+    loop = model.Loop(dither_capacitance=DITHER_CELL)
+    clocks = 20000
+    drives = model.dither_drives(loop, clocks)
+    levels = model.dither_levels(loop, clocks)
+    start = loop.dither_start - 1
+    assert not np.any(drives[:start]) and not np.any(levels[:start])
+    assert set(levels[start:]) == {-3, -1, 1, 3}
+    assert abs(levels[start:].mean()) < 0.05
+    for level in (-3, -1, 1, 3):
+        assert np.mean(levels[start:] == level) == pytest.approx(0.25, abs=0.02)
+    # the pair follows s[n] and the unit the complement of s[n - 1], one side against the other
+    bits = reference_sequence(loop.dither_seed, clocks)
+    n = np.arange(loop.dither_start, clocks + 1)
+    assert np.array_equal(levels[start:], 2 * (2 * bits[n] - 1) - (2 * bits[n - 1] - 1))
+    assert np.array_equal(drives[start:, 0], 1 - drives[start:, 2])
+    assert np.array_equal(drives[start:, 1], 1 - drives[start:, 3])
+
+
+def test_a_later_start_clock_keeps_the_dither_off_until_it():
+    loop = model.Loop(dither_capacitance=DITHER_CELL, dither_start=40)
+    steps = model.dither_steps(loop, 60)
+    assert not np.any(steps[:39]) and steps[39] != 0
+
+
+def first_dither_step(loop, steps_per_clock=64):
+    """v2 with the dither less v2 without it, over the first clock, with the dither on from logic clock 1."""
+    source = lambda time: 0.0
+    on = model.simulate(replace(loop, dither_start=1), 1, source, steps_per_clock=steps_per_clock)[3]
+    off = model.simulate(replace(loop, dither_capacitance=None), 1, source, steps_per_clock=steps_per_clock)[3]
+    return on - off
+
+
+def test_a_charge_step_into_the_p_summing_node_raises_v2_by_cd_vdd_over_c2():
+    # Only the pair on the P side, and a seed whose first new bit is high, so DP1 alone rises
+    # at logic clock 1
+    seed = 1 << 22
+    assert reference_sequence(seed, 1)[1] == 1
+    cd = 43.2e-15
+    fast = model.Loop(ota1_gain=1e5, ota1_ugf=5e9, ota2_gain=1e5, ota2_ugf=5e9, ota2_ro=1500.0)
+    for loop in (model.Loop(), fast):
+        loop = replace(loop, dither_capacitance=(2 * cd, 0.0, 0.0, 0.0), dither_seed=seed, vdd=1.8)
+        difference = first_dither_step(loop)
+        expected = 2 * cd * loop.vdd / loop.c2
+        # nothing before the logic clock at half a period, the step after it
+        assert np.all(difference[:32] == 0)
+        assert difference[-1] == pytest.approx(expected, rel=0.002)
+
+
+def test_a_slow_second_amplifier_loses_the_charge_that_the_resistors_carry_while_it_settles():
+    # The summing node stands off its balance for about one amplifier time constant, while
+    # R2 and Rfb2 carry charge away: a share of about tau / (R C2) of the step
+    cd = 43.2e-15
+    loop = model.Loop(ota1_gain=3000.0, ota1_ugf=60e6, ota2_gain=2000.0, ota2_ugf=60e6,
+                      dither_capacitance=(2 * cd, 0.0, 0.0, 0.0), dither_seed=1 << 22, vdd=1.8)
+    resistance = 1 / (1 / loop.r2 + 1 / loop.rfb2)
+    share = 1 / (2 * np.pi * loop.ota2_ugf) / (resistance * loop.c2)
+    expected = 2 * cd * loop.vdd / loop.c2 * (1 - share)
+    assert first_dither_step(loop)[-1] == pytest.approx(expected, rel=0.003)
+
+
+def test_the_n_side_lowers_v2_and_the_unit_is_cd_vdd_over_c2():
+    cd = 43.2e-15
+    seed = 1
+    assert reference_sequence(seed, 1)[1] == 0
+    loop = model.Loop(dither_capacitance=(0.0, 0.0, 2 * cd, 0.0), dither_seed=seed, vdd=1.8)
+    assert first_dither_step(loop)[-1] == pytest.approx(-2 * cd * loop.vdd / loop.c2, rel=0.01)
+    assert model.Loop(dither_capacitance=(2 * cd, cd, 2 * cd, cd), vdd=1.8).dither_unit == pytest.approx(
+        cd * 1.8 / model.Loop().c2)
+
+
+def test_the_dither_scales_with_the_capacitors_of_a_corner():
+    loop = model.Loop(dither_capacitance=DITHER_CELL)
+    assert loop.at_passives(1.1, 1.2).dither_unit == pytest.approx(loop.dither_unit)
+    assert model.Loop().dither_unit == 0.0
+
+
+def test_the_dither_keeps_the_dc_gain():
+    level = 0.3
+    loop = model.Loop(dither_capacitance=DITHER_CELL)
+    _, line, _, _, _ = model.simulate(loop, 3000, lambda time: level)
+    divider = loop.line_ohms / (loop.line_ohms + loop.line_series_ohms)
+    assert line[4000:].mean() == pytest.approx(2 * level * divider, abs=0.01)
+
+
+def block_figures():
+    network = {"rin": 19e3, "rfb1": 40e3, "c1": 21e-12, "r2": 16.7e3, "rfb2": 120e3, "c2": 8.6e-12, "rres": 1.08e6}
+    figures = {f"{name}_{side}": value for name, value in network.items() for side in "pn"}
+    figures.update({f"delay_{edge}": 10e-9 for edge in model.EDGES})
+    figures.update({f"dead_{edge}": 1e-9 for edge in model.EDGES})
+    figures.update({"ota1_gain": 3000.0, "ota1_ugf_hz": 60e6, "ota1_ro": 600.0, "ota2_gain": 2000.0,
+                    "ota2_ugf_hz": 60e6, "ota2_ro": 1400.0, "comparator_hysteresis": 1e-3,
+                    "ron_p_high": 5.0, "ron_p_low": 5.0, "ron_n_high": 5.0, "ron_n_low": 5.0,
+                    "int1_noise_density": 150e-9, "int2_noise_density": 100e-9,
+                    "dither_dp1": 86.5e-15, "dither_dp0": 43.2e-15, "dither_dn1": 86.5e-15, "dither_dn0": 43.2e-15,
+                    "dither_response_grid_s": 1e-9})
+    figures.update({f"dither_response_{size}": list(kick_table(size)) for size in model.DITHER_CHANGES})
+    return figures
+
+
+def test_the_bench_loop_takes_the_dither_cell_and_vdd_from_the_corner():
+    loop = model_bench.loop_from_blocks(block_figures(), 1.71, 3.0)
+    assert loop.dither_capacitance == (86.5e-15, 43.2e-15, 86.5e-15, 43.2e-15)
+    assert loop.dither_unit == pytest.approx(43.2e-15 * 1.71 / 8.6e-12, rel=1e-3)
+    assert model_bench.without_dither(loop).dither_capacitance is None
+    assert loop.dither_response_step == 1e-9
+    assert [table[0] for table in loop.dither_response] == [-1.0, -2.0, -3.0]
+
+
+@pytest.mark.parametrize("drive", ["dither_dp1", "dither_dp0", "dither_dn1", "dither_dn0"])
+def test_a_missing_dither_figure_fails(drive):
+    figures = block_figures()
+    del figures[drive]
+    with pytest.raises(model_bench.BenchError, match=drive):
+        model_bench.loop_from_blocks(figures, 1.8, 3.3)
+    figures[drive] = float("nan")
+    with pytest.raises(model_bench.BenchError, match=drive):
+        model_bench.loop_from_blocks(figures, 1.8, 3.3)
+
+
+# Transistor response to the dither edges
+
+def kick_table(size, points=81):
+    """A kick against the step, size / 2 times the step at the edge, falling linearly to nothing at the table's end."""
+    return -size / 2 * (1 - np.arange(points) / (points - 1))
+
+
+def kicked_loop(**changes):
+    tables = tuple(tuple(kick_table(size)) for size in model.DITHER_CHANGES)
+    return model.Loop(dither_capacitance=DITHER_CELL, dither_start=1, dither_response=tables,
+                      dither_response_step=1e-9, **changes)
+
+
+def test_each_dither_edge_adds_its_own_size_table_at_the_decisions_and_the_marks():
+    # Ideal amplifiers take the step at once, and the resonator is cut, so the term is the table itself
+    loop = kicked_loop(rres=1e15)
+    clocks, steps_per_clock = 30, 8
+    decisions, marks = model.dither_kicks(loop, clocks, steps_per_clock)
+    steps = model.dither_steps(loop, clocks)
+    sizes = np.abs(np.diff(model.dither_levels(loop, clocks), prepend=0))
+    span = 80e-9
+
+    def expected(moment):
+        total = 0.0
+        for clock in range(clocks):
+            delay = moment - (clock * model.CLOCK_S + model.LOGIC_CLOCK_S)
+            if sizes[clock] in model.DITHER_CHANGES and 1e-15 < delay <= span:
+                total += steps[clock] * -sizes[clock] / 2 * (1 - delay / span)
+        return total
+
+    for clock in range(clocks):
+        assert decisions[clock] == pytest.approx(expected(clock * model.CLOCK_S), abs=1e-7)
+        for mark in range(steps_per_clock):
+            moment = clock * model.CLOCK_S + (mark + 1) * model.CLOCK_S / steps_per_clock
+            assert marks[clock, mark] == pytest.approx(expected(moment), abs=1e-7)
+
+    # The first edge from every drive low has no table, the next is a rise of six units
+    assert sizes[0] == 3 and not np.any(marks[0])
+    assert sizes[1] == 6 and steps[1] > 0
+    delay = model.CLOCK_S / steps_per_clock
+    assert marks[1, steps_per_clock // 2 - 1] == 0.0
+    assert marks[1, steps_per_clock // 2] == pytest.approx(-3 * steps[1] * (1 - delay / span), rel=1e-3)
+    # the decision after it still sees the kick, 28 ns on
+    assert decisions[2] == pytest.approx(-3 * steps[1] * (1 - model.LOGIC_CLOCK_S / span), rel=1e-3)
+
+
+def test_a_finite_amplifier_loop_shows_the_tables_shape_instead_of_its_own():
+    loop = kicked_loop(ota1_gain=3000.0, ota1_ugf=60e6, ota2_gain=2000.0, ota2_ugf=60e6, ota2_ro=1400.0)
+    steps_per_clock = 64
+    source = lambda time: 0.0
+    kicked = model.simulate(loop, 2, source, steps_per_clock=steps_per_clock)
+    plain = model.simulate(replace(loop, dither_capacitance=None), 2, source, steps_per_clock=steps_per_clock)
+    assert np.array_equal(kicked[4], plain[4])
+    difference = kicked[3] - plain[3]
+
+    # Against the level just before the rise of six units, half a clock into clock 1
+    edge = steps_per_clock + steps_per_clock // 2 - 1
+    _, settled = model.own_dither_response(loop, 81, 1e-9)
+    step = model.dither_steps(loop, 2)[1]
+    for offset in (1, 2, 4, 16, 31):
+        delay = offset * model.CLOCK_S / steps_per_clock
+        shape = 1 + np.interp(delay, 1e-9 * np.arange(81), kick_table(6))
+        assert difference[edge + offset] - difference[edge] == pytest.approx(settled * step * shape, abs=0.01 * step)
+    # right after the edge the output moves against the step by about twice the step
+    assert difference[edge + 1] - difference[edge] < -1.5 * step
+
+
+def test_without_a_table_the_edges_keep_the_models_own_response():
+    loop = replace(kicked_loop(), dither_response=None)
+    decisions, marks = model.dither_kicks(loop, 20, 4)
+    assert not np.any(decisions) and not np.any(marks)
+
+
+@pytest.mark.parametrize("size", model.DITHER_CHANGES)
+def test_a_missing_response_table_fails(size):
+    key = f"dither_response_{size}"
+    figures = block_figures()
+    del figures[key]
+    with pytest.raises(model_bench.BenchError, match=key):
+        model_bench.loop_from_blocks(figures, 1.8, 3.3)
+    figures[key] = [float("nan")] * 81
+    with pytest.raises(model_bench.BenchError, match=key):
+        model_bench.loop_from_blocks(figures, 1.8, 3.3)
+    figures[key] = list(kick_table(size, 41))
+    with pytest.raises(model_bench.BenchError, match="length"):
+        model_bench.loop_from_blocks(figures, 1.8, 3.3)
+
+
+def test_response_tables_that_end_before_the_decision_fail():
+    figures = block_figures()
+    for size in model.DITHER_CHANGES:
+        figures[f"dither_response_{size}"] = list(kick_table(size, 21))
+    with pytest.raises(model_bench.BenchError, match="decision"):
+        model_bench.loop_from_blocks(figures, 1.8, 3.3)
+    figures["dither_response_grid_s"] = float("nan")
+    with pytest.raises(model_bench.BenchError, match="dither_response_grid_s"):
+        model_bench.loop_from_blocks(figures, 1.8, 3.3)
+
+
+def test_the_response_deck_levels_are_those_of_the_drives():
+    for level in (-3, -1, 1, 3):
+        p1, p0, n1, n0 = blocks.level_drives(level)
+        assert 2 * p1 + p0 - 2 * n1 - n0 == level
+        assert p1 + n1 == 1 and p0 + n0 == 1
+    with pytest.raises(ValueError):
+        blocks.level_drives(0)
+    changes = set(np.diff(blocks.RESPONSE_LEVELS))
+    assert changes == {2, -2, 4, -4, 6, -6}
+
+
+def synthetic_response(path, unit, shapes, asymmetry=0.0):
+    """A response record in which each change settles to change * unit along its size's shape."""
+    time = np.arange(0, len(blocks.RESPONSE_LEVELS) * blocks.RESPONSE_HOLD_S, 50e-12)
+    response = np.full_like(time, blocks.RESPONSE_LEVELS[0] * unit)
+    for index, edge in enumerate(blocks.response_edges()):
+        change = blocks.RESPONSE_LEVELS[index + 1] - blocks.RESPONSE_LEVELS[index]
+        after = time > edge
+        delay = time[after] - edge
+        shape = shapes[abs(change)](delay) * (1 + asymmetry * np.sign(change))
+        response[after] += change * unit * (1 + shape)
+    lines = [" time response"] + [f" {moment:.10e} {value:.10e}" for moment, value in zip(time, response)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_response_figures_recover_the_unit_and_each_sizes_shape(tmp_path):
+    def kick(peak, width):
+        return lambda delay: peak * (delay / width) * np.exp(1 - delay / width) - np.exp(-delay / (0.2 * width))
+    shapes = {2: kick(-1.2, 1.3e-9), 4: kick(-1.6, 1.2e-9), 6: kick(-1.5, 1.2e-9)}
+    synthetic_response(tmp_path / "response.txt", 6.6e-3, shapes)
+    figures, tables = blocks.dither_response_figures(tmp_path, "response.txt")
+    grid = blocks.RESPONSE_GRID_S * np.arange(len(tables["dither_response_2"]))
+    assert figures["dither_settled_unit"] == pytest.approx(6.6e-3, rel=1e-4)
+    assert figures["dither_settled_spread"] < 1e-3
+    assert figures["dither_asymmetry"] < 1e-3
+    for size, shape in shapes.items():
+        assert np.allclose(tables[f"dither_response_{size}"][1:], shape(grid[1:]), atol=0.02)
+    # the sixes differ from the mixture of the twos and fours
+    mixture = (4 * shapes[4](grid[1:]) + 2 * shapes[2](grid[1:])) / 6
+    assert figures["dither_superposition_error"] == pytest.approx(
+        np.max(np.abs(shapes[6](grid[1:]) - mixture)) / np.max(np.abs(shapes[6](grid[1:]))), abs=0.01)
+
+
+def test_a_response_that_differs_with_the_sign_shows_its_asymmetry(tmp_path):
+    shape = lambda delay: -2 * np.exp(-delay / 2e-9)
+    synthetic_response(tmp_path / "response.txt", 6.6e-3, {2: shape, 4: shape, 6: shape}, asymmetry=0.05)
+    figures, _ = blocks.dither_response_figures(tmp_path, "response.txt")
+    assert figures["dither_asymmetry"] == pytest.approx(0.1, rel=0.05)
+
+
+def test_a_response_that_has_not_settled_fails(tmp_path):
+    slow = lambda delay: -np.exp(-delay / 100e-9)
+    synthetic_response(tmp_path / "response.txt", 6.6e-3, {2: slow, 4: slow, 6: slow})
+    with pytest.raises(blocks.MeasurementError, match="moves"):
+        blocks.dither_response_figures(tmp_path, "response.txt")

@@ -60,9 +60,9 @@ def write_record(path, columns):
 
 def test_ripple_figures(tmp_path, monkeypatch, capsys):
     step = post.CLOCK_S / 8
-    time = 120 * post.CLOCK_S + np.arange(8 * 2048 + 1) * step
-    bin_hz = 1 / (2048 * post.CLOCK_S)
-    line = 1.0 + 0.5e-3 * np.sin(2 * np.pi * 138e3 * time) + 0.05e-3 * np.sin(2 * np.pi * 17 * bin_hz * time)
+    time = 120 * post.CLOCK_S + np.arange(8 * 4096 + 1) * step
+    bin_hz = 1 / (4096 * post.CLOCK_S)
+    line = 1.0 + 0.5e-3 * np.sin(2 * np.pi * 138e3 * time) + 0.05e-3 * np.sin(2 * np.pi * 33 * bin_hz * time)
     write_record(tmp_path / "ripple_line.txt", {"time": time, "line": line})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.ripple()

@@ -39,10 +39,25 @@ The filter passes 100 kHz with 0.37 dB of loss and attenuates the clock by 48 dB
 |---|---|---|
 | Disabled | EN low | Both legs held low, 0 V differential, bias off |
 | Start-up | EN rises | Integrators held in reset and both legs switching together at half duty (FORCE) for 8 clocks |
-| Run | After start-up | Closed loop with the held trim code |
+| Run | After start-up | Closed loop with the held trim code and the comparator dither |
 | Calibration | CAL rises in run | Input shorted, FORCE, a 252-clock search, then run with the new code and DONE high |
 
 EN may rise only when both supplies are within their ranges. While VDD is absent, a hold in the VDDH domain keeps both legs low in either supply order, so the line carries no DC and no leg conducts through. A falling EN stops a calibration and keeps the previous code. RST_N clears the code to zero.
+
+## Dither
+
+In run, the calibration logic adds a pseudo-random dither to the comparator input. It breaks the idle patterns of a DC or slowly moving input, in which a one-bit loop suppresses supply ripple less than its noise transfer predicts, and the loop shapes it like the quantization error. Two capacitor pairs from logic outputs into the second integrator's summing nodes place it there. Each logic level is held for a whole clock, and a charge step of Cd times VDD moves the second integrator's output by Cd VDD / C2.
+
+| Property | Value |
+|---|---|
+| Capacitors per side | Cd = 41 fF and 2 Cd, each through 40 kOhm, into an integrating capacitor of 8.6 pF |
+| Unit at the comparator | 8.7 mV differential at VDD 1.8 V, in proportion to VDD |
+| Levels | 2 s[n] - s[n-1] units, so -3, -1, +1 and +3 units (peak 26 mV) |
+| Sequence | s[n] from a 23-bit maximal-length LFSR (x^23 + x^18 + 1), loaded with a fixed seed by RST_N and advanced on every clock |
+| On | Run |
+| Off, all four drive nodes low | EN low, RST_N low, start-up and every step of a calibration |
+
+The dither has no DC path to the line and adds no offset. Because the 2 Cd pair follows s[n] and the Cd pair the complement of s[n-1], the dither's spectrum falls towards DC, which keeps about 9.5 dB of its power out of the band.
 
 ## Calibration
 
