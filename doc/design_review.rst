@@ -163,8 +163,9 @@ pending.
        sets each record's length. The budget is a whole CI run within 60 minutes
        on 8 cores, and every drawn cell stays extracted in every bench.
      - The ledger in the simulation cost note, with the time of each CI run:
-       55 and 58 minutes on the 8-core machine of the last runs. The
-       specification's 30-minute aim stays in signoff/pending (ci_time).
+       55 and 58 minutes on the 8-core machine of the last runs, and 75
+       minutes since the ripple record doubled. Both the plan's 60 minutes and
+       the specification's 30-minute aim stay in signoff/pending (ci_time).
    * - 2.2
      - The noise in the 138 kHz bin of one 2048-clock window lies 40 to 54 dB
        below the ripple, so the ripple row misses by chance at some corner.

@@ -1,6 +1,6 @@
 # Karvane
 
-Karvane is a switching line driver for the upstream transmitter of an ADSL customer-premises modem, in SKY130. It is a continuous-time, second-order, one-bit delta-sigma loop whose quantizer is a full H-bridge on the 3.3 V supply. Both integrators take their feedback through resistors from the bridge outputs, so supply ripple, dead time and on-resistance imbalance are shaped like quantization noise instead of reaching the line. The loop is clocked at 17.664 MHz, 128 times the 138 kHz band edge, and the gain from the differential input to the line is 2.
+Karvane is a switching line driver for the upstream transmitter of an ADSL customer-premises modem, in SKY130. It is a continuous-time, second-order, one-bit delta-sigma loop whose quantizer is a full H-bridge on the 3.3 V supply. Both integrators take their feedback through resistors from the bridge outputs, so supply ripple, dead time and on-resistance imbalance are shaped like quantization noise instead of reaching the line. The loop is clocked at 17.664 MHz, 128 times the 138 kHz band edge, and the gain from the differential input to the line is 2. In run, a pseudo-random dither of ±20 mV at the comparator input, from the calibration logic's 23-bit sequence, breaks the idle patterns of a DC input (the datasheet's Dither section).
 
 ```
  INP/INN --[Rin]--+--[ ota1 + cmfb1, C1 ]--[R2]--+--[ ota2 + cmfb2, C2 ]--> comparator --> bridge_mux --> level_shifter --> driver
@@ -14,35 +14,35 @@ Karvane is a switching line driver for the upstream transmitter of an ADSL custo
 
 ## Results
 
-The figures below come from one clean-clone CI run of commit 5953722 (`bash .ci/run` with HOME empty, 8 cores). Every whole-loop figure and the first integrator's phase margins come from transistors with the first integrator (ota1, cmfb1 and integrator1_network, with its capacitor bank and trim DAC) extracted from its layout, capacitance only, and every other block as a schematic with junction areas and estimated wire loads. The second integrator's phase margins come from its schematic. The offset rows hold four mismatch samples at each corner and give the worst. The loop benches run with a 1 ns largest time step. The sqndr and ripple figures are single 2048-clock windows of a chaotic loop, so any change to the circuits draws other windows; the record-window note keeps their spread over starting phases.
+The figures below come from one clean-clone CI run of commit ff2d4c7 (`bash .ci/run` with HOME empty, 8 cores), which ended SIGNOFF PASS for both configurations. Every whole-loop figure and the first integrator's phase margins come from transistors with the first integrator (ota1, cmfb1 and integrator1_network, with its capacitor bank and trim DAC) extracted from its layout, capacitance only, and every other block as a schematic with junction areas and estimated wire loads. The second integrator's phase margins come from its schematic. The offset rows hold four mismatch samples at each corner and give the worst. The loop benches run with a 1 ns largest time step. The comparator dither runs in every whole-loop bench. The sqndr figures are single 2048-clock windows and the ripple figures single 4096-clock windows of a chaotic loop, so any change to the circuits draws other windows; the record-window note keeps their spread over starting phases.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| In-band SQNDR at the line, -6 dBFS 34.5 kHz (sqndr_tt, sqndr) | at least 64 dB | 67.0 | 67.0 | 62.6, unmet |
-| Line gain error, -6 dBFS 100 kHz (line_gain) | within 1 dB | -0.31 | -0.24 | -0.36 |
-| Ripple rejection, 50 mV 138 kHz on VDDH (ripple_rejection) | at least 40 dB | 43.5 | 40.7 | 40.1 |
-| Offset after calibration, worst of four samples (offset) | at most 2 mV | 1.29 | 1.43 | 0.55 |
-| Offset before calibration, worst of four samples (offset_untrimmed) | printed | 8.36 | 9.38 | 7.77 |
-| Line DC after calibration, worst of four samples (line_dc) | at most 5 mV | 2.47 | 2.70 | 0.54 |
-| Efficiency, -6 dBFS 100 kHz (efficiency) | at least 30 % | 61.6 | 66.5 | 56.7 |
-| 1.8 V domain power (vdd_power) | at most 4 mW at tt | 1.20 |  |  |
-| Integrator headroom at 0 dBFS (swing) | at least 250 mV | 621 | 595 | 496 |
-| Integrator headroom at 0 dBFS, fast_hot with VDD at 1.71 V (swing_fast_low_vdd) | at least 250 mV | | | 434 |
+| In-band SQNDR at the line, -6 dBFS 34.5 kHz (sqndr_tt, sqndr) | at least 64 dB | 66.3 | 64.2 | 64.9 |
+| Line gain error, -6 dBFS 100 kHz (line_gain) | within 1 dB | -0.28 | -0.27 | -0.36 |
+| Ripple rejection, 50 mV 138 kHz on VDDH (ripple_rejection) | at least 40 dB | 50.5 | 40.5 | 54.8 |
+| Offset after calibration, worst of four samples (offset) | at most 2 mV | 0.85 | 1.13 | 0.90 |
+| Offset before calibration, worst of four samples (offset_untrimmed) | printed | 7.90 | 7.45 | 7.86 |
+| Line DC after calibration, worst of four samples (line_dc) | at most 5 mV | 1.37 | 1.46 | 1.27 |
+| Efficiency, -6 dBFS 100 kHz (efficiency) | at least 30 % | 60.9 | 64.6 | 57.0 |
+| 1.8 V domain power (vdd_power) | at most 4 mW at tt | 1.21 |  |  |
+| Integrator headroom at 0 dBFS (swing) | at least 250 mV | 555 | 587 | 466 |
+| Integrator headroom at 0 dBFS, fast_hot with VDD at 1.71 V (swing_fast_low_vdd) | at least 250 mV | | | 433 |
 | Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.12 |
 | Line voltage before EN, both supply orders | at most 5 mV | below 0.001 | below 0.001 | below 0.001 |
 | First integrator phase margin, differential and common mode, extracted | at least 45 degrees | 55.8, 64.0 | 60.0, 67.1 | 52.8, 61.8 |
 | First integrator phase margin with FULL low (the search), differential and common mode, extracted | at least 45 degrees | 67.3, 65.7 | 68.2, 68.3 | 66.3, 63.5 |
-| Second integrator phase margin, differential and common mode | at least 45 degrees | 77.1, 75.4 | 81.0, 77.0 | 72.6, 72.7 |
+| Second integrator phase margin, differential and common mode | at least 45 degrees | 76.8, 74.7 | 80.7, 76.4 | 72.3, 72.0 |
 
 The rows judged by the loop model come from its bench in the same run (the model's parameters from block decks on the same netlists, the swing comparison against the bench's own transistor run), and so do the calibration logic's rows.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| SNDR, -6 dBFS 30 kHz, model with noise from .noise (sndr) | at least 64 dB | 67.3 | 65.3 | 67.4 |
-| MTPR, upstream multitone, model (mtpr, stretch) | at least 55 dB | 64.5 | 63.9 | 61.9 |
-| Second integrator swing, model against transistors (model_agreement) | at most 10 % | 0.7 | 3.8 | 5.9 |
+| SNDR, -6 dBFS 30 kHz, model with noise from .noise (sndr) | at least 64 dB | 65.7 | 64.6 | 66.2 |
+| MTPR, upstream multitone, model (mtpr, stretch) | at least 55 dB | 65.0 | 64.2 | 63.0 |
+| Second integrator swing, model against transistors (model_agreement) | at most 10 % | 3.8 | 5.5 | 3.2 |
 | Calibration logic bench failures, reset test unknown outputs (logic_bench, logic_reset) | 0 | 0, 0 | | |
-| Routing and antenna violations, worst slack at the slow and fast corners with 5 % derate (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns | 0; 0.678 ns, 0.208 ns | | |
+| Routing and antenna violations, worst slack at the slow and fast corners with 5 % derate (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns | 0; 0.647 ns, 0.198 ns | | |
 
 The offset search integrates on 3 of the 15 units of the first integrating capacitor in its sign step and bits 3 to 0, which cuts the weight of the amplifier offsets about fivefold. The calibration logic guide (doc/calibration.md) has the per-sample figures and their comparison with the model's search. The datasheet (doc/datasheet.md) collects these figures with the supply currents, the calibration sequence and the plots, and the loop model guide (doc/model.md) has the model's equations, what each error costs and the offset budget. signoff/pending lists every row that is unmet or not yet built, with its reason. The drawn first integrator is checked by `signoff run signoff/integrator.toml` (the first integrator layout guide has its figures). The simulation cost note keeps the ledger of clocks and CPU seconds of a sign-off run. The line spectrum below comes from the sqndr bench at tt in the same run.
 

@@ -71,46 +71,46 @@ The search shorts the input, switches both bridge legs together at half duty, an
 
 ## Results
 
-Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. All of them come from one clean-clone CI run of commit 5953722 (`bash .ci/run`), with the loop benches at a 1 ns largest time step.
+Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. All of them come from one clean-clone CI run of commit ff2d4c7 (`bash .ci/run`), with the comparator dither on, with the loop benches at a 1 ns largest time step.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz | at least 64 dB | 67.3 | 65.3 | 67.4 | model, noise estimated from .noise |
-| MTPR, upstream multitone, 12 dB crest factor (stretch) | at least 55 dB | 64.5 | 63.9 | 61.9 | model |
-| In-band SQNDR at the line, -6 dBFS 34.5 kHz, one 2048-clock window | at least 64 dB | 67.0 | 67.0 | 62.6, unmet | transistors |
-| Line gain error against 2, -6 dBFS 100 kHz | within 1 dB | -0.31 | -0.24 | -0.36 | transistors |
-| Ripple rejection, 50 mV 138 kHz on VDDH, half-scale DC input | at least 40 dB | 43.5 | 40.7 | 40.1 | transistors |
-| Ripple rejection, same conditions over 16 windows | printed | 33.6 | 50.4 | 59.1 | model |
-| Offset after calibration, worst of four samples | at most 2 mV | 1.29 | 1.43 | 0.55 | transistors |
-| Offset before calibration, worst of four samples | printed | 8.36 | 9.38 | 7.77 | transistors |
-| Line DC after calibration, worst of four samples | at most 5 mV | 2.47 | 2.70 | 0.54 | transistors |
-| Efficiency, -6 dBFS 100 kHz | at least 30 % | 61.6 | 66.5 | 56.7 | transistors |
-| 1.8 V domain power, -6 dBFS 100 kHz | at most 4 mW at tt | 1.20 | | | transistors |
-| Integrator headroom to either rail, 0 dBFS 100 kHz | at least 250 mV | 621 | 595 | 496 (434 with VDD at 1.71 V) | transistors |
+| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz | at least 64 dB | 65.7 | 64.6 | 66.2 | model, noise estimated from .noise, dither on |
+| MTPR, upstream multitone, 12 dB crest factor (stretch) | at least 55 dB | 65.0 | 64.2 | 63.0 | model, dither on |
+| In-band SQNDR at the line, -6 dBFS 34.5 kHz, one 2048-clock window | at least 64 dB | 66.3 | 64.2 | 64.9 | transistors |
+| Line gain error against 2, -6 dBFS 100 kHz | within 1 dB | -0.28 | -0.27 | -0.36 | transistors |
+| Ripple rejection, 50 mV 138 kHz on VDDH, half-scale DC input, one 4096-clock window | at least 40 dB | 50.5 | 40.5 | 54.8 | transistors |
+| Ripple rejection, same conditions over 16 windows of 4096 clocks | printed | 35.0 | 55.3 | 65.8 | model, dither on |
+| Offset after calibration, worst of four samples | at most 2 mV | 0.85 | 1.13 | 0.90 | transistors |
+| Offset before calibration, worst of four samples | printed | 7.90 | 7.45 | 7.86 | transistors |
+| Line DC after calibration, worst of four samples | at most 5 mV | 1.37 | 1.46 | 1.27 | transistors |
+| Efficiency, -6 dBFS 100 kHz | at least 30 % | 60.9 | 64.6 | 57.0 | transistors |
+| 1.8 V domain power, -6 dBFS 100 kHz | at most 4 mW at tt | 1.21 | | | transistors |
+| Integrator headroom to either rail, 0 dBFS 100 kHz | at least 250 mV | 555 | 587 | 466 (433 with VDD at 1.71 V) | transistors |
 | Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.12 | transistors |
 | First integrator phase margin, differential and common mode | at least 45 degrees | 55.8, 64.0 | 60.0, 67.1 | 52.8, 61.8 | extracted layout |
 | First integrator phase margin in the search (FULL low), differential and common mode | at least 45 degrees | 67.3, 65.7 | 68.2, 68.3 | 66.3, 63.5 | extracted layout |
-| Second integrator phase margin, differential and common mode | at least 45 degrees | 77.1, 75.4 | 81.0, 77.0 | 72.6, 72.7 | schematic |
-| Second integrator swing, model against transistors | at most 10 % | 0.7 | 3.8 | 5.9 | model and transistors |
+| Second integrator phase margin, differential and common mode | at least 45 degrees | 76.8, 74.7 | 80.7, 76.4 | 72.3, 72.0 | schematic |
+| Second integrator swing, model against transistors | at most 10 % | 3.8 | 5.5 | 3.2 | model and transistors, dither on |
 | Calibration logic: bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic bench and Icarus reset test |
-| Calibration logic flow: violations, slack slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.678 ns, 0.208 ns | | | OpenROAD flow on sky130hd |
+| Calibration logic flow: violations, slack slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.647 ns, 0.198 ns | | | OpenROAD flow on sky130hd |
 
 The corners are tt (27 C, VDD 1.8 V, VDDH 3.3 V, typical passives), slow_cold (ss, -40 C, 1.71 V, 3.0 V, high passives) and fast_hot (ff, 85 C, 1.89 V, 3.6 V, low passives).
 
-The in-band SQNDR window at fast_hot is not met. The project's pending list keeps it with its best figure and reason. The sqndr and ripple figures are single 2048-clock windows of a chaotic loop, and the ripple row holds by 0.7 and 0.1 dB at slow_cold and fast_hot in this run while the model gives 33.6 dB at tt over 16 windows, so the ripple row has no margin yet. The offset and line DC rows hold at every corner and sample since the search integrates on the small part of the capacitor bank.
+Every row holds at every corner and sample, and the run ended SIGNOFF PASS. The sqndr figures are single 2048-clock windows and the ripple figures single 4096-clock windows of a chaotic loop. The ripple row holds by 0.5 dB at slow_cold, where the median of four starting phases is 42.3 dB and one window misses 40 dB (the supply ripple note), and the sqndr window at slow_cold holds by 0.2 dB, so neither row has margin at slow_cold yet. The offset and line DC rows hold with margin at every corner. The project's pending list keeps the margins that are still missing.
 
 ## Supply currents
 
 | Condition, tt | VDD current | VDDH current | Source |
 |---|---|---|---|
-| Run, -6 dBFS 100 kHz tone | 0.67 mA (1.20 mW) | 1.93 mA (6.36 mW) | transistors, tone bench, CI run of commit 5953722 |
+| Run, -6 dBFS 100 kHz tone | 0.67 mA (1.21 mW) | 1.96 mA (6.48 mW) | transistors, tone bench, CI run of commit ff2d4c7 |
 | EN low, clock running, both supplies up | 17.1 uA | 0.24 uA | transistors, power_sequence_vddh bench, CI run of commit 5953722 (16.1 and 0.05 uA at slow_cold, 27.0 and 0.52 uA at fast_hot) |
 
 ## Plots
 
 ![Line spectrum at tt](line_spectrum.png)
 
-The line spectrum comes from the sqndr bench at tt in the CI run of commit 5953722 (transistors, first integrator extracted, SQNDR 67.0 dB).
+The line spectrum comes from the sqndr bench at tt in the CI run of commit ff2d4c7 (transistors, first integrator extracted, dither on, SQNDR 66.3 dB).
 
 ![Efficiency and supply power against amplitude](efficiency_amplitude.png)
 

@@ -4,6 +4,27 @@ A sign-off run is set by the cost of one simulated loop clock. Every whole-loop 
 
 ## Ledger
 
+The table below comes from the clean-clone CI run of commit ff2d4c7 (`bash .ci/run` with HOME empty, 8 cores), the first with the comparator dither and the ripple bench's 4096-clock record. It covers the spec check of signoff/karvane.toml (`python3 scripts/study.py ledger build/signoff/karvane/spec`).
+
+| Bench | Runs | Clocks per run | Clocks | CPU s | CPU s per clock | Longest run, CPU s |
+|---|---|---|---|---|---|---|
+| ripple | 3 | 4216 | 12648 | 10338 | 0.82 | 3639 |
+| calibration (4 samples at each corner) | 12 | 820 | 9840 | 8500 | 0.86 | 786 |
+| sqndr | 3 | 2198 | 6594 | 6357 | 0.96 | 2282 |
+| model, transistor run | 3 | 474 | 1422 | 1699 | 1.19 | 616 |
+| fullscale (with fast_hot at VDD 1.71 V) | 4 | 474 | 1896 | 1214 | 0.64 | 330 |
+| tone | 3 | 474 | 1422 | 1117 | 0.79 | 387 |
+| power_sequence_vddh | 3 | 347 | 1042 | 230 | 0.22 | 80 |
+| power_sequence_vdd | 3 | 347 | 1042 | 229 | 0.22 | 78 |
+| all loop transients | 34 | | 35906 | 29685 | 0.83 | 3639 (ripple at slow_cold) |
+| model block decks | 3 | | | 630 | | 216 |
+
+The whole run took 4,493 s (75 minutes): a spec check of 3,891 s and faults of 553 s, with the drawn integrator's sign-off beside it. It is over the plan's 60 minutes. The ripple record doubled, so the ripple bench at slow_cold is now the longest run (3,639 CPU s, 61 minutes) and sets the spec check. The cost of a clock also rose, from 0.60 CPU s in the run of commit 5953722 below to 0.83 s, with about the same number of accepted time points per clock (98 to 113 against 92 to 104, `python3 scripts/study.py cost build/signoff/karvane/spec`). One study simulation of the ripple bench shared the machine for the first 15 minutes of the run, which does not account for the rise, and its cause has not been found. At the cost per clock of the earlier run, the loop transients would take about 21,500 CPU s and the ripple bench at slow_cold about 3,000 CPU s (at its earlier 0.72 s per clock), so the spec check would still last at least 50 minutes and the whole run about an hour. No such run has been made.
+
+The dither adds four logic buffers, six capacitors and four resistors to the loop, and four logic outputs that change on every clock.
+
+### Run of commit 5953722
+
 The table below comes from the clean-clone CI run of commit 5953722 (`bash .ci/run` with HOME empty, 8 cores), the first with the first integrator's capacitor bank and the trim reference drawn from 1 µm units. It covers the spec check of signoff/karvane.toml (`python3 scripts/study.py ledger build/signoff/karvane/spec`).
 
 | Bench | Runs | Clocks per run | Clocks | CPU s | CPU s per clock | Longest run, CPU s |

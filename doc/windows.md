@@ -1,10 +1,25 @@
 # Record windows
 
-The sqndr and ripple rows are each judged on one 2048-clock record at each corner. A one-bit loop is chaotic, so a record is one draw of the in-band noise, and a second draw with another starting phase can differ by several dB. This note keeps the spread of both figures over starting phases, so that you can judge the margin of a single sign-off figure.
+The sqndr row is judged on one 2048-clock record and the ripple row on one 4096-clock record at each corner. A one-bit loop is chaotic, so a record is one draw of the in-band noise, and a second draw with another starting phase can differ by several dB. This note keeps the spread of both figures over starting phases, so that you can judge the margin of a single sign-off figure.
 
 A starting phase is set by delaying the loop clock by whole clocks (`--at tclock=...`, 0, 10, 20 and 30 clocks), which moves the loop's first clock against the tone or the ripple and leaves the record window where it is. `make windows` runs all four phases of both benches at tt and slow_cold with the sign-off settings.
 
-## Transistor runs
+## Ripple with the dither
+
+The ripple bench records 4096 clocks (32 ripple cycles) since the comparator dither was built. The table gives rejection_db for each starting phase, with floor_db, the larger of the two neighbouring bins, in parentheses. Phase 0 is the sign-off phase. The rows of the present cell come from the clean-clone CI run of commit ff2d4c7 (phase 0) and from `signoff sim signoff/karvane.toml ripple --corner CORNER --at tclock=... -j 1` on the circuits of commit ed79fb3, which are the same (phases 1 to 3, with up to eleven simulations at a time on 8 cores). The rows of the first cell, with a 26 mV dither and 40 kOhm edge resistors, were run the same way on commit 235317b, and its phase 3 was not run.
+
+| Cell and corner | Phase 0 | Phase 1 | Phase 2 | Phase 3 | Median | Row |
+|---|---|---|---|---|---|---|
+| 20 mV, tt | 50.5 (40.1) | 45.6 (50.8) | 45.5 (40.7) | 50.7 (43.3) | 48.1 | at least 40, aim 43 |
+| 20 mV, slow_cold | 40.5 (35.2) | 56.1 (44.8) | 39.4 (37.4), miss | 44.1 (41.4) | 42.3 | at least 40, aim 43 |
+| 20 mV, fast_hot | 54.8 (53.2) | not run | not run | not run | | at least 40, aim 43 |
+| 26 mV, tt | 43.6 (45.3) | 48.3 (45.6) | 52.9 (43.8) | not run | 48.3 | |
+| 26 mV, slow_cold | 42.2 (37.8) | 43.4 (38.7) | 42.5 (41.5) | not run | 42.5 | |
+| 26 mV, fast_hot | 42.2 (42.1) | not run | not run | not run | | |
+
+With the present cell the median of four phases is 48.1 dB at tt and 42.3 dB at slow_cold. Phase 2 at slow_cold misses the 40 dB row, and in that window, as in most of the others, a neighbouring bin is as loud as the ripple bin or louder, so the figure is set by quantization noise at the band edge rather than by the ripple. The dither does not lower that noise. The four phases of the sqndr bench with the dither have not been run (signoff/pending, window_study).
+
+## Transistor runs before the dither
 
 The four phases were run with the first integrator extracted and with the 7 ns largest step that the loop benches used until the failure note on comparator decisions under trapezoidal integration moved them to 1 ns. At tt and slow_cold that note found no lost decision with the 7 ns step in a 354-clock record, so these tables show the spread of one window at those corners; they are not the sign-off figures of the present settings, which come from the sign-off run (phase 0) and are printed in the README.
 
