@@ -17,7 +17,18 @@ The ripple bench records 4096 clocks (32 ripple cycles) since the comparator dit
 | 26 mV, slow_cold | 42.2 (37.8) | 43.4 (38.7) | 42.5 (41.5) | not run | 42.5 | |
 | 26 mV, fast_hot | 42.2 (42.1) | not run | not run | not run | | |
 
-With the present cell the median of four phases is 48.1 dB at tt and 42.3 dB at slow_cold. Phase 2 at slow_cold misses the 40 dB row, and in that window, as in most of the others, a neighbouring bin is as loud as the ripple bin or louder, so the figure is set by quantization noise at the band edge rather than by the ripple. The dither does not lower that noise. The four phases of the sqndr bench with the dither have not been run (signoff/pending, window_study).
+With the present cell the median of four phases is 48.1 dB at tt and 42.3 dB at slow_cold. Phase 2 at slow_cold misses the 40 dB row, and in that window, as in most of the others, a neighbouring bin is as loud as the ripple bin or louder, so the figure is set by quantization noise at the band edge rather than by the ripple. The dither does not lower that noise. The sqndr bench's four phases follow.
+
+## SQNDR with the dither
+
+The sqndr bench was run at the same four starting phases on the present circuits. Phase 0 is the clean-clone CI run of commit ff2d4c7, and phases 1 to 3 were run with `signoff sim signoff/karvane.toml sqndr --corner CORNER --at tclock=... -j 1` on commit 770339b, whose circuits are the same (six simulations at a time on 8 cores).
+
+| Corner | Phase 0 | Phase 1 | Phase 2 | Phase 3 | Median | Row |
+|---|---|---|---|---|---|---|
+| tt | 66.3 | 67.2 | 67.4 | 64.7 | 66.8 | at least 64 |
+| slow_cold | 64.2 | 63.3, miss | 64.5 | 60.8, miss | 63.8, miss | at least 64 |
+
+At slow_cold two of the four windows miss the row and the median lies 0.2 dB below it, so the sign-off figure of 64.2 dB holds by the draw of its window. Before the dither and the capacitor bank, at the former 7 ns step, the slow_cold median was 64.9 dB (below). The loop model gives 64.6 dB at slow_cold with the dither against 65.3 dB without it, over 67,712 clocks.
 
 ## Transistor runs before the dither
 
