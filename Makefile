@@ -23,7 +23,7 @@ $(BUILD)/cosim/karvane_cal_cosim.so: logic/karvane_cal.sv logic/karvane_cal_cosi
 # DAC stimuli for the benches
 stimuli: $(BUILD)/stimuli/.done
 
-$(BUILD)/stimuli/.done: scripts/stimuli.py
+$(BUILD)/stimuli/.done: scripts/stimuli.py karvane/post.py
 	$(PYTHON) scripts/stimuli.py --out $(BUILD)/stimuli
 	touch $@
 
@@ -73,11 +73,13 @@ study: all
 	$(PYTHON) scripts/study.py prepare --out $(STUDY)
 
 windows: study
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/karvane.toml sqndr --corner $$corner --at tclock=$(PHASES) -j $(CORES) \
+			--out $(STUDY)/runs/sqndr_$$corner || exit 1; \
+	done
 	for corner in tt slow_cold; do \
-		for bench in sqndr ripple; do \
-			signoff sim signoff/karvane.toml $$bench --corner $$corner --at tclock=$(PHASES) -j $(CORES) \
-				--out $(STUDY)/runs/$${bench}_$$corner || exit 1; \
-		done; \
+		signoff sim signoff/karvane.toml ripple --corner $$corner --at tclock=$(PHASES) -j $(CORES) \
+			--out $(STUDY)/runs/ripple_$$corner || exit 1; \
 	done
 
 convergence: study

@@ -15,12 +15,15 @@ Rvddh vddhsrc VDDH 0.2
 * and ends one clock before SHORT, which follows CAL by 2.5 clocks.
 .param tcal=16.02129u
 
-* Whole run of 820 clocks, ending half a clock after the trimmed window
+* Whole run of 1240 clocks
+* The ring lasts up to 1.5 periods after the kick, 390 clocks at slow_cold, so the trimmed
+* window still ends inside the run at every corner.
 .save v(OUTP) v(OUTN) v(LINEP) v(LINEN) v(SHORT) v(DONE) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(SIGN)
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+.save v(CLK) v(COMP) v(RESET) v(FORCE) v(TUNE2) v(TUNE1) v(TUNE0) v(TUNE_FAIL)
 * Largest step 1 ns: with the 7 ns default the trapezoidal method can flip the
 * comparator's latch at a bridge edge, a decision that the circuit does not make
-.tran 7.07654n 46.42210u 0 1n
+.tran 7.07654n 70.19928u 0 1n
 
 .control
 set num_threads=1
@@ -42,7 +45,15 @@ let out1p = v(xdut.out1p)
 let out1n = v(xdut.out1n)
 let out2p = v(xdut.out2p)
 let out2n = v(xdut.out2n)
+let clk = v(CLK)
+let comp = v(COMP)
+let reset = v(RESET)
+let force = v(FORCE)
+let tune2 = v(TUNE2)
+let tune1 = v(TUNE1)
+let tune0 = v(TUNE0)
+let tune_fail = v(TUNE_FAIL)
 set wr_singlescale
 set wr_vecnames
-wrdata calibration_nodes.txt outp outn linep linen short done trim4 trim3 trim2 trim1 trim0 sign out1p out1n out2p out2n
+wrdata calibration_nodes.txt outp outn linep linen short done trim4 trim3 trim2 trim1 trim0 sign out1p out1n out2p out2n clk comp reset force tune2 tune1 tune0 tune_fail
 .endc

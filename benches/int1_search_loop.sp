@@ -40,7 +40,7 @@ Vcmc CMCX CMCY dc 0 ac {vcm}
 Icmc 0 CMCX dc 0 ac {icm}
 
 * Second integrator and comparator as the load
-Xint2 OUTPY OUTNY FBN FBP SUM2P SUM2N OUT2P OUT2N SUMP SUMN 0 ib_ota2 ib_cmfb2 VDD 0 integrator2
+Xint2 OUTPY OUTNY FBN FBP SUM2P SUM2N OUT2P OUT2N SUMP SUMN 0 0 VDD VDD ib_ota2 ib_cmfb2 VDD 0 integrator2
 Xcomp OUT2P OUT2N 0 Q QB VDD 0 comparator
 
 * Operating point paths

@@ -8,8 +8,8 @@
 .include ../circuits/integrator1.sp
 .include ../circuits/comparator.sp
 
-* Probe drives, set by the runs below
-.param vdm=0 idm=0 vcm=0 icm=0
+* Probe drives and tuning bits, set by the runs below
+.param vdm=0 idm=0 vcm=0 icm=0 bit2=0 bit1=1 bit0=1
 
 * Supplies and bias
 Vvdd vddsrc 0 {vdd}
@@ -25,12 +25,17 @@ Vbridge bridge 0 {vddh/2}
 Rbridgep bridge FBP 5
 Rbridgen bridge FBN 5
 
-* First integrator as the source, with the whole bank at the typical tuning code
-Xint1 INP INN FBN FBP SUM1P SUM1N OUT1P OUT1N 0 0 0 0 0 0 0 0 VDD 0 VDD VDD
+* Tuning code, both banks alike
+Vtune2 TUNE2 0 {bit2*vdd}
+Vtune1 TUNE1 0 {bit1*vdd}
+Vtune0 TUNE0 0 {bit0*vdd}
+
+* First integrator as the source, FULL high
+Xint1 INP INN FBN FBP SUM1P SUM1N OUT1P OUT1N 0 0 0 0 0 0 0 0 VDD TUNE2 TUNE1 TUNE0
 + ib_ota1 ib_cmfb1 ib_trim VDD 0 integrator1
 
 * Second integrator, broken at the OTA outputs and at CMC
-Xnetwork OUT1P OUT1N FBN FBP SUMP SUMN OUTPY OUTNY SUM1P SUM1N 0 VDD 0 integrator2_network
+Xnetwork OUT1P OUT1N FBN FBP SUMP SUMN OUTPY OUTNY SUM1P SUM1N 0 TUNE2 TUNE1 TUNE0 VDD 0 integrator2_network
 Xota SUMP SUMN OUTPX OUTNX CMCY ib_ota2 VDD 0 ota2
 Xcmfb OUTPY OUTNY CMCX ib_cmfb2 VDD 0 cmfb2
 
@@ -62,45 +67,62 @@ Gdc2n SUMN 0 OUTNY OUTPY 1u
 
 .control
 set num_threads=1
-
-* Differential loop
-alterparam vdm=1
-reset
-ac dec 40 1 3G
-let vx = (v(OUTPX) - v(OUTNX)) / 2
-let vy = (v(OUTPY) - v(OUTNY)) / 2
-alterparam vdm=0
-alterparam idm=1
-reset
-ac dec 40 1 3G
-let iy = (i(Vdmp) - i(Vdmn)) / 2
-let re_vx = real(ac1.vx)
-let im_vx = imag(ac1.vx)
-let re_vy = real(ac1.vy)
-let im_vy = imag(ac1.vy)
-let re_iy = real(iy)
-let im_iy = imag(iy)
 set wr_singlescale
 set wr_vecnames
-wrdata probe_dm.txt re_vx im_vx re_vy im_vy re_iy im_iy
 
-* Common-mode loop
-alterparam idm=0
-alterparam vcm=1
-reset
-ac dec 40 1 3G
-let vx = v(CMCX)
-let vy = v(CMCY)
-alterparam vcm=0
-alterparam icm=1
-reset
-ac dec 40 1 3G
-let iy = i(Vcmc)
-let re_vx = real(ac3.vx)
-let im_vx = imag(ac3.vx)
-let re_vy = real(ac3.vy)
-let im_vy = imag(ac3.vy)
-let re_iy = real(iy)
-let im_iy = imag(iy)
-wrdata probe_cm.txt re_vx im_vx re_vy im_vy re_iy im_iy
+* Step through every tuning code
+foreach b2 0 1
+ foreach b1 0 1
+  foreach b0 0 1
+   alterparam bit2=$b2
+   alterparam bit1=$b1
+   alterparam bit0=$b0
+   let code = 4*$b2 + 2*$b1 + $b0
+   set code = "$&code"
+   echo tuning code $code
+
+   * Differential loop
+   alterparam vdm=1
+   reset
+   ac dec 40 1 3G
+   let vx = (v(OUTPX) - v(OUTNX)) / 2
+   let vy = (v(OUTPY) - v(OUTNY)) / 2
+   set voltage_run = $curplot
+   alterparam vdm=0
+   alterparam idm=1
+   reset
+   ac dec 40 1 3G
+   let iy = (i(Vdmp) - i(Vdmn)) / 2
+   let re_vx = real({$voltage_run}.vx)
+   let im_vx = imag({$voltage_run}.vx)
+   let re_vy = real({$voltage_run}.vy)
+   let im_vy = imag({$voltage_run}.vy)
+   let re_iy = real(iy)
+   let im_iy = imag(iy)
+   wrdata probe_dm_code{$code}.txt re_vx im_vx re_vy im_vy re_iy im_iy
+   alterparam idm=0
+
+   * Common-mode loop
+   alterparam vcm=1
+   reset
+   ac dec 40 1 3G
+   let vx = v(CMCX)
+   let vy = v(CMCY)
+   set voltage_run = $curplot
+   alterparam vcm=0
+   alterparam icm=1
+   reset
+   ac dec 40 1 3G
+   let iy = i(Vcmc)
+   let re_vx = real({$voltage_run}.vx)
+   let im_vx = imag({$voltage_run}.vx)
+   let re_vy = real({$voltage_run}.vy)
+   let im_vy = imag({$voltage_run}.vy)
+   let re_iy = real(iy)
+   let im_iy = imag(iy)
+   wrdata probe_cm_code{$code}.txt re_vx im_vx re_vy im_vy re_iy im_iy
+   alterparam icm=0
+  end
+ end
+end
 .endc

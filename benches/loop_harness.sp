@@ -37,17 +37,18 @@ Xdut INP INN OUTP OUTN CLK IBIAS EN VDD VDDH 0 COMP RESET SHORT FORCE TRIM4 TRIM
 * Calibration logic
 Apins [CLK RST_N EN CAL COMP] [d_clk d_rst_n d_en d_cal d_comp] logic_in
 Alogic [d_comp d_cal d_en d_rst_n d_clk]
-+ [d_dn0 d_dn1 d_dp0 d_dp1 d_tune2 d_tune1 d_tune0 d_full d_done d_round d_sign d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_force d_short d_reset]
++ [d_tune_fail d_dn0 d_dn1 d_dp0 d_dp1 d_tune2 d_tune1 d_tune0 d_full d_done d_round d_sign d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_force d_short d_reset]
 + karvane_cal_logic
 Aouts [d_reset d_short d_force d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sign d_round d_done
-+ d_full d_tune2 d_tune1 d_tune0 d_dp1 d_dp0 d_dn1 d_dn0]
++ d_full d_tune2 d_tune1 d_tune0 d_dp1 d_dp0 d_dn1 d_dn0 d_tune_fail]
 + [l_reset l_short l_force l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sign l_round l_done
-+ l_full l_tune2 l_tune1 l_tune0 l_dp1 l_dp0 l_dn1 l_dn0] logic_out
++ l_full l_tune2 l_tune1 l_tune0 l_dp1 l_dp0 l_dn1 l_dn0 l_tune_fail] logic_out
 Xbuffers l_reset l_short l_force l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sign l_round l_done
-+ l_full l_tune2 l_tune1 l_tune0 l_dp1 l_dp0 l_dn1 l_dn0
-+ RESET SHORT FORCE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN ROUND DONE FULL TUNE2 TUNE1 TUNE0 DP1 DP0 DN1 DN0 VDD 0
-+ logic_buffers
++ l_full l_tune2 l_tune1 l_tune0 l_dp1 l_dp0 l_dn1 l_dn0 l_tune_fail
++ RESET SHORT FORCE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN ROUND DONE FULL TUNE2 TUNE1 TUNE0 DP1 DP0 DN1 DN0 TUNE_FAIL
++ VDD 0 logic_buffers
 Cdone DONE 0 5f
+Ctune_fail TUNE_FAIL 0 5f
 
 * Bridge models
 * The logic samples its pins 100 ps after a 0.9 V crossing and drives each output with 100 ps edges.

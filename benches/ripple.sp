@@ -9,19 +9,32 @@ Rvdd vddsrc VDD 0.2
 Vvddh vddhsrc 0 DC {vddh} SIN({vddh} 50m 138k)
 Rvddh vddhsrc VDDH 0.2
 
-* Record of 4096 clocks, 32 ripple cycles, after 120 to settle
-.save v(LINEP) v(LINEN)
+* CAL rises after 46 clocks, and the DC input starts on clock 800, after DONE
+* at every corner
+.param tcal=2.60417u
+
+* Record of 4096 clocks, 32 ripple cycles, after 120 to settle, 5016 clocks in all
+.save v(LINEP) v(LINEN) v(CLK) v(COMP) v(RESET) v(FORCE) v(DONE) v(TUNE2) v(TUNE1) v(TUNE0) v(TUNE_FAIL)
 * Largest step 1 ns: with the 7 ns default the trapezoidal method can flip the
 * comparator's latch at a bridge edge, a decision that the circuit does not make
-.tran 7.07654n 238.67754u 6.79348u 1n
+.tran 7.07654n 283.96740u 0 1n
 
 .control
 set num_threads=1
 run
 rusage all
-linearize v(LINEP) v(LINEN)
+linearize v(LINEP) v(LINEN) v(CLK) v(COMP) v(RESET) v(FORCE) v(DONE) v(TUNE2) v(TUNE1) v(TUNE0) v(TUNE_FAIL)
 let line = v(LINEP) - v(LINEN)
+let clk = v(CLK)
+let comp = v(COMP)
+let reset = v(RESET)
+let force = v(FORCE)
+let done = v(DONE)
+let tune2 = v(TUNE2)
+let tune1 = v(TUNE1)
+let tune0 = v(TUNE0)
+let tune_fail = v(TUNE_FAIL)
 set wr_singlescale
 set wr_vecnames
-wrdata ripple_line.txt line
+wrdata ripple_nodes.txt line clk comp reset force done tune2 tune1 tune0 tune_fail
 .endc

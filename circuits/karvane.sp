@@ -24,7 +24,7 @@ Xshort INP INN SHORT VDD VSS input_switch
 * the loop with negative feedback because each network integrates non-inverting.
 Xint1 INP INN OUTN OUTP sum1p sum1n out1p out1n RESET TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN ROUND FULL TUNE2 TUNE1 TUNE0
 + ib_ota1 ib_cmfb1 ib_trim VDD VSS integrator1
-Xint2 out1p out1n OUTN OUTP sum2p sum2n out2p out2n sum1p sum1n RESET ib_ota2 ib_cmfb2 VDD VSS integrator2
+Xint2 out1p out1n OUTN OUTP sum2p sum2n out2p out2n sum1p sum1n RESET TUNE2 TUNE1 TUNE0 ib_ota2 ib_cmfb2 VDD VSS integrator2
 Xdither DP1 DP0 DN1 DN0 sum2p sum2n VDD VSS dither
 
 * Quantizer and clock

@@ -57,6 +57,11 @@ ERROR_PATTERN = re.compile(
 VALUE_PATTERN = re.compile(r"(?m)^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 NETWORK_KEYS = [f"{name}_{side}" for name in ("rin", "rfb1", "c1", "r2", "rfb2", "c2", "rres") for side in "pn"]
+
+# Stages of the switching path, in signal order, with the supply each swings to
+PATH_STAGES = (("comp", "vdd"), ("lega", "vdd"), ("ngp", "vddh"), ("pgp", "vddh"), ("gnp", "vddh"),
+               ("gpp", "vddh"), ("outp", "vddh"))
+
 KEYS = NETWORK_KEYS + [
     "trim_lsb_a", "trim_round_a",
     "ota1_gain", "ota1_ugf_hz", "ota1_pole_hz", "ota1_loaded_ugf_hz", "ota1_ro",
@@ -71,6 +76,7 @@ KEYS = NETWORK_KEYS + [
     "dither_response_grid_s", "dither_peak_2", "dither_peak_4", "dither_peak_6",
     "dither_peak_time_2", "dither_peak_time_4", "dither_peak_time_6",
 ]
+KEYS += [f"stage_{name}_{edge}" for name, _ in PATH_STAGES for edge in ("rise", "fall")]
 TABLE_KEYS = ["dither_response_2", "dither_response_4", "dither_response_6"]
 SEED_KEYS = ["ota1_offset", "ota2_offset", "comparator_offset", "rfb1_mismatch", "force_mismatch"]
 
@@ -536,7 +542,7 @@ def dither_response_deck(header, netlist, point, vdd, vddh):
         "* Second integrator, dither cell and the comparator in precharge",
         "* No DC paths. With mismatch off the outputs balance by symmetry, and a 1 uS path as in",
         "* the operating point deck would pull each settled step back by about 1 % in 50 ns.",
-        "Xint2 out1p out1n outn outp sum2p sum2n out2p out2n sum1p sum1n 0 ib_ota2 ib_cmfb2 vdd 0 integrator2",
+        "Xint2 out1p out1n outn outp sum2p sum2n out2p out2n sum1p sum1n 0 0 vdd vdd ib_ota2 ib_cmfb2 vdd 0 integrator2",
         "Xdither dp1 dp0 dn1 dn0 sum2p sum2n vdd 0 dither",
         "Xcomp out2p out2n 0 q qb vdd 0 comparator",
         "Cwire_out2p out2p 0 30f", "Cwire_out2n out2n 0 30f", "",
@@ -754,6 +760,39 @@ def path_figures(folder, record_name, windows, vdd, vddh):
     return figures
 
 
+def path_stage_figures(folder, record_name, windows, vdd, vddh):
+    """Delay from the CLK edge at the comparator to each stage of leg P, for each output edge.
+
+    Each stage's moment is its first crossing of mid-supply, in either direction, within half
+    a clock of the edge. On the edge that the line current commutates, the output crosses
+    during the dead time, before the gate that turns the leg on.
+    """
+    data = record(folder, record_name)
+    time = data["time"]
+    clock = crossings(time, data["clock"], vdd / 2)
+    levels = {"vdd": vdd / 2, "vddh": vddh / 2}
+    stage_edges = {name: np.sort(np.concatenate([crossings(time, data[name], levels[supply], rising)
+                                                 for rising in (True, False)]))
+                   for name, supply in PATH_STAGES}
+    figures = {}
+    for edge, rising in (("rise", True), ("fall", False)):
+        outputs = crossings(time, data["outp"], vddh / 2, rising)
+        outputs = np.concatenate([outputs[(outputs >= start) & (outputs < stop)] for start, stop in windows])
+        if len(outputs) < PATH_MEASURED:
+            raise MeasurementError(f"leg p has {len(outputs)} {edge} edges in the windows")
+        starts = clock[np.searchsorted(clock, outputs) - 1]
+        for name, _ in PATH_STAGES:
+            moments = stage_edges[name]
+            delays = []
+            for start in starts:
+                inside = moments[(moments >= start) & (moments < start + 0.5 * CLOCK_S)]
+                if len(inside) == 0:
+                    raise MeasurementError(f"{name} does not cross mid-supply within half a clock of an output {edge}")
+                delays.append(inside[0] - start)
+            figures[f"stage_{name}_{edge}"] = float(np.mean(delays))
+    return figures
+
+
 def force_figure(folder, record_name, vddh):
     data = record(folder, record_name)
     time = data["time"]
@@ -871,6 +910,7 @@ def measure(workdir, header, netlist, vdd, vddh, seeds=()):
     results.update(amplifier_figures(folder, {1: (side["c1"], 1 / side["r2"]), 2: (side["c2"], 1 / side["rres"])}))
     results.update(noise_figures(folder))
     results.update(path_figures(folder, "path.txt", windows, vdd, vddh))
+    results.update(path_stage_figures(folder, "path.txt", windows, vdd, vddh))
     results.update(ron_figures(folder))
     results.update(dither_figures(outcomes["dither"][0], "dither"))
     response, tables = dither_response_figures(folder, "dither_response.txt")

@@ -1,6 +1,8 @@
 """Karvane loop model"""
 
-from dataclasses import dataclass, replace
+import re
+from dataclasses import dataclass, fields, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -22,6 +24,11 @@ LOGIC_CLOCK_S = CLOCK_S / 2
 
 # Sizes of the dither level changes, each with its own response table
 DITHER_CHANGES = (2, 4, 6)
+
+# Capacitor banks: (12 + code) units of Cu per side for C1 and C2 alike
+BANK_FIXED_UNITS = 12
+TUNE_CODES = range(8)
+TUNE_RESET_CODE = 3
 
 
 @dataclass(frozen=True)
@@ -89,6 +96,9 @@ class Loop:
     dither_response: tuple | None = None
     dither_response_step: float = 0.1e-9
 
+    # Tuning code of both capacitor banks, at which c1 and c2 hold
+    tune_code: int = TUNE_RESET_CODE
+
     def at_passives(self, resistance, capacitance):
         """The same loop with every resistor and capacitor scaled, as at a process corner."""
         dither = None if self.dither_capacitance is None else tuple(
@@ -96,6 +106,18 @@ class Loop:
         return replace(self, rin=self.rin * resistance, rfb1=self.rfb1 * resistance,
                        r2=self.r2 * resistance, rfb2=self.rfb2 * resistance, rres=self.rres * resistance,
                        c1=self.c1 * capacitance, c2=self.c2 * capacitance, dither_capacitance=dither)
+
+    def at_code(self, code):
+        """The same loop with both capacitor banks at another tuning code.
+
+        C1 and C2 scale together by their unit counts. The dither cell's capacitors are not in
+        the banks, so its step Cd VDD / C2 grows as C2 shrinks, and the response tables, which
+        are per volt of that step, are kept.
+        """
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in TUNE_CODES:
+            raise ValueError(f"tuning code {code} is outside 0 to 7")
+        scale = (BANK_FIXED_UNITS + code) / (BANK_FIXED_UNITS + self.tune_code)
+        return replace(self, c1=self.c1 * scale, c2=self.c2 * scale, tune_code=code)
 
     @property
     def dither_unit(self):
@@ -626,6 +648,12 @@ def calibration_search(loop, offsets, lsb_current, search=Search(), bits=5, summ
     trial code by the round unit. A positive comparator output sets the sign bit, which steers
     the trim current negative. Returns the signed code.
     """
+    sign, code = search_bits(loop, offsets, lsb_current, search, bits, summing_common_mode)
+    return -code if sign else code
+
+
+def search_bits(loop, offsets, lsb_current, search=Search(), bits=5, summing_common_mode=1.15):
+    """The search's SIGN bit and magnitude, which keep the sign of a zero code."""
     def decide(trim_current, step=search):
         return _search_sensed(loop, offsets, trim_current, step, summing_common_mode) > 0
 
@@ -637,7 +665,7 @@ def calibration_search(loop, offsets, lsb_current, search=Search(), bits=5, summ
         step = replace(search, c1_share=1.0) if bit in search.full_bits else search
         if decide(polarity * (trial - search.round_share) * lsb_current, step) == sign:
             code = trial
-    return -code if sign else code
+    return int(sign), code
 
 
 def trimmed_offset(loop, offsets, lsb_current, search=Search(), summing_common_mode=1.15):
@@ -676,3 +704,202 @@ def search_residual(loop, offsets, search=Search(), summing_common_mode=1.15):
     slope = (sensed(probe) - sensed(-probe)) / (2 * probe)
     null = -sensed(0.0) / slope
     return closed_loop_offset(loop, offsets, null, summing_common_mode=summing_common_mode)
+
+
+# RC tuning
+
+RING_PARAMETERS = {
+    "RING_RESET_CLOCKS": "reset_clocks",
+    "RING_KICK_CLOCKS": "kick_clocks",
+    "RING_KICK_LSB": "kick_lsb",
+    "RING_HOLD_CLOCKS": "hold_clocks",
+    "RING_MIN_CLOCKS": "min_clocks",
+    "RING_MAX_CLOCKS": "max_clocks",
+    "RING_GIVE_UP_CLOCKS": "give_up_clocks",
+    "RING_TYPICAL_CLOCKS": "typical_clocks",
+}
+
+
+@dataclass(frozen=True)
+class Ring:
+    """The calibration logic's ring measurement, in logic clocks and trim LSB."""
+
+    reset_clocks: int
+    kick_clocks: int
+    kick_lsb: int
+    hold_clocks: int
+    min_clocks: int
+    max_clocks: int
+    give_up_clocks: int
+    typical_clocks: int
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
+                raise ValueError(f"ring parameter {field.name} must be a positive integer, not {value!r}")
+        if not self.min_clocks <= self.max_clocks < self.give_up_clocks:
+            raise ValueError("the ring's count window must lie below its give-up")
+
+
+def read_ring_parameters(path):
+    """The Ring of the calibration logic, from its `parameter int NAME = value` lines."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the ring parameters: {error}") from None
+    values = {}
+    for name, attribute in RING_PARAMETERS.items():
+        found = re.findall(rf"(?m)^\s*parameter\s+int\s+{name}\s*=\s*([^,\n]*?)\s*,?\s*(?://.*)?$", text)
+        if len(found) != 1:
+            raise ValueError(f"{path}: parameter {name} is {'missing' if not found else 'given twice'}")
+        if not re.fullmatch(r"\d+", found[0]):
+            raise ValueError(f"{path}: parameter {name} has no decimal value ({found[0]!r})")
+        values[attribute] = int(found[0])
+    return Ring(**values)
+
+
+def _comp_levels(samples):
+    """COMP samples as booleans, from 0 and 1, -1 and 1, or booleans."""
+    levels = np.asarray(samples)
+    if levels.ndim != 1 or len(levels) == 0:
+        raise ValueError("the COMP samples must be a non-empty sequence")
+    if levels.dtype == bool:
+        return levels
+    if not np.issubdtype(levels.dtype, np.number) or not np.all(np.isfinite(levels)):
+        raise ValueError("the COMP samples must be finite numbers")
+    seen = set(np.unique(levels).tolist())
+    if not (seen <= {0, 1} or seen <= {-1, 1}):
+        raise ValueError(f"the COMP samples hold levels other than 0 and 1 or -1 and 1: {sorted(seen)}")
+    return levels > 0
+
+
+def count_ring(comp_samples, ring):
+    """The logic's count of one ring period, and whether the measurement failed.
+
+    Sample 0 is the first logic clock after the kick and sets the reference level. A change
+    counts once COMP has held the other level for hold_clocks samples, at the first of them.
+    The count runs from the first change to the next change in the same direction. It fails
+    with no count when that change is not accepted within give_up_clocks samples, and with
+    its count when the count lies outside the window. A record that ends before either the
+    count or the give-up raises ValueError.
+    """
+    levels = _comp_levels(comp_samples)
+    accepted = levels[0]
+    changes = []
+    start, run = 0, 0
+    for index in range(1, min(len(levels), ring.give_up_clocks)):
+        if levels[index] == accepted:
+            run = 0
+            continue
+        if run == 0:
+            start = index
+        run += 1
+        if run == ring.hold_clocks:
+            changes.append(start)
+            accepted = levels[index]
+            run = 0
+            if len(changes) == 3:
+                break
+    if len(changes) < 3:
+        if len(levels) < ring.give_up_clocks:
+            raise ValueError(f"the COMP record ends after {len(levels)} samples, before the count or the give-up")
+        return None, True
+    count = changes[2] - changes[0]
+    return count, not ring.min_clocks <= count <= ring.max_clocks
+
+
+def tune_thresholds(ring):
+    """Count thresholds of codes 1 to 7: 30 P / (23 + 2k) rounded half up, with P the typical count.
+
+    Code k brings a count into the typical period when count (11.5 + k) / 15 lies below P,
+    which places each threshold halfway between two codes' scale factors.
+    """
+    return [(60 * ring.typical_clocks + divisor) // (2 * divisor)
+            for divisor in (23 + 2 * k for k in range(1, len(TUNE_CODES)))]
+
+
+def pick_tune_code(count, ring):
+    """The tuning code of a count: how many thresholds lie above it."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)):
+        raise ValueError(f"the ring count must be an integer, not {count!r}")
+    return sum(count < threshold for threshold in tune_thresholds(ring))
+
+
+def _amplified(loop):
+    """The loop with finite amplifiers, so that offsets have states to act on."""
+    if loop.ideal_amplifiers:
+        return replace(loop, ota1_gain=1e6, ota2_gain=1e6)
+    return loop
+
+
+def ring_response(loop, offsets, ring, lsb_current, sign, code, summing_common_mode=1.15):
+    """COMP as the logic samples it in the ring, and v2 at each of those decisions.
+
+    The loop runs in FORCE with the input shorted at tuning code 3 and the dither off. Only
+    the legs' pulse-width mismatch reaches the bridge mean, and the trim DAC, the kick and
+    the Rfb1 mismatch enter as currents into the first summing node. Each amplifier drives
+    its output until its summing node sits at its offset. From reset (capacitors shorted) the
+    DAC holds the searched code moved kick_lsb against its sign for kick_clocks logic clocks,
+    then the searched code. Sample n is taken at logic clock kick_clocks + n and holds the
+    comparator's decision half a clock before it.
+    """
+    loop = _amplified(loop.at_code(TUNE_RESET_CODE))
+    a, b, (v1, v2, _, _) = state_matrices(loop)
+    output, feedthrough = output_matrices(loop)
+    rin = loop.rin + DAC_SOURCE_OHMS
+
+    # Constant drives of the two phases, with the offsets on the amplifier states
+    mismatch_current = -(loop.vddh / 2 - summing_common_mode) * offsets.rfb1_mismatch / loop.rfb1
+    bridge = loop.vddh * offsets.force_mismatch / CLOCK_S
+    balance = np.zeros(a.shape[0])
+    balance[v1] = -2 * np.pi * loop.ota1_ugf * offsets.ota1
+    balance[v2] = -2 * np.pi * loop.ota2_ugf * offsets.ota2
+    kicked = code + (ring.kick_lsb if sign else -ring.kick_lsb)
+    inputs = {phase: np.array([(value * lsb_current + mismatch_current) * rin, bridge, 0.0])
+              for phase, value in (("kick", kicked), ("ring", code))}
+    steps = {phase: discretize(a, (b @ u + balance)[:, None], CLOCK_S / 2) for phase, u in inputs.items()}
+
+    # Reset: capacitors shorted, every other state settled
+    held = [index for index in range(a.shape[0]) if index not in (0, charge_index(loop))]
+    state = np.zeros(a.shape[0])
+    drive = b @ inputs["ring"] + balance
+    state[held] = -np.linalg.solve(a[np.ix_(held, held)], drive[held])
+
+    # Release, kick and ring, with a decision half a clock before each logic clock
+    level = 1.0
+    comp, sensed_v2 = [], []
+    for half in range(2 * (ring.kick_clocks + ring.give_up_clocks) - 2):
+        phase = "kick" if half < 2 * ring.kick_clocks else "ring"
+        transition, gain = steps[phase]
+        state = transition @ state + gain[:, 0]
+        if half % 2 == 0:
+            value = output[1] @ state + feedthrough[1] @ inputs[phase]
+            sensed = value + offsets.comparator
+            level = 1.0 if sensed > -loop.hysteresis * level else -1.0
+            if half >= 2 * ring.kick_clocks - 2:
+                comp.append(level > 0)
+                sensed_v2.append(value)
+    return np.array(comp, dtype=np.int8), np.array(sensed_v2)
+
+
+@dataclass(frozen=True)
+class Calibration:
+    """The outcome of CAL: the signed offset code, the ring count, the tuning code and TUNE_FAIL."""
+
+    offset_code: int
+    ring_count: int | None
+    tune_code: int
+    tune_fail: bool
+
+
+def calibrate(loop, offsets, lsb_current, ring, search=Search(), previous_code=TUNE_RESET_CODE,
+              summing_common_mode=1.15):
+    """The offset search at code 3, then the ring; a failed ring keeps previous_code."""
+    loop = loop.at_code(TUNE_RESET_CODE)
+    sign, magnitude = search_bits(loop, offsets, lsb_current, search, summing_common_mode=summing_common_mode)
+    code = -magnitude if sign else magnitude
+    comp, _ = ring_response(loop, offsets, ring, lsb_current, sign, code, summing_common_mode)
+    count, failed = count_ring(comp, ring)
+    tune = previous_code if failed else pick_tune_code(count, ring)
+    return Calibration(code, count, tune, failed)

@@ -342,29 +342,59 @@ def transistor_swing_pp(folder, header, netlist, vdd):
     return float(np.ptp(values)), float(np.ptp(np.interp(moments, record["time"], values)))
 
 
+def search_of(figures):
+    """The logic's offset search with the trim DAC of the block decks."""
+    lsb = _required(figures, "trim_lsb_a")
+    return model.Search(c1_share=SEARCH_C1_UNITS / C1_UNITS, full_bits=SEARCH_FULL_BITS,
+                        round_share=_required(figures, "trim_round_a") / lsb)
+
+
+def seed_offsets(figures, seed):
+    """The block offsets of one mismatch seed.
+
+    The block decks give an amplifier's offset as the input that would make its own output
+    imbalance, which is minus the summing-node voltage that the model holds.
+    """
+    return model.Offsets(
+        ota1=-_required(figures, f"ota1_offset_{seed}"),
+        ota2=-_required(figures, f"ota2_offset_{seed}"),
+        comparator=_required(figures, f"comparator_offset_{seed}"),
+        rfb1_mismatch=_required(figures, f"rfb1_mismatch_{seed}"),
+        force_mismatch=_required(figures, f"force_mismatch_{seed}"),
+    )
+
+
 def offset_budget(loop, figures, seeds):
     """The search of each mismatch seed in the model, and its residual by term, in mV."""
     lsb = _required(figures, "trim_lsb_a")
-    search = model.Search(c1_share=SEARCH_C1_UNITS / C1_UNITS, full_bits=SEARCH_FULL_BITS,
-                          round_share=_required(figures, "trim_round_a") / lsb)
+    search = search_of(figures)
     terms = {name: [] for name in ("ota1", "ota2", "comparator", "rfb1_mismatch", "force_mismatch")}
     untrimmed, trimmed = [], []
     for seed in seeds:
-        # The block decks give an amplifier's offset as the input that would make its own
-        # output imbalance, which is minus the summing-node voltage that the model holds.
-        offsets = model.Offsets(
-            ota1=-_required(figures, f"ota1_offset_{seed}"),
-            ota2=-_required(figures, f"ota2_offset_{seed}"),
-            comparator=_required(figures, f"comparator_offset_{seed}"),
-            rfb1_mismatch=_required(figures, f"rfb1_mismatch_{seed}"),
-            force_mismatch=_required(figures, f"force_mismatch_{seed}"),
-        )
+        offsets = seed_offsets(figures, seed)
         for name in terms:
             alone = model.Offsets(**{name: getattr(offsets, name)})
             terms[name].append(1000 * model.search_residual(loop, alone, search))
         untrimmed.append(1000 * model.closed_loop_offset(loop, offsets))
         trimmed.append(1000 * model.trimmed_offset(loop, offsets, lsb, search)[1])
     return terms, untrimmed, trimmed
+
+
+def ring_calibrations(loop, figures, seeds, ring):
+    """CAL of the nominal die and of each mismatch seed: the search, then the ring."""
+    lsb = _required(figures, "trim_lsb_a")
+    search = search_of(figures)
+    dies = {"": model.Offsets(), **{f"_seed{seed}": seed_offsets(figures, seed) for seed in seeds}}
+    return {name: model.calibrate(loop, offsets, lsb, ring, search) for name, offsets in dies.items()}
+
+
+def report_calibration(suffix, calibration):
+    if calibration.ring_count is None:
+        print(f"model bench: no ring count{suffix.replace('_', ' ')} within the give-up", flush=True)
+    else:
+        report(f"ring_count_clocks{suffix}", calibration.ring_count)
+    report(f"tune_code{suffix}", calibration.tune_code)
+    report(f"tune_fail{suffix}", int(calibration.tune_fail))
 
 
 def report(name, value):
@@ -402,6 +432,12 @@ def model_figures(options, folder, header, netlist, vdd, vddh, transistor):
         (folder / "model_loop.json").write_text(json.dumps({**figures, "vdd": vdd, "vddh": vddh}, indent=1))
         loop = loop_from_blocks(figures, vdd, vddh)
         plain = without_dither(loop)
+        # Switching path, stage by stage from the clock at the comparator
+        for edge in ("rise", "fall"):
+            for stage, _ in blocks.PATH_STAGES:
+                report(f"stage_{stage}_{edge}_ns", 1e9 * figures[f"stage_{stage}_{edge}"])
+            report(f"dead_p_{edge}_ns", 1e9 * figures[f"dead_p_{edge}"])
+
         report("dither_cd_p_ff", 1e15 * figures["dither_dp0"])
         report("dither_cd_n_ff", 1e15 * figures["dither_dn0"])
         report("dither_unit_mv", 1e3 * loop.dither_unit)
@@ -429,26 +465,46 @@ def model_figures(options, folder, header, netlist, vdd, vddh, transistor):
         report("model_offset_untrimmed_mv", max(abs(value) for value in untrimmed))
         report("model_offset_trimmed_mv", max(abs(value) for value in trimmed))
 
-        # Loop figures, with the dither and without it
-        print("model bench: SNDR, 30 kHz tone", flush=True)
-        report("sndr_db", sndr_db(loop, options.seed))
-        report("ideal_sndr_db", sndr_db(ideal_of(loop), options.seed))
-        report("sndr_no_dither_db", sndr_db(plain, options.seed))
+        # RC tuning of the nominal die and of each seed
+        print("model bench: ring measurement after the offset search", flush=True)
+        ring = model.read_ring_parameters(ROOT / "logic" / "karvane_cal.sv")
+        report("ring_model_clocks", 2 * np.pi * np.sqrt(loop.rres * loop.c1 * loop.r2 * loop.c2) / CLOCK_S)
+        calibrations = ring_calibrations(loop, figures, seeds, ring)
+        for suffix, calibration in calibrations.items():
+            report_calibration(suffix, calibration)
+        tuned = loop.at_code(calibrations[""].tune_code)
+        (folder / "model_loop.json").write_text(json.dumps({**figures, "vdd": vdd, "vddh": vddh,
+                                                            "tune_code": tuned.tune_code}, indent=1))
+
+        # Loop figures at the tuned code, with the dither and without it, and at code 3
+        # At code 3 the untuned loop is the tuned one, so its figures are not run twice.
+        retuned = tuned.tune_code != loop.tune_code
+        print(f"model bench: SNDR, 30 kHz tone, tuning code {tuned.tune_code}", flush=True)
+        sndr = sndr_db(tuned, options.seed)
+        report("sndr_db", sndr)
+        report("sndr_db_untuned", sndr_db(loop, options.seed) if retuned else sndr)
+        report("ideal_sndr_db", sndr_db(ideal_of(tuned), options.seed))
+        report("sndr_no_dither_db", sndr_db(without_dither(tuned), options.seed))
         print("model bench: MTPR, upstream multitone", flush=True)
-        report("mtpr_db", mtpr_db(loop, options.seed))
-        report("mtpr_no_dither_db", mtpr_db(plain, options.seed))
+        mtpr = mtpr_db(tuned, options.seed)
+        report("mtpr_db", mtpr)
+        report("mtpr_db_untuned", mtpr_db(loop, options.seed) if retuned else mtpr)
+        report("mtpr_no_dither_db", mtpr_db(without_dither(tuned), options.seed))
         print(f"model bench: ripple rejection, {RIPPLE_WINDOWS} windows of {RIPPLE_WINDOW_CLOCKS} clocks", flush=True)
-        for name, variant in (("", loop), ("_no_dither", plain)):
-            whole, windows = ripple_rejection_db(variant, options.seed)
-            label = "without dither" if name else "with dither"
+        tuned_ripple = ripple_rejection_db(tuned, options.seed)
+        variants = (("with dither", "{}_db", tuned_ripple),
+                    ("without dither", "{}_no_dither_db", ripple_rejection_db(without_dither(tuned), options.seed)),
+                    ("with dither at code 3", "{}_db_untuned",
+                     ripple_rejection_db(loop, options.seed) if retuned else tuned_ripple))
+        for label, name, (whole, windows) in variants:
             print(f"model bench: ripple windows {label}: {' '.join(f'{value:.2f}' for value in windows)} dB",
                   flush=True)
-            report(f"ripple_rejection{name}_db", whole)
-            report(f"ripple_window_median{name}_db", float(np.median(windows)))
-            report(f"ripple_window_min{name}_db", float(np.min(windows)))
+            report(name.format("ripple_rejection"), whole)
+            report(name.format("ripple_window_median"), float(np.median(windows)))
+            report(name.format("ripple_window_min"), float(np.min(windows)))
 
-        # Agreement with the transistors
-        print("model bench: second integrator swing", flush=True)
+        # Agreement with the transistors, whose run stays at code 3 before CAL
+        print("model bench: second integrator swing at code 3", flush=True)
         model_swing, model_sampled = int2_swing_pp(loop, options.seed)
         plain_swing, plain_sampled = int2_swing_pp(plain, options.seed)
         unkicked_swing, _ = int2_swing_pp(replace(loop, dither_response=None), options.seed)

@@ -23,8 +23,19 @@ STEP_CLOCKS = 34
 SEARCH_STEPS = ("sign", "bit4", "bit3", "bit2", "bit1", "bit0")
 DECISION_LEAD_S = 3e-9
 
-# Ripple record, 32 cycles of 138 kHz
+# Calibration bench length, long enough for the trimmed window after the slowest ring
+CALIBRATION_CLOCKS = 1240
+
+# Calibrated benches: CAL rises after 46 clocks, and the DAC holds zero until this clock
+CALIBRATED_START_CLOCKS = 800
+SQNDR_SETTLE_CLOCKS = 150
+SQNDR_RECORD_CLOCKS = 2048
+RIPPLE_SETTLE_CLOCKS = 120
 RIPPLE_RECORD_CLOCKS = 4096
+
+# Ring measurement, sampled where the logic reads COMP
+RTL = Path(__file__).resolve().parent.parent / "logic" / "karvane_cal.sv"
+COMP_SAMPLE_LEAD_CLOCKS = 0.125
 
 
 class RecordError(RuntimeError):
@@ -80,12 +91,34 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def sqndr():
-    record = read_record(folder() / "sqndr_line.txt")
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def calibrated_record(record, vdd, settle_clocks, record_clocks):
+    """Time and line over the record of a bench that calibrates before its stimulus."""
     time, line = column(record, "time"), column(record, "line")
-    frequency = 4 / (2048 * CLOCK_S)
-    span = window(time, time[0], 2048 * CLOCK_S)
-    report("sqndr_db", measure.sqndr_db(time[span], line[span], frequency))
+    start = CALIBRATED_START_CLOCKS * CLOCK_S
+    if time[0] > start or time[-1] < start:
+        raise RecordError("record does not cover the start of the stimulus")
+    if np.interp(start, time, column(record, "done")) < vdd / 2:
+        raise RecordError(f"DONE was not high on clock {CALIBRATED_START_CLOCKS}, when the stimulus started")
+    span = window(time, start + settle_clocks * CLOCK_S, record_clocks * CLOCK_S)
+    return time[span], line[span]
+
+
+def sqndr_window(record, vdd):
+    return calibrated_record(record, vdd, SQNDR_SETTLE_CLOCKS, SQNDR_RECORD_CLOCKS)
+
+
+def sqndr():
+    record = read_record(folder() / "sqndr_nodes.txt")
+    vdd = supply()
+    time, line = sqndr_window(record, vdd)
+    frequency = 4 / (SQNDR_RECORD_CLOCKS * CLOCK_S)
+    report("sqndr_db", measure.sqndr_db(time, line, frequency))
+    for name, value in tuning_figures(record, vdd).items():
+        report(name, value)
 
 
 def tone():
@@ -115,12 +148,67 @@ def fullscale():
 
 
 def ripple():
-    record = read_record(folder() / "ripple_line.txt")
-    time, line = column(record, "time"), column(record, "line")
-    span = window(time, time[0], RIPPLE_RECORD_CLOCKS * CLOCK_S)
+    record = read_record(folder() / "ripple_nodes.txt")
+    vdd = supply()
+    time, line = calibrated_record(record, vdd, RIPPLE_SETTLE_CLOCKS, RIPPLE_RECORD_CLOCKS)
     ripple_volts = 0.05
-    report("rejection_db", 20 * np.log10(ripple_volts / measure.fundamental(time[span], line[span], 138e3)))
-    report("floor_db", 20 * np.log10(ripple_volts / measure.neighbour_floor(time[span], line[span], 138e3)))
+    report("rejection_db", 20 * np.log10(ripple_volts / measure.fundamental(time, line, 138e3)))
+    report("floor_db", 20 * np.log10(ripple_volts / measure.neighbour_floor(time, line, 138e3)))
+    for name, value in tuning_figures(record, vdd).items():
+        report(name, value)
+
+
+def falling_edges(time, value, threshold):
+    """Times at which value falls through threshold, interpolated between samples."""
+    above = value > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (value[index] - threshold) / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def level_at(record, name, moment, vdd):
+    return int(np.interp(moment, column(record, "time"), column(record, name)) > vdd / 2)
+
+
+def tuning_figures(record, vdd):
+    """The tuning code and TUNE_FAIL that the logic set, and the ring count read again from COMP.
+
+    The logic clocks on the falling loop clock edge and reads the comparator's decision of the
+    rising edge before it, so COMP is sampled an eighth of a clock ahead of each falling edge.
+    The kick begins where RESET falls for the last time before DONE, and the ring's samples
+    start on the logic clock after the DAC returns from it and end where FORCE falls.
+    """
+    from karvane.model import count_ring, read_ring_parameters
+
+    ring = read_ring_parameters(RTL)
+    time = column(record, "time")
+    done = rising_edge(time, column(record, "done"), vdd / 2)
+    resets = falling_edges(time, column(record, "reset"), vdd / 2)
+    resets = resets[resets < done - CLOCK_S / 2]
+    if len(resets) == 0:
+        raise RecordError("RESET never fell before DONE, so the ring cannot be found")
+    kick = resets[-1]
+    forces = falling_edges(time, column(record, "force"), vdd / 2)
+    forces = forces[(forces > kick) & (forces < done)]
+    if len(forces) == 0:
+        raise RecordError("FORCE never fell between the kick and DONE")
+    clocks = falling_edges(time, column(record, "clk"), vdd / 2)
+    clocks = clocks[(clocks > kick + (ring.kick_clocks + 0.5) * CLOCK_S) & (clocks < forces[0])]
+    samples = [level_at(record, "comp", moment - COMP_SAMPLE_LEAD_CLOCKS * CLOCK_S, vdd) for moment in clocks]
+    try:
+        count, failed = count_ring(samples, ring)
+    except ValueError as error:
+        raise RecordError(f"ring count: {error}") from None
+
+    end = time[-1]
+    code = sum(level_at(record, f"tune{bit}", end, vdd) << bit for bit in range(3))
+    glitches = sum(1 for index in range(1, len(samples) - 1)
+                   if samples[index - 1] == samples[index + 1] != samples[index])
+    figures = {"tune_code": code, "tune_fail": level_at(record, "tune_fail", end, vdd),
+               "ring_count_failed": int(failed), "ring_glitches": glitches}
+    if count is not None:
+        figures["ring_count_clocks"] = count
+    return figures
 
 
 def rising_edge(time, value, threshold, after=0.0):
@@ -134,7 +222,10 @@ def rising_edge(time, value, threshold, after=0.0):
 
 def calibration():
     record = read_record(folder() / "calibration_nodes.txt")
-    for name, value in calibration_figures(record, float(os.environ.get("SIGNOFF_VDD", "1.8"))).items():
+    vdd = supply()
+    for name, value in calibration_figures(record, vdd).items():
+        report(name, value)
+    for name, value in tuning_figures(record, vdd).items():
         report(name, value)
 
 
@@ -204,6 +295,23 @@ def loop():
         report(f"pm_{mode}_deg", measure.phase_margin_deg(frequency, measure.loop_gain(*parts)))
 
 
+def loop_codes():
+    """Phase margins at every tuning code, and the worst of them under the names the limits use."""
+    margins = {}
+    for mode in ("dm", "cm"):
+        for code in range(8):
+            record = read_record(folder() / f"probe_{mode}_code{code}.txt")
+            frequency = column(record, "frequency")
+            parts = [column(record, f"re_{name}") + 1j * column(record, f"im_{name}") for name in ("vx", "vy", "iy")]
+            margins[mode, code] = measure.phase_margin_deg(frequency, measure.loop_gain(*parts))
+
+    # Report only once every code has been read
+    for mode in ("dm", "cm"):
+        report(f"pm_{mode}_deg", min(margins[mode, code] for code in range(8)))
+        for code in range(8):
+            report(f"pm_{mode}_deg_code{code}", margins[mode, code])
+
+
 def cost():
     text = (folder() / "run.log").read_text(errors="replace") if (folder() / "run.log").is_file() else ""
     seconds = re.findall(r"(?m)^Transient analysis time = ([0-9.eE+-]+)", text)
@@ -215,7 +323,7 @@ def cost():
 
 
 BENCHES = {"sqndr": sqndr, "tone": tone, "fullscale": fullscale, "ripple": ripple,
-           "calibration": calibration, "loop": loop, "cost": cost}
+           "calibration": calibration, "loop": loop, "loop_codes": loop_codes, "cost": cost}
 
 
 def main(arguments=None):

@@ -2,7 +2,7 @@
 
 module karvane_cal_cosim (
     input  logic [4:0]  pins_in,
-    output logic [18:0] pins_out
+    output logic [19:0] pins_out
 );
 
     // Scalar ports are reordered by vlnggen, so the pins travel as two vectors.
@@ -25,7 +25,8 @@ module karvane_cal_cosim (
         .dither_p1    (pins_out[15]),
         .dither_p0    (pins_out[16]),
         .dither_n1    (pins_out[17]),
-        .dither_n0    (pins_out[18])
+        .dither_n0    (pins_out[18]),
+        .tune_fail    (pins_out[19])
     );
 
 endmodule

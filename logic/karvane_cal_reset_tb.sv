@@ -11,8 +11,9 @@ module karvane_cal_reset_tb;
     logic        reset_int, short_input, force_bridge, sign, round, done, full;
     logic [4:0]  trim;
     logic [2:0]  tune;
+    logic        tune_fail;
     logic        dither_p1, dither_p0, dither_n1, dither_n0;
-    logic [18:0] outputs;
+    logic [19:0] outputs;
     int          unknown_outputs = 0;
     int          samples = 0;
 
@@ -31,13 +32,14 @@ module karvane_cal_reset_tb;
         .done         (done),
         .full         (full),
         .tune         (tune),
+        .tune_fail    (tune_fail),
         .dither_p1    (dither_p1),
         .dither_p0    (dither_p0),
         .dither_n1    (dither_n1),
         .dither_n0    (dither_n0)
     );
 
-    assign outputs = {dither_n0, dither_n1, dither_p0, dither_p1, tune, full, done, round, sign, trim,
+    assign outputs = {tune_fail, dither_n0, dither_n1, dither_p0, dither_p1, tune, full, done, round, sign, trim,
                       force_bridge, short_input, reset_int};
 
     // Count the unknown output bits

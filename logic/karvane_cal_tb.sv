@@ -11,8 +11,19 @@ module karvane_cal_tb;
     localparam int FINISH_CLOCKS     = 8;
     localparam int SEARCH_CLOCKS     = SETTLE_CLOCKS + 6 * (STEP_RESET_CLOCKS + INTEGRATE_CLOCKS);
 
+    // Ring measurement
+    localparam int RING_RESET_CLOCKS   = 2;
+    localparam int RING_KICK_CLOCKS    = 12;
+    localparam int RING_KICK_LSB       = 16;
+    localparam int RING_HOLD_CLOCKS    = 2;
+    localparam int RING_MIN_CLOCKS     = 130;
+    localparam int RING_MAX_CLOCKS     = 300;
+    localparam int RING_GIVE_UP_CLOCKS = 560;
+    localparam int RING_TYPICAL_CLOCKS = 209;
+    localparam int RING_START_CLOCK    = SEARCH_CLOCKS + RING_RESET_CLOCKS + RING_KICK_CLOCKS + 1;
+
     localparam real HALF_PERIOD_NS = 28.305;
-    localparam int  CLOCK_LIMIT    = 600000;
+    localparam int  CLOCK_LIMIT    = 2000000;
     localparam int  REPORT_LIMIT   = 40;
     localparam int  MAX_CODE       = 31;
     localparam int  RANDOM_OFFSETS = 200;
@@ -42,7 +53,19 @@ module karvane_cal_tb;
         logic       done;
         logic       full;
         logic [2:0] tune;
+        logic       tune_fail;
     } pins_t;
+
+    typedef enum int {CHATTER_NONE, CHATTER_BEFORE, CHATTER_AFTER, CHATTER_HOLD, CHATTER_RANDOM} chatter_t;
+
+    typedef struct {
+        int         t1;
+        int         t3;
+        int         last;
+        int         count;
+        logic       pass;
+        logic [2:0] code;
+    } ring_result_t;
 
     typedef enum int {TIE_RANDOM, TIE_HIGH, TIE_LOW} tie_t;
     typedef enum int {NO_ABORT, EN_FALLS, RST_N_FALLS} abort_t;
@@ -55,6 +78,7 @@ module karvane_cal_tb;
     logic       reset_int, short_input, force_bridge, sign, round, done, full;
     logic [4:0] trim;
     logic [2:0] tune;
+    logic       tune_fail;
     logic       dither_p1, dither_p0, dither_n1, dither_n0;
     logic [3:0] dither;
     pins_t      pins;
@@ -74,13 +98,14 @@ module karvane_cal_tb;
         .done         (done),
         .full         (full),
         .tune         (tune),
+        .tune_fail    (tune_fail),
         .dither_p1    (dither_p1),
         .dither_p0    (dither_p0),
         .dither_n1    (dither_n1),
         .dither_n0    (dither_n0)
     );
 
-    assign pins   = {reset_int, short_input, force_bridge, trim, sign, round, done, full, tune};
+    assign pins   = {reset_int, short_input, force_bridge, trim, sign, round, done, full, tune, tune_fail};
     assign dither = {dither_p1, dither_p0, dither_n1, dither_n0};
 
     // Clock and watchdog
@@ -121,9 +146,14 @@ module karvane_cal_tb;
 
     // Decide on the loop clock edge, half a period before the logic samples COMP
     // Outside the search the loop runs closed or the integrators are held, so COMP is drawn at random.
+    // While the ring is planned, the sequence of the search sets COMP one sample at a time.
+    logic ring_driven = 1'b0;
+
     always @(negedge clk) begin
         noise_state = xorshift(noise_state);
-        if (reset_int || !short_input) begin
+        if (ring_driven) begin
+            integrator_mv = 0.0;
+        end else if (reset_int || !short_input) begin
             integrator_mv = 0.0;
             comp <= noise_state[16];
         end else begin
@@ -158,6 +188,8 @@ module karvane_cal_tb;
     logic [4:0] held_trim  = '0;
     logic       held_sign  = 1'b0;
     logic       calibrated = 1'b0;
+    logic [2:0] held_tune  = TUNE_TYPICAL;
+    logic       held_fail  = 1'b0;
 
     int checks   = 0;
     int failures = 0;
@@ -175,7 +207,7 @@ module karvane_cal_tb;
     function automatic pins_t held_pins(input logic reset_level, input logic force_level, input logic done_level);
         return '{reset_int: reset_level, short_input: 1'b0, force_bridge: force_level,
                  trim: held_trim, sign: held_sign, round: 1'b0, done: done_level,
-                 full: 1'b1, tune: TUNE_TYPICAL};
+                 full: 1'b1, tune: held_tune, tune_fail: held_fail};
     endfunction
 
     function automatic pins_t idle_pins();
@@ -195,13 +227,20 @@ module karvane_cal_tb;
                                           input logic full_level);
         return '{reset_int: reset_level, short_input: 1'b1, force_bridge: 1'b1,
                  trim: work_trim, sign: work_sign, round: round_level, done: 1'b0,
-                 full: full_level, tune: TUNE_TYPICAL};
+                 full: full_level, tune: TUNE_TYPICAL, tune_fail: held_fail};
+    endfunction
+
+    function automatic pins_t ring_pins(input logic reset_level, input logic [4:0] dac_trim, input logic dac_sign);
+        return '{reset_int: reset_level, short_input: 1'b1, force_bridge: 1'b1,
+                 trim: dac_trim, sign: dac_sign, round: 1'b0, done: 1'b0,
+                 full: 1'b1, tune: TUNE_TYPICAL, tune_fail: held_fail};
     endfunction
 
     function automatic string describe(input pins_t value);
-        return $sformatf("reset %b short %b force %b trim %0d sign %b round %b done %b full %b tune %0d",
+        return $sformatf("reset %b short %b force %b trim %0d sign %b round %b done %b full %b tune %0d tune_fail %b",
                          value.reset_int, value.short_input, value.force_bridge,
-                         value.trim, value.sign, value.round, value.done, value.full, value.tune);
+                         value.trim, value.sign, value.round, value.done, value.full, value.tune,
+                         value.tune_fail);
     endfunction
 
     task automatic fail(input string message);
@@ -310,6 +349,161 @@ module karvane_cal_tb;
         $fflush();
     endtask
 
+    // Planned ring
+    // Sample 0 is COMP as the logic reads it on the clock after the first ring clock. The plan holds every
+    // sample up to the give-up, and the logic stops reading it at its third accepted change.
+    logic         ring_stream [RING_GIVE_UP_CLOCKS];
+    logic         ring_planned = 1'b0;
+    string        ring_label   = "";
+    logic [31:0]  ring_state   = 32'h7f4a_7c15;
+    ring_result_t ring_result;
+
+    int rings         = 0;
+    int ring_passes   = 0;
+    int ring_failures = 0;
+    int ring_codes[8] = '{0, 0, 0, 0, 0, 0, 0, 0};
+    logic kick_seen[64];
+
+    // Thresholds from the typical count, in real arithmetic
+    function automatic int ring_threshold(input int k);
+        return int'($floor(30.0 * real'(RING_TYPICAL_CLOCKS) / real'(23 + 2 * k) + 0.5));
+    endfunction
+
+    // Reference of the count, the code and the failure
+    function automatic ring_result_t ring_reference();
+        ring_result_t result = '{t1: -1, t3: -1, last: RING_GIVE_UP_CLOCKS - 1, count: 0, pass: 1'b0, code: '0};
+        logic level  = ring_stream[0];
+        int   times[$];
+        int   index  = 1;
+        logic held;
+
+        // Accept a change once every sample of the hold window has the other level
+        while (index + RING_HOLD_CLOCKS - 1 <= RING_GIVE_UP_CLOCKS - 1 && times.size() < 3) begin
+            held = 1'b1;
+            for (int offset = 0; offset < RING_HOLD_CLOCKS; offset++)
+                if (ring_stream[index + offset] == level)
+                    held = 1'b0;
+            if (held) begin
+                times.push_back(index);
+                level = !level;
+                index += RING_HOLD_CLOCKS;
+            end else begin
+                index++;
+            end
+        end
+
+        // Judge the span from the first change to the next one in the same direction
+        if (times.size() == 3) begin
+            result.t1    = times[0];
+            result.t3    = times[2];
+            result.count = times[2] - times[0];
+            result.last  = times[2] + RING_HOLD_CLOCKS - 1;
+            result.pass  = result.count >= RING_MIN_CLOCKS && result.count <= RING_MAX_CLOCKS;
+        end
+        if (result.pass)
+            for (int k = 1; k <= 7; k++)
+                if (result.count < ring_threshold(k))
+                    result.code++;
+        return result;
+    endfunction
+
+    // Plan a square ring of a period in clocks, a phase in periods and a starting level
+    // Chatter flips single samples at the crossings whose bit is set in the mask.
+    task automatic plan_ring(input string label, input real period, input real phase, input logic level,
+                             input chatter_t chatter = CHATTER_NONE, input int mask = 0);
+        int crossing = 0;
+        int half;
+
+        for (int index = 0; index < RING_GIVE_UP_CLOCKS; index++) begin
+            half = int'($floor(2.0 * (real'(index) / period + phase)));
+            ring_stream[index] = level ^ half[0];
+        end
+
+        // Mark the chatter around each crossing in the mask
+        for (int index = 3; index < RING_GIVE_UP_CLOCKS - 3; index++) begin
+            if (ring_stream[index] != ring_stream[index - 1] && ring_stream[index + 1] == ring_stream[index]) begin
+                if (crossing < 31 && mask[crossing]) begin
+                    case (chatter)
+                        CHATTER_BEFORE: ring_stream[index - 2] = ring_stream[index];
+                        CHATTER_AFTER:  ring_stream[index + 1] = ring_stream[index - 1];
+                        CHATTER_HOLD:   ring_stream[index + 2] = ring_stream[index - 1];
+                        CHATTER_RANDOM: begin
+                            for (int offset = -3; offset <= 3; offset++) begin
+                                ring_state = xorshift(ring_state);
+                                if (ring_state % 3 == 0)
+                                    ring_stream[index + offset] = !ring_stream[index + offset];
+                            end
+                        end
+                        default: ;
+                    endcase
+                    index += 3;
+                end
+                crossing++;
+            end
+        end
+        ring_label   = label;
+        ring_planned = 1'b1;
+    endtask
+
+    // Plan changes at t1, t2 and t3, then a ring of the same half periods
+    task automatic plan_changes(input string label, input logic level, input int t1, input int t2, input int t3);
+        int half = t3 - t2;
+        for (int index = 0; index < RING_GIVE_UP_CLOCKS; index++) begin
+            if (index < t1 || (index >= t2 && index < t3))
+                ring_stream[index] = level;
+            else if (index < t2 || half <= 0)
+                ring_stream[index] = !level;
+            else
+                ring_stream[index] = level ^ !(((index - t3) / half) % 2 == 1);
+        end
+        ring_label   = label;
+        ring_planned = 1'b1;
+    endtask
+
+    // Plan a ring that never changes
+    task automatic plan_flat(input string label, input logic level);
+        for (int index = 0; index < RING_GIVE_UP_CLOCKS; index++)
+            ring_stream[index] = level;
+        ring_label   = label;
+        ring_planned = 1'b1;
+    endtask
+
+    // Plan a seeded ring of 150 to 290 clocks for a search that names none
+    task automatic plan_random();
+        real period;
+        real phase;
+        ring_state = xorshift(ring_state);
+        period     = 150.0 + real'(ring_state % 1401) / 10.0;
+        ring_state = xorshift(ring_state);
+        phase      = real'(ring_state % 1000) / 1000.0;
+        ring_state = xorshift(ring_state);
+        plan_ring($sformatf("ring of %.1f clocks", period), period, phase, ring_state[7]);
+    endtask
+
+    // Move the held code 16 LSB toward and past zero, keeping the sign at exactly zero
+    function automatic logic [5:0] kick_code(input logic [4:0] code_trim, input logic code_sign);
+        int value = code_sign ? -int'(code_trim) : int'(code_trim);
+        value = code_sign ? value + RING_KICK_LSB : value - RING_KICK_LSB;
+        if (value > 0)
+            return {1'b0, 5'(value)};
+        else if (value < 0)
+            return {1'b1, 5'(-value)};
+        else
+            return {code_sign, 5'd0};
+    endfunction
+
+    // Check the code against the thresholds, counts exactly at each bound
+    task automatic check_thresholds();
+        int expected_values[7] = '{251, 232, 216, 202, 190, 179, 169};
+        for (int k = 1; k <= 7; k++) begin
+            checks++;
+            if (ring_threshold(k) != expected_values[k - 1])
+                fail($sformatf("ring threshold %0d is %0d, expected %0d", k, ring_threshold(k), expected_values[k - 1]));
+        end
+        progress($sformatf("  thresholds %0d, %0d, %0d, %0d, %0d, %0d, %0d clocks", ring_threshold(1), ring_threshold(2),
+                           ring_threshold(3), ring_threshold(4), ring_threshold(5), ring_threshold(6), ring_threshold(7)));
+    endtask
+
     // Search bookkeeping
     abort_t search_abort;
     int     search_abort_clock;
@@ -352,6 +546,7 @@ module karvane_cal_tb;
         logic [4:0] trial;
         logic       decision;
         logic       dither_before;
+        logic [5:0] kick;
 
         offset_mv          = offset;
         full_low_clocks    = 0;
@@ -360,6 +555,11 @@ module karvane_cal_tb;
         search_clock       = 0;
         search_stop_clock  = -1;
         search_stopped     = 1'b0;
+        ring_driven        = 1'b0;
+        if (!ring_planned)
+            plan_random();
+        ring_planned = 1'b0;
+        ring_result  = ring_reference();
 
         // Raise CAL and pass its synchronizer
         cal = 1'b1;
@@ -407,10 +607,47 @@ module karvane_cal_tb;
                 work_trim &= ~trial;
         end
 
-        // Copy into the held code and finish
+        // Copy into the held code, reset and kick
         held_trim = work_trim;
         held_sign = work_sign;
-        repeat (FINISH_CLOCKS)
+        kick      = kick_code(held_trim, held_sign);
+        repeat (RING_RESET_CLOCKS)
+            search_step({label, ", ring reset"}, ring_pins(1'b1, held_trim, held_sign));
+        repeat (RING_KICK_CLOCKS)
+            search_step({label, ", kick"}, ring_pins(1'b0, kick[4:0], kick[5]));
+        if (search_stopped)
+            return;
+        kick_seen[{held_sign, held_trim}] = 1'b1;
+
+        // Ring until the third accepted change or the give-up
+        ring_driven = 1'b1;
+        for (int index = 0; index <= ring_result.last; index++) begin
+            search_step($sformatf("%s, %s, ring sample %0d", label, ring_label, index),
+                        ring_pins(1'b0, held_trim, held_sign));
+            if (search_stopped)
+                break;
+            comp = ring_stream[index];
+        end
+        if (search_stopped) begin
+            ring_driven = 1'b0;
+            return;
+        end
+
+        // Load the code or flag the failure, and finish
+        rings++;
+        if (ring_result.pass) begin
+            held_tune = ring_result.code;
+            ring_passes++;
+            ring_codes[ring_result.code]++;
+        end else begin
+            ring_failures++;
+        end
+        held_fail = !ring_result.pass;
+
+        // Hold the last sample until the logic has read it
+        search_step({label, ", finish"}, idle_pins());
+        ring_driven = 1'b0;
+        repeat (FINISH_CLOCKS - 1)
             search_step({label, ", finish"}, idle_pins());
         if (search_stopped)
             return;
@@ -447,7 +684,10 @@ module karvane_cal_tb;
         #1;
         held_trim      = '0;
         held_sign      = 1'b0;
+        held_tune      = TUNE_TYPICAL;
+        held_fail      = 1'b0;
         calibrated     = 1'b0;
+        ring_driven    = 1'b0;
         expected_label = {label, ", RST_N low before a clock"};
         expected       = idle_pins();
         compare();
@@ -510,6 +750,18 @@ module karvane_cal_tb;
     real offset;
     int  half_searches;
     int  half_larger;
+    int  ring_last;
+    int  abort_clocks[$];
+    int  kicks;
+
+    // Search, print the ring's outcome and run a few clocks
+    task automatic ring_search(input string label, input real offset, input logic report);
+        search(label, offset, 3);
+        if (report)
+            progress($sformatf("  %s: %s, count %0d, code %0d, tune_fail %b", label,
+                               ring_result.pass ? "passed" : "failed", ring_result.count, tune, tune_fail));
+        expect_clocks("run after a ring", 3, run_pins());
+    endtask
 
     initial begin
         progress("testbench of karvane_cal around an offset and comparator model");
@@ -628,59 +880,157 @@ module karvane_cal_tb;
         input_mv = 0.0;
         expect_clocks("run after the search with a signal", 5, run_pins());
 
-        // EN falling during a search
-        // An EN fall up to two clocks before the copy still lands the new code, because of the synchronizer.
-        // Clocks 60, 90, 150 and 240 stop the sign step, the MSB step, bit 2 and bit 0 while they integrate.
-        progress("case: EN falling during a search");
-        for (int index = 0; index < 13; index++) begin
-            int abort_clock;
-            case (index)
-                0: abort_clock = 1;
-                1: abort_clock = 20;
-                2: abort_clock = 40;
-                3: abort_clock = 41;
-                4: abort_clock = 60;
-                5: abort_clock = 75;
-                6: abort_clock = 90;
-                7: abort_clock = 150;
-                8: abort_clock = 240;
-                9: abort_clock = SEARCH_CLOCKS - 2;
-                10: abort_clock = SEARCH_CLOCKS - 1;
-                11: abort_clock = SEARCH_CLOCKS + 2;
-                default: abort_clock = SEARCH_CLOCKS + FINISH_CLOCKS - SYNC_CLOCKS;
+        // Ring periods across the accepted span and beyond it
+        progress("case: ring periods from 126 to 304 clocks, drawn phases, both starting levels");
+        for (int period = 126; period <= 304; period++) begin
+            ring_state = xorshift(ring_state);
+            plan_ring($sformatf("period %0d", period), real'(period), real'(ring_state % 1000) / 1000.0, period[0]);
+            ring_state = xorshift(ring_state);
+            ring_search($sformatf("period %0d", period), (real'(ring_state % 6201) - 3100.0) / 100.0,
+                        period % 20 == 0);
+        end
+
+        // Ring phases against the kick
+        progress("case: ring of 209 clocks at 20 phases against the kick, both starting levels");
+        for (int index = 0; index < 40; index++) begin
+            plan_ring($sformatf("phase %.2f", 0.05 * (index / 2)), 209.0, 0.05 * (index / 2), index[0]);
+            ring_search($sformatf("phase %.2f, level %0d", 0.05 * (index / 2), index[0]), 4.1, index % 10 == 0);
+        end
+
+        // Rings too slow for the span or the give-up
+        progress("case: rings too slow for the accepted span or the give-up, and flat");
+        plan_ring("period 175", 175.0, 0.3, 1'b0);
+        ring_search("period 175 before the slow rings", -6.8, 1'b1);
+        plan_ring("period 400", 400.0, 0.1, 1'b1);
+        ring_search("period 400", 12.2, 1'b1);
+        plan_ring("period 700", 700.0, 0.6, 1'b0);
+        ring_search("period 700", 12.2, 1'b1);
+        plan_ring("period 1200", 1200.0, 0.3, 1'b1);
+        ring_search("period 1200", -30.5, 1'b1);
+        plan_flat("flat low", 1'b0);
+        ring_search("flat low", 0.2, 1'b1);
+        plan_flat("flat high", 1'b1);
+        ring_search("flat high", -0.2, 1'b1);
+        plan_ring("period 250", 250.0, 0.7, 1'b1);
+        ring_search("period 250 after the failures", 8.8, 1'b1);
+        plan_ring("period 126", 126.0, 0.2, 1'b1);
+        ring_search("period 126", 8.8, 1'b1);
+        plan_ring("period 209", 209.0, 0.0, 1'b0);
+        ring_search("period 209 after a failure", 8.8, 1'b1);
+
+        // Counts at each bound
+        progress("case: counts at the span's ends and at each threshold, one clock either side");
+        for (int index = 0; index < 27; index++) begin
+            int count;
+            int t1;
+            if (index < 6)
+                count = index < 3 ? RING_MIN_CLOCKS - 1 + index : RING_MAX_CLOCKS - 4 + index;
+            else
+                count = ring_threshold(1 + (index - 6) / 3) - 1 + (index - 6) % 3;
+            t1 = 2 + (index * 7) % 60;
+            plan_changes($sformatf("count %0d", count), index[0], t1, t1 + count / 2 + index % 5 - 2, t1 + count);
+            ring_search($sformatf("count %0d", count), real'(index) - 13.3, 1'b1);
+            if (index % 3 == 1) begin
+                plan_changes($sformatf("count %0d, short first half", count), !index[0], t1, t1 + RING_HOLD_CLOCKS,
+                             t1 + count);
+                ring_search($sformatf("count %0d, short first half", count), 13.3 - real'(index), 1'b1);
+            end
+        end
+
+        // Third change on the last sample, and one sample late
+        progress("case: third change accepted on the last sample, and one sample after it");
+        plan_changes("count 300 ending on sample 559", 1'b0, 258, 408, 558);
+        ring_search("count 300 ending on sample 559", 3.3, 1'b1);
+        plan_changes("count 300 ending on sample 560", 1'b1, 259, 409, 559);
+        ring_search("count 300 ending on sample 560", 3.3, 1'b1);
+        plan_changes("count 200 ending on sample 559", 1'b1, 358, 458, 558);
+        ring_search("count 200 ending on sample 559", -3.3, 1'b1);
+
+        // Chatter at the crossings
+        progress("case: one-clock chatter before and after the crossings, and changes held for exactly the hold");
+        for (int index = 0; index < 48; index++) begin
+            chatter_t chatter;
+            int       mask;
+            real      period;
+            case (index % 4)
+                0: chatter = CHATTER_BEFORE;
+                1: chatter = CHATTER_AFTER;
+                2: chatter = CHATTER_HOLD;
+                default: chatter = CHATTER_RANDOM;
             endcase
+            case ((index / 4) % 4)
+                0: mask = 1;
+                1: mask = 2;
+                2: mask = 4;
+                default: mask = -1;
+            endcase
+            period = index < 16 ? 140.0 : index < 32 ? 209.0 : 290.0;
+            plan_ring($sformatf("period %.0f, %s at crossings %0h", period, chatter.name(), mask[3:0]),
+                      period, 0.13 * real'(index % 7), index[4], chatter, mask);
+            ring_search($sformatf("chatter %0d", index), 17.7 - real'(index) * 0.7, index % 4 != 3);
+        end
+
+        // Random chatter over drawn rings
+        progress("case: 100 drawn rings with random chatter at every crossing");
+        for (int index = 0; index < 100; index++) begin
+            real period;
+            ring_state = xorshift(ring_state);
+            period     = 120.0 + real'(ring_state % 2000) / 10.0;
+            ring_state = xorshift(ring_state);
+            plan_ring($sformatf("period %.1f with chatter", period), period, real'(ring_state % 1000) / 1000.0,
+                      ring_state[11], CHATTER_RANDOM, -1);
+            ring_search($sformatf("random chatter %0d", index), -20.0 + 0.4 * real'(index), 1'b0);
+        end
+
+        // EN falling during a search or its ring
+        // An EN fall up to two clocks before the copy still lands the new code, because of the synchronizer,
+        // and an EN fall on the second-to-last ring clock still lands the tuning code.
+        // Clocks 60, 90, 150 and 240 stop the sign step, the MSB step, bit 2 and bit 0 while they integrate.
+        progress("case: EN falling during a search and its ring");
+        plan_ring("period 175", 175.0, 0.4, 1'b1);
+        ring_result = ring_reference();
+        ring_last   = RING_START_CLOCK + ring_result.last;
+        abort_clocks = '{1, 20, 40, 41, 60, 75, 90, 150, 240, SEARCH_CLOCKS - 2, SEARCH_CLOCKS - 1,
+                         SEARCH_CLOCKS + 1, SEARCH_CLOCKS + 2, SEARCH_CLOCKS + 8, RING_START_CLOCK - 1,
+                         RING_START_CLOCK, RING_START_CLOCK + 100, ring_last - 2, ring_last - 1, ring_last,
+                         ring_last + FINISH_CLOCKS - SYNC_CLOCKS};
+        foreach (abort_clocks[index]) begin
+            int abort_clock;
+            abort_clock = abort_clocks[index];
+            plan_ring("period 250", 250.0, 0.2, 1'b0);
             search("previous code, offset +9.6 mV", 9.6, 4);
             expect_clocks("run before the aborted search", 5, run_pins());
+            if (index % 2 == 1) begin
+                plan_flat("flat", 1'b1);
+                search("previous failure, offset +9.6 mV", 9.6, 4);
+                expect_clocks("run before the aborted search", 5, run_pins());
+            end
+            plan_ring("period 175", 175.0, 0.4, 1'b1);
             search($sformatf("EN falls at search clock %0d, offset -22.2 mV", abort_clock), -22.2, 4,
                    EN_FALLS, abort_clock);
             calibrated = 1'b0;
             expect_clocks($sformatf("disabled after EN fell at search clock %0d", abort_clock), 5, idle_pins());
-            progress($sformatf("  EN fell at search clock %0d, held code %0d", abort_clock,
-                               sign ? int'(trim) : -int'(trim)));
+            progress($sformatf("  EN fell at search clock %0d, held code %0d, tuning code %0d, tune_fail %b", abort_clock,
+                               sign ? int'(trim) : -int'(trim), tune, tune_fail));
             enable("EN rises after the aborted search");
             expect_clocks("run after the aborted search", 5, run_pins());
         end
 
-        // RST_N during a search and in run
+        // RST_N during a search, its ring and in run
         // Clocks 60 and 200 assert RST_N while the sign step and bit 1 integrate on the small part of C1.
-        progress("case: RST_N asserted during a search and in run");
-        for (int index = 0; index < 10; index++) begin
+        progress("case: RST_N asserted during a search, its ring and in run");
+        abort_clocks = '{1, 40, 41, 60, 100, 200, SEARCH_CLOCKS, SEARCH_CLOCKS + 1, SEARCH_CLOCKS + 8,
+                         RING_START_CLOCK + 50, ring_last, ring_last + 3, 0};
+        foreach (abort_clocks[index]) begin
             int abort_clock;
-            case (index)
-                0: abort_clock = 1;
-                1: abort_clock = 40;
-                2: abort_clock = 41;
-                3: abort_clock = 60;
-                4: abort_clock = 100;
-                5: abort_clock = 200;
-                6: abort_clock = SEARCH_CLOCKS;
-                7: abort_clock = SEARCH_CLOCKS + 1;
-                8: abort_clock = SEARCH_CLOCKS + FINISH_CLOCKS;
-                default: abort_clock = 0;
-            endcase
+            abort_clock = abort_clocks[index];
+            plan_ring("period 250", 250.0, 0.4, 1'b0);
             search("previous code, offset -14.3 mV", -14.3, 4);
+            plan_flat("flat", 1'b0);
+            search("previous failure, offset -14.3 mV", -14.3, 4);
             expect_clocks("run before RST_N", 5, run_pins());
             if (abort_clock > 0) begin
+                plan_ring("period 175", 175.0, 0.4, 1'b1);
                 search($sformatf("RST_N at search clock %0d, offset +27.4 mV", abort_clock), 27.4, 4,
                        RST_N_FALLS, abort_clock);
                 reset_and_restart($sformatf("RST_N at search clock %0d", abort_clock));
@@ -691,10 +1041,22 @@ module karvane_cal_tb;
         search("offset +5.0 mV after RST_N", 5.0, 4);
         expect_clocks("run after the last search", 20, run_pins());
 
+        // Every held code must have been kicked
+        kicks = 0;
+        for (int index = 0; index < 64; index++)
+            if (kick_seen[index] === 1'b1)
+                kicks++;
+        checks++;
+        if (kicks != 64)
+            fail($sformatf("kicks seen from %0d of the 64 held codes", kicks));
+
         progress($sformatf("  dither against the reference on %0d run clocks, off on %0d under RST_N, %0d disabled or finishing,",
                            dither_run_clocks, dither_reset_clocks, dither_held_clocks));
-        progress($sformatf("  %0d in start-up, %0d in settle and step resets and %0d integrating, stopped on the first settle clock of %0d searches",
+        progress($sformatf("  %0d in start-up, %0d in settle, step and ring resets and %0d integrating or ringing, stopped on the first settle clock of %0d searches",
                            dither_start_clocks, dither_step_clocks, dither_integrate_clocks, dither_stops));
+        progress($sformatf("  %0d rings, %0d passed and %0d failed, codes 0 to 7 on %0d, %0d, %0d, %0d, %0d, %0d, %0d, %0d, kicks from %0d held codes",
+                           rings, ring_passes, ring_failures, ring_codes[0], ring_codes[1], ring_codes[2], ring_codes[3],
+                           ring_codes[4], ring_codes[5], ring_codes[6], ring_codes[7], kicks));
         progress($sformatf("end of the testbench after %0d searches, %0d checks and %0d clocks", searches, checks, clock_count));
         $display("failures = %0d", failures);
         $fflush();

@@ -38,7 +38,7 @@ def prepare(folder):
     (folder / "stimuli").mkdir(parents=True, exist_ok=True)
     (folder / "decks").mkdir(parents=True, exist_ok=True)
     config = ["# Datasheet tone benches, written by scripts/datasheet_runs.py", 'include = "signoff/karvane.toml"', ""]
-    _, frequency, clocks = stimuli.STIMULI["tone"]
+    _, frequency, clocks, _ = stimuli.STIMULI["tone"]
     shared_stimulus = str((ROOT / "build" / "stimuli" / "tone.sp").resolve())
 
     for dbfs in AMPLITUDES_DBFS:

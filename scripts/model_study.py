@@ -16,10 +16,16 @@ AMPLITUDES_DBFS = [-40, -30, -20, -12, -9, -6, -3, -1, 0, 1, 2, 3, 4, 5, 6]
 DELAY_SHARES = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7]
 
 
-def load_loop(path):
+def load_loop(path, untuned=False):
+    """The loop of a model bench run, at the tuning code that its ring picked unless untuned."""
     figures = json.loads(Path(path).read_text())
     vddh = float(figures.get("vddh", 3.3))
-    return model_bench.loop_from_blocks(figures, float(figures["vdd"]), vddh)
+    loop = model_bench.loop_from_blocks(figures, float(figures["vdd"]), vddh)
+    if untuned:
+        return loop
+    if "tune_code" not in figures:
+        raise SystemExit(f"model study: {path} holds no tune_code; rerun the model bench or pass --untuned")
+    return loop.at_code(int(figures["tune_code"]))
 
 
 def costs(loop, seeds):
@@ -113,8 +119,11 @@ def main():
     parser.add_argument("--seeds", default="1,2,3,4")
     parser.add_argument("--dither-peaks", default="", help="peaks of the dither in mV, comma separated")
     parser.add_argument("--dither-only", action="store_true", help="run the dither sweep alone")
+    parser.add_argument("--untuned", action="store_true", help="keep every loop at tuning code 3")
     options = parser.parse_args()
-    loops = [load_loop(path) for path in options.loops]
+    loops = [load_loop(path, options.untuned) for path in options.loops]
+    for path, loop in zip(options.loops, loops):
+        print(f"model study: {path} at tuning code {loop.tune_code}", flush=True)
     labels = options.labels.split(",")[:len(loops)]
     seeds = [int(seed) for seed in options.seeds.split(",")]
 

@@ -17,17 +17,15 @@ from karvane import measure, post  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, help="folder holding sqndr_line.txt")
+    parser.add_argument("run", type=Path, help="folder holding sqndr_nodes.txt")
     parser.add_argument("png", type=Path)
     parser.add_argument("--label", default="")
     arguments = parser.parse_args()
 
     # Read the record
-    record = post.read_record(arguments.run / "sqndr_line.txt")
-    time, line = record["time"], record["line"]
-    span = post.window(time, time[0], 2048 * post.CLOCK_S)
-    time, line = time[span], line[span]
-    tone = 4 / (2048 * post.CLOCK_S)
+    record = post.read_record(arguments.run / "sqndr_nodes.txt")
+    time, line = post.sqndr_window(record, post.supply())
+    tone = 4 / (post.SQNDR_RECORD_CLOCKS * post.CLOCK_S)
     figure = measure.sqndr_db(time, line, tone)
     print(f"plot_spectrum: SQNDR {figure:.1f} dB from {arguments.run}")
 

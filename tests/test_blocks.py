@@ -330,3 +330,55 @@ def test_round_unit_current_acts_against_the_bits():
         blocks.round_unit_current(1.0e-6, 2.0e-6, 1.0e-6, 2.023e-6)
     with pytest.raises(MeasurementError):
         blocks.round_unit_current(1.0e-6, 2.0e-6, np.nan, 2.0e-6)
+
+
+# Switching path stages
+STAGE_DELAYS_NS = {"comp": (0.5, 0.7), "lega": (7.0, 7.5), "ngp": (7.8, 8.0), "pgp": (7.9, 8.1),
+                   "gnp": (8.5, 7.2), "gpp": (9.5, 8.8), "outp": (9.2, 8.3)}
+
+
+def stage_record(path, delays):
+    """Path record whose nodes follow the deck's decisions at known delays after the clock crosses VDD/2."""
+    decisions, windows = blocks.path_schedule()
+    time = np.arange(0, blocks.clock_edge(len(decisions)) + 0.5 * blocks.CLOCK_S, 50e-12)
+    columns = {"time": time}
+    phase = (time - blocks.CLOCK_START_S) % blocks.CLOCK_S
+    columns["clock"] = np.interp(phase, [0, 1 * NS, 28 * NS, 29 * NS, blocks.CLOCK_S], [0, 1.8, 1.8, 0, 0])
+    for name, (rise, fall) in delays.items():
+        corners, level = [(0.0, 0.0)], 0
+        for index, decision in enumerate(decisions):
+            if decision != level:
+                moment = blocks.clock_edge(index) + (0.5 + (rise if decision else fall)) * NS
+                corners += [(moment - 50e-12, level), (moment + 50e-12, decision)]
+                level = decision
+        corners.append((time[-1] + 1e-9, level))
+        moments, levels = zip(*corners)
+        supply = 3.3 if blocks.PATH_STAGES[[stage for stage, _ in blocks.PATH_STAGES].index(name)][1] == "vddh" else 1.8
+        columns[name] = supply * np.interp(time, moments, levels)
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+    return windows
+
+
+def test_path_stages_at_known_delays(tmp_path):
+    windows = stage_record(tmp_path / "path.txt", STAGE_DELAYS_NS)
+    figures = blocks.path_stage_figures(tmp_path, "path.txt", windows, 1.8, 3.3)
+    for name, (rise, fall) in STAGE_DELAYS_NS.items():
+        assert figures[f"stage_{name}_rise"] == pytest.approx(rise * NS, abs=20e-12)
+        assert figures[f"stage_{name}_fall"] == pytest.approx(fall * NS, abs=20e-12)
+
+
+def test_path_stage_that_never_switches_fails(tmp_path):
+    delays = dict(STAGE_DELAYS_NS, lega=(40.0, 40.0))
+    windows = stage_record(tmp_path / "path.txt", delays)
+    with pytest.raises(MeasurementError):
+        blocks.path_stage_figures(tmp_path, "path.txt", windows, 1.8, 3.3)
+
+
+def test_path_stages_without_a_node_fail(tmp_path):
+    delays = dict(STAGE_DELAYS_NS)
+    del delays["gpp"]
+    windows = stage_record(tmp_path / "path.txt", delays)
+    with pytest.raises(blocks.DeckError):
+        blocks.path_stage_figures(tmp_path, "path.txt", windows, 1.8, 3.3)

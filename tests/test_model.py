@@ -1,6 +1,7 @@
 """Ideal loop model tests"""
 
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -656,3 +657,232 @@ def test_a_response_that_has_not_settled_fails(tmp_path):
     synthetic_response(tmp_path / "response.txt", 6.6e-3, {2: slow, 4: slow, 6: slow})
     with pytest.raises(blocks.MeasurementError, match="moves"):
         blocks.dither_response_figures(tmp_path, "response.txt")
+
+
+# RC tuning
+
+CASES = Path(__file__).resolve().parent / "cases"
+RING_SOURCE = CASES / "ring_parameters.sv"
+RTL = Path(__file__).resolve().parent.parent / "logic" / "karvane_cal.sv"
+
+
+@pytest.fixture(scope="module")
+def ring():
+    return model.read_ring_parameters(RING_SOURCE)
+
+
+def square(period, phase, start, samples=560):
+    """COMP of a ring of a whole number of clocks: start until the first half-period mark past phase."""
+    index = np.arange(samples)
+    return (start ^ ((2 * (index + phase) // period) % 2).astype(bool)).astype(np.int8)
+
+
+def test_ring_parameters_are_read_from_the_logic_source(ring):
+    assert ring == model.Ring(reset_clocks=2, kick_clocks=12, kick_lsb=16, hold_clocks=2, min_clocks=130,
+                              max_clocks=300, give_up_clocks=560, typical_clocks=209)
+    assert model.read_ring_parameters(RTL) == ring
+
+
+@pytest.mark.parametrize("name", list(model.RING_PARAMETERS))
+def test_a_missing_ring_parameter_fails(tmp_path, name):
+    text = RING_SOURCE.read_text()
+    path = tmp_path / "missing.sv"
+    path.write_text("\n".join(line for line in text.splitlines() if name not in line))
+    with pytest.raises(ValueError, match=name):
+        model.read_ring_parameters(path)
+
+
+@pytest.mark.parametrize("value", ["", "2x", "-2", "8'd2", "TWO"])
+def test_a_garbled_ring_parameter_fails(tmp_path, value):
+    path = tmp_path / "garbled.sv"
+    path.write_text(RING_SOURCE.read_text().replace("RING_HOLD_CLOCKS = 2,", f"RING_HOLD_CLOCKS = {value},"))
+    with pytest.raises(ValueError, match="RING_HOLD_CLOCKS"):
+        model.read_ring_parameters(path)
+
+
+def test_a_twice_given_or_absent_ring_source_fails(tmp_path):
+    path = tmp_path / "twice.sv"
+    path.write_text(RING_SOURCE.read_text() + "    parameter int RING_KICK_LSB = 8,\n")
+    with pytest.raises(ValueError, match="RING_KICK_LSB"):
+        model.read_ring_parameters(path)
+    with pytest.raises(ValueError):
+        model.read_ring_parameters(tmp_path / "absent.sv")
+
+
+@pytest.mark.parametrize("period", [130, 163, 209, 250, 300])
+@pytest.mark.parametrize("phase", [0, 1, 37, 104])
+@pytest.mark.parametrize("start", [False, True])
+def test_a_square_ring_counts_its_period_from_any_phase_and_level(ring, period, phase, start):
+    assert model.count_ring(square(period, phase, start), ring) == (period, False)
+
+
+def test_unequal_halves_still_count_one_period(ring):
+    index = np.arange(560)
+    for period, phase in ((209, 0.3), (256, 40.7), (166, 99.5)):
+        high = np.sin(2 * np.pi * (index + phase) / period) > 0.6
+        assert model.count_ring(high, ring) == (period, False)
+        assert model.count_ring(~high, ring) == (period, False)
+
+
+def test_count_takes_the_next_change_in_the_same_direction(ring):
+    # Halves of 40 and 170 clocks: the first change is low to high at 40 and the next rising one at 250
+    comp = np.zeros(560, dtype=np.int8)
+    comp[40:80] = 1
+    comp[250:290] = 1
+    comp[460:500] = 1
+    assert model.count_ring(comp, ring) == (210, False)
+    assert model.count_ring(1 - comp, ring) == (210, False)
+
+
+def test_one_clock_chatter_is_ignored(ring):
+    comp = square(209, 5, False)
+    clean = model.count_ring(comp, ring)
+    for edge in np.nonzero(np.diff(comp))[0] + 1:
+        comp[edge - 3] = comp[edge]
+        if edge + 2 < len(comp):
+            comp[edge + 2] = 1 - comp[edge + 2]
+    comp[150] = 1 - comp[150]
+    assert model.count_ring(comp, ring) == clean == (209, False)
+
+
+def test_a_change_held_exactly_the_hold_clocks_counts_at_its_first_sample(ring):
+    comp = np.zeros(560, dtype=np.int8)
+    comp[10:12] = 1
+    comp[162:] = 1
+    assert model.count_ring(comp, ring) == (152, False)
+    comp[11] = 0
+    assert model.count_ring(comp, ring) == (None, True)
+
+
+def test_counts_at_the_window_edges_pass_and_beyond_them_fail(ring):
+    assert model.count_ring(square(130, 3, True), ring) == (130, False)
+    assert model.count_ring(square(300, 3, True), ring) == (300, False)
+    assert model.count_ring(square(128, 3, True), ring) == (128, True)
+    assert model.count_ring(square(302, 3, True), ring) == (302, True)
+    comp = np.zeros(560, dtype=np.int8)
+    comp[20:40] = 1
+    comp[149:] = 1
+    assert model.count_ring(comp, ring) == (129, True)
+    comp[149] = 0
+    comp[150:] = 1
+    assert model.count_ring(comp, ring) == (130, False)
+
+
+def test_the_count_gives_up_when_its_last_change_is_accepted_after_the_give_up(ring):
+    comp = np.zeros(600, dtype=np.int8)
+    comp[300:400] = 1
+    comp[558:] = 1
+    assert model.count_ring(comp, ring) == (258, False)
+    comp[558] = 0
+    assert model.count_ring(comp, ring) == (None, True)
+    assert model.count_ring(np.ones(560), ring) == (None, True)
+
+
+def test_a_short_or_garbled_comp_record_fails(ring):
+    with pytest.raises(ValueError, match="ends"):
+        model.count_ring(np.zeros(559), ring)
+    for garbled in ([], [[0, 1], [1, 0]], [0, 1, 2] * 200, [0, 1, -1] * 200, [0.0, float("nan")] * 300, ["0", "1"] * 300):
+        with pytest.raises(ValueError):
+            model.count_ring(garbled, ring)
+
+
+def test_thresholds_sit_halfway_between_the_codes_scale_factors(ring):
+    # 30 P / (23 + 2k) with P = 209, rounded half up
+    assert model.tune_thresholds(ring) == [251, 232, 216, 202, 190, 179, 169]
+    assert model.tune_thresholds(replace(ring, typical_clocks=200)) == [240, 222, 207, 194, 182, 171, 162]
+
+
+def test_each_threshold_picks_the_lower_code_and_one_below_it_the_higher(ring):
+    for k, threshold in enumerate(model.tune_thresholds(ring), start=1):
+        assert model.pick_tune_code(threshold, ring) == k - 1
+        assert model.pick_tune_code(threshold - 1, ring) == k
+    assert model.pick_tune_code(ring.max_clocks, ring) == 0
+    assert model.pick_tune_code(ring.min_clocks, ring) == 7
+    with pytest.raises(ValueError):
+        model.pick_tune_code(None, ring)
+
+
+def test_a_tuning_code_scales_both_banks_by_their_unit_counts():
+    loop = model.Loop(dither_capacitance=DITHER_CELL)
+    assert loop.tune_code == 3
+    for code in range(8):
+        tuned = loop.at_code(code)
+        assert tuned.tune_code == code
+        assert tuned.c1 == pytest.approx(loop.c1 * (12 + code) / 15, rel=1e-12)
+        assert tuned.c2 == pytest.approx(loop.c2 * (12 + code) / 15, rel=1e-12)
+        assert tuned.dither_unit == pytest.approx(loop.dither_unit * 15 / (12 + code), rel=1e-12)
+        assert replace(tuned, c1=loop.c1, c2=loop.c2, tune_code=3) == loop
+    assert loop.at_code(0).at_code(7).c1 == pytest.approx(loop.c1 * 19 / 15, rel=1e-12)
+    for code in (-1, 8, 2.0, True):
+        with pytest.raises(ValueError):
+            loop.at_code(code)
+
+
+def tt_loop():
+    return model_bench.loop_from_blocks(block_figures(), 1.8, 3.3)
+
+
+def resonance_clocks(loop):
+    return 2 * np.pi * np.sqrt(loop.rres * loop.c1 * loop.r2 * loop.c2) / model.CLOCK_S
+
+
+def test_the_ring_counts_the_resonators_period_at_code_3(ring):
+    loop = tt_loop()
+    comp, v2 = model.ring_response(loop, model.Offsets(), ring, 50e-9, 0, 0)
+    assert len(comp) == ring.give_up_clocks
+    count, failed = model.count_ring(comp, ring)
+    assert not failed
+    assert count == pytest.approx(resonance_clocks(loop), rel=0.03)
+    # About 26 mV of kick on v1 rings about 0.3 V on v2
+    assert 0.2 < np.max(np.abs(v2)) < 0.5
+
+
+def test_the_ring_runs_at_code_3_whatever_the_loops_code(ring):
+    loop = tt_loop()
+    at_three = model.ring_response(loop, model.Offsets(), ring, 50e-9, 0, 0)
+    at_six = model.ring_response(loop.at_code(6).at_code(0), model.Offsets(), ring, 50e-9, 0, 0)
+    assert np.array_equal(at_three[0], at_six[0])
+
+
+def test_the_kick_moves_against_the_searched_codes_sign(ring):
+    loop = tt_loop()
+    low, _ = model.ring_response(loop, model.Offsets(), ring, 50e-9, 0, 0)
+    high, _ = model.ring_response(loop, model.Offsets(), ring, 50e-9, 1, 0)
+    assert low[0] == 0 and high[0] == 1
+
+
+def test_offsets_and_the_searched_code_move_the_ring_but_not_its_count(ring):
+    loop = tt_loop()
+    clean, _ = model.count_ring(model.ring_response(loop, model.Offsets(), ring, 50e-9, 0, 0)[0], ring)
+    offsets = model.Offsets(ota1=1.5e-3, ota2=-2e-3, comparator=8e-3, rfb1_mismatch=2e-3, force_mismatch=10e-12)
+    calibration = model.calibrate(loop, offsets, 50e-9, ring)
+    assert calibration.offset_code == model.calibration_search(loop, offsets, 50e-9)
+    assert calibration.ring_count == pytest.approx(clean, abs=2)
+    _, v2 = model.ring_response(loop, offsets, ring, 50e-9, calibration.offset_code < 0, calibration.offset_code)
+    assert abs(np.mean(v2)) > 1e-3
+
+
+@pytest.mark.parametrize("scale", [1.22, 1.0, 0.79])
+def test_calibration_picks_the_code_that_brings_the_period_nearest_typical(ring, scale):
+    loop = tt_loop().at_passives(1.0, scale)
+    calibration = model.calibrate(loop, model.Offsets(), 50e-9, ring, previous_code=5)
+    assert not calibration.tune_fail
+    assert calibration.ring_count == pytest.approx(scale * resonance_clocks(tt_loop()), rel=0.03)
+    assert calibration.tune_code == model.pick_tune_code(calibration.ring_count, ring)
+    tuned = calibration.ring_count * (12 + calibration.tune_code) / 15
+    assert tuned == pytest.approx(ring.typical_clocks, rel=0.036)
+    others = [calibration.ring_count * (12 + code) / 15 for code in range(8) if code != calibration.tune_code]
+    assert all(abs(other - ring.typical_clocks) >= abs(tuned - ring.typical_clocks) - 0.5 for other in others)
+
+
+def test_a_failed_ring_keeps_the_previous_code(ring):
+    loop = tt_loop().at_passives(1.0, 1.6)
+    calibration = model.calibrate(loop, model.Offsets(), 50e-9, ring, previous_code=5)
+    assert calibration.tune_fail and calibration.ring_count > ring.max_clocks
+    assert calibration.tune_code == 5
+
+
+def test_comp_levels_may_be_bits_signs_or_booleans(ring):
+    comp = square(187, 11, True)
+    assert model.count_ring(comp, ring) == model.count_ring(2 * comp - 1, ring) \
+        == model.count_ring(comp.astype(bool), ring) == model.count_ring(comp.tolist(), ring) == (187, False)

@@ -21,14 +21,14 @@ Vout2 out2 0 $output2
 Xota1 a1p a1n o1p o1n cmc1 ib_ota1 vdd 0 ota1
 Xcmfb1 o1p o1n cmc1 ib_cmfb1 vdd 0 cmfb1
 Xnetwork1 in1 in1 fb fb sum1 sum1 o1p o1n 0 0 0 0 0 0 0 0 vdd 0 vdd vdd ib_trim vdd 0 integrator1_network
-Xload1 o1p o1n fb fb sum2 sum2 out2 out2 sum1 sum1 0 vdd 0 integrator2_network
+Xload1 o1p o1n fb fb sum2 sum2 out2 out2 sum1 sum1 0 0 vdd vdd vdd 0 integrator2_network
 Cwire_o1p o1p 0 50f
 Cwire_o1n o1n 0 50f
 
 * Second OTA with its CMFB, loaded by its own network and the comparator
 Xota2 a2p a2n o2p o2n cmc2 ib_ota2 vdd 0 ota2
 Xcmfb2 o2p o2n cmc2 ib_cmfb2 vdd 0 cmfb2
-Xnetwork2 in2 in2 fb fb sum2 sum2 o2p o2n sum1 sum1 0 vdd 0 integrator2_network
+Xnetwork2 in2 in2 fb fb sum2 sum2 o2p o2n sum1 sum1 0 0 vdd vdd vdd 0 integrator2_network
 Vin2 in2 0 $output1
 Xcomp o2p o2n 0 q qb vdd 0 comparator
 Cwire_o2p o2p 0 30f

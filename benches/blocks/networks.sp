@@ -36,7 +36,7 @@ Vout2p out2p 0 dc $output2 ac 1 180
 Vout2n out2n 0 dc $output2 ac 1
 Vres2p res2p 0 $sum1
 Vres2n res2n 0 $sum1
-Xnetwork2 in2p in2n fb2p fb2n sum2p sum2n out2p out2n res2p res2n 0 vdd 0 integrator2_network
+Xnetwork2 in2p in2n fb2p fb2n sum2p sum2n out2p out2n res2p res2n 0 0 vdd vdd vdd 0 integrator2_network
 
 .control
 set num_threads=1

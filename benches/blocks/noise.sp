@@ -34,7 +34,7 @@ Edac1n dac1n dac dac1 0 -0.5
 Rdac1p dac1p inp 1k
 Rdac1n dac1n inn 1k
 Xint1 inp inn bridge bridge s1p s1n o1p o1n 0 0 0 0 0 0 0 0 vdd 0 vdd vdd ib_ota1 ib_cmfb1 ib_trim vdd 0 integrator1
-Xload1 o1p o1n bridge bridge sum2 sum2 out2 out2 s1p s1n 0 vdd 0 integrator2_network
+Xload1 o1p o1n bridge bridge sum2 sum2 out2 out2 s1p s1n 0 0 vdd vdd vdd 0 integrator2_network
 Cwire_o1p o1p 0 50f
 Cwire_o1n o1n 0 50f
 
@@ -44,7 +44,7 @@ Xbias2 ibias2 en ib2_ota1 ib2_cmfb1 ib_ota2 ib_cmfb2 ib2_trim vdd 0 bias
 Vdac2 dac2 0 dc 0 ac 1
 Edac2p i2p out1 dac2 0 0.5
 Edac2n i2n out1 dac2 0 -0.5
-Xint2 i2p i2n bridge bridge s2p s2n o2p o2n sum1 sum1 0 ib_ota2 ib_cmfb2 vdd 0 integrator2
+Xint2 i2p i2n bridge bridge s2p s2n o2p o2n sum1 sum1 0 0 vdd vdd ib_ota2 ib_cmfb2 vdd 0 integrator2
 Xcomp o2p o2n 0 q qb vdd 0 comparator
 Cwire_o2p o2p 0 30f
 Cwire_o2n o2n 0 30f

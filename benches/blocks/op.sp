@@ -21,7 +21,7 @@ Rbridgen bridge outn 5
 
 * Loop filter with the logic inputs low
 Xint1 inp inn outn outp sum1p sum1n out1p out1n 0 0 0 0 0 0 0 0 vdd 0 vdd vdd ib_ota1 ib_cmfb1 ib_trim vdd 0 integrator1
-Xint2 out1p out1n outn outp sum2p sum2n out2p out2n sum1p sum1n 0 ib_ota2 ib_cmfb2 vdd 0 integrator2
+Xint2 out1p out1n outn outp sum2p sum2n out2p out2n sum1p sum1n 0 0 vdd vdd ib_ota2 ib_cmfb2 vdd 0 integrator2
 
 * DC paths
 * The integrators have no DC feedback without the bridge. A differential transconductance

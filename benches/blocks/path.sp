@@ -61,6 +61,7 @@ Rline linep linen 100
 .nodeset v(comp)=0 v(compb)={vdd}
 
 .save v(clki) v(outp) v(outn) v(gpp) v(gnp) v(gpn) v(gnn) v(vddh) i(Llinep)
+.save v(comp) v(lega) v(pgp) v(ngp)
 .save @m.xbridge.xmpp.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xbridge.xmnp.msky130_fd_pr__nfet_g5v0d10v5[vth]
 .save @m.xbridge.xmpn.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xbridge.xmnn.msky130_fd_pr__nfet_g5v0d10v5[vth]
 .tran 1n $stop
@@ -75,6 +76,10 @@ let gpp = v(gpp)
 let gnp = v(gnp)
 let gpn = v(gpn)
 let gnn = v(gnn)
+let comp = v(comp)
+let lega = v(lega)
+let pgp = v(pgp)
+let ngp = v(ngp)
 let vddh = v(vddh)
 let line_current = i(Llinep)
 let vth_pp = @m.xbridge.xmpp.msky130_fd_pr__pfet_g5v0d10v5[vth]
@@ -83,7 +88,7 @@ let vth_pn = @m.xbridge.xmpn.msky130_fd_pr__pfet_g5v0d10v5[vth]
 let vth_nn = @m.xbridge.xmnn.msky130_fd_pr__nfet_g5v0d10v5[vth]
 set wr_singlescale
 set wr_vecnames
-wrdata $record clock outp outn gpp gnp gpn gnn vddh line_current vth_pp vth_np vth_pn vth_nn
+wrdata $record clock outp outn gpp gnp gpn gnn vddh line_current vth_pp vth_np vth_pn vth_nn comp lega pgp ngp
 .endc
 
 .end

@@ -7,7 +7,7 @@ The calibration logic (module karvane_cal in logic/karvane_cal.sv) sequences the
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | Logic clock, active on the rising edge. It is the inverted loop clock. |
-| rst_n | in | Power-on reset, active low and asynchronous. Clears the state machine, the held code and DONE, and seeds the dither sequence. |
+| rst_n | in | Power-on reset, active low and asynchronous. Clears the state machine, the held code, DONE and TUNE_FAIL, sets the tuning code to 3, and seeds the dither sequence. |
 | en | in | Enable pin, synchronized with two flip-flops. |
 | cal | in | Calibrate pin, synchronized with two flip-flops. A search starts on its rising edge. |
 | comp | in | Comparator output, high when the second integrator has OUTP above OUTN at the decision. |
@@ -19,15 +19,14 @@ The calibration logic (module karvane_cal in logic/karvane_cal.sv) sequences the
 | round | out | Half-LSB unit of the trim DAC, high only during the magnitude steps of a search. |
 | done | out | High once a search has finished and the loop is running with the new code. |
 | full | out | FULL. High to connect the 12-unit part of the first integrator's C1 bank, low only while a search step integrates on the small part. |
-| tune[2:0] | out | RC tuning code of the C1 bank. Set to 3 by RST_N and held there, because the tuning measurement is not built yet. |
+| tune[2:0] | out | RC tuning code of both capacitor banks. Code 3 from the first settle clock of a search to the end of the ring, and the held tuning code at every other time. RST_N sets the held code to 3. |
 | dither_p1 | out | DP1, the 2·Cd dither capacitor of the positive side. s[n] in run. |
 | dither_p0 | out | DP0, the Cd dither capacitor of the positive side. The complement of s[n-1] in run. |
 | dither_n1 | out | DN1, the 2·Cd dither capacitor of the negative side. The complement of s[n] in run. |
 | dither_n0 | out | DN0, the Cd dither capacitor of the negative side. s[n-1] in run. |
+| tune_fail | out | TUNE_FAIL. High after a ring measurement that failed, low after one that passed. Cleared by RST_N and kept through a falling EN. |
 
 The FORCE signal is called force_bridge in the SystemVerilog, because force is a reserved word of the language.
-
-Since no tuning loads another code, synthesis folds the three tune flip-flops into tie cells, so TUNE is a constant code 3 in the routed logic.
 
 The dither bit s[n] is bit 0 of a 23-bit LFSR of x^23 + x^18 + 1 (seed 0x4F1BD3), which advances on every clock in every mode. In run the differential dither is 2·s[n] − s[n−1] units of Cd, at the levels −3, −1, +1 and +3. In every other mode all four dither outputs are low.
 
@@ -37,13 +36,16 @@ When EN rises, the logic holds the integrators in reset and the bridge in FORCE 
 
 | Mode | Clocks | reset_int | short_input | force_bridge | trim, sign | round | done | full | tune | dither |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Disabled (EN low) | | 1 | 0 | 0 | held code | 0 | 0 | 1 | 3 | low |
-| Start-up | 8 | 1 | 0 | 1 | held code | 0 | 0 | 1 | 3 | low |
-| Run | | 0 | 0 | 0 | held code | 0 | 1 after a search | 1 | 3 | sequence |
+| Disabled (EN low) | | 1 | 0 | 0 | held code | 0 | 0 | 1 | held | low |
+| Start-up | 8 | 1 | 0 | 1 | held code | 0 | 0 | 1 | held | low |
+| Run | | 0 | 0 | 0 | held code | 0 | 1 after a search | 1 | held | sequence |
 | Settle | 40 | 1 | 1 | 1 | working register | 0 | 0 | 1 | 3 | low |
 | Step reset | 2 per step | 1 | 1 | 1 | working register | 1 in magnitude steps | 0 | 1 | 3 | low |
 | Integrate | 32 per step | 0 | 1 | 1 | working register | 1 in magnitude steps | 0 | 0, but 1 in the bit 4 step | 3 | low |
-| Finish | 8 | 1 | 0 | 0 | held code | 0 | 0 | 1 | 3 | low |
+| Ring reset | 2 | 1 | 1 | 1 | held code | 0 | 0 | 1 | 3 | low |
+| Kick | 12 | 0 | 1 | 1 | held code moved 16 LSB toward zero | 0 | 0 | 1 | 3 | low |
+| Ring | up to 560 | 0 | 1 | 1 | held code | 0 | 0 | 1 | 3 | low |
+| Finish | 8 | 1 | 0 | 0 | held code | 0 | 0 | 1 | held | low |
 
 ## Calibration search
 
@@ -57,7 +59,38 @@ A rising edge on CAL while the loop runs starts the search. DONE falls, and SHOR
 
 The first integrator's C1 is a bank of (12·FULL + 4·TUNE2 + 2·TUNE1 + TUNE0) units of 1.4 pF per side. In operation FULL is high and the code is 3, which gives the 21 pF of 15 units. While the sign step and bits 3 to 0 integrate, FULL is low and only the 3 units of code 3 remain, so in those steps τ1 falls to a fifth, and with it the weights of both OTAs and the comparator in the accuracy table below. The bit 4 step integrates on the whole bank, because its 16 LSB trial would drive the second integrator out of its swing on the small part, and a trial that large needs no extra gain to be decided. FULL changes only on the clock that releases or starts a step reset, and every reset shorts the whole bank, so each step starts from a cleared bank and the 12-unit part is reconnected with no charge on it.
 
-The round unit shifts the DAC by half an LSB during the magnitude steps, so the search rounds to the nearest code instead of truncating. The trim DAC shows the working register while the search runs and the held code at every other time. After the last decision the working register is copied into the held code, SHORT and FORCE are released, and the integrators are held in reset for 8 more clocks. The loop then runs with the new code and DONE high. A search takes 252 clocks (14.3 µs at 17.664 MHz) from the synchronized CAL edge, and DONE rises about 254 clocks after the CAL pin.
+The round unit shifts the DAC by half an LSB during the magnitude steps, so the search rounds to the nearest code instead of truncating. The trim DAC shows the working register while the search runs and the held code at every other time. After the last decision the working register is copied into the held code, and the ring measurement below runs with SHORT and FORCE still asserted. SHORT and FORCE are then released, and the integrators are held in reset for 8 more clocks. The loop then runs with the new codes and DONE high. The offset search takes 244 clocks from the synchronized CAL edge, and the whole calibration takes 268 clocks plus the ring's t3 (see below), from 478 to about 590 clocks (27 to 33 µs) at a count of 209.
+
+## Ring measurement
+
+The ring measurement tunes the RC of both integrators. With the bridge in FORCE and the input shorted, no differential current flows in Rin, Rfb1 or Rfb2, so the two integrators and the resonator form an undamped loop that rings at about 209 clocks per period at code 3 at tt. The measurement runs with the dither off, FULL high and TUNE at code 3, and it follows the offset search because an untrimmed offset would push the ring's centre on the second integrator outside its swing.
+
+| State | Clocks | reset_int | trim, sign |
+|---|---|---|---|
+| Ring reset | RING_RESET_CLOCKS (2) | 1 | held code |
+| Kick | RING_KICK_CLOCKS (12) | 0 | held code moved RING_KICK_LSB (16) toward and past zero |
+| Ring | until the third accepted change, at most RING_GIVE_UP_CLOCKS (560) | 0 | held code |
+
+The kick starts the ring. With SIGN low it subtracts 16 LSB from the signed trim value, and with SIGN high it adds 16, so the DAC stays within ±31. A held magnitude m of 16 or more gives m - 16 with the same sign, a smaller one gives 16 - m with the other sign, and 16 gives magnitude 0 with the sign kept. ROUND is low.
+
+The logic samples COMP on every logic clock of the ring. The first ring clock is the one on which the DAC returns to the held code, and sample 0 is COMP as read on the clock after it, the first decision made without the kick. Sample 0 sets the reference level. A change to the other level is accepted only once COMP has held it for RING_HOLD_CLOCKS (2) consecutive samples. The change's time is the index of the first of those samples, and the accepted level then flips. A one-clock flip is ignored, because near a slow crossing of the ring the comparator can chatter for a single decision, and counting it would end the measurement a fraction of a period early. The count runs from the first accepted change (t1, in either direction) to the next accepted change in the same direction (t3, the second change after t1). It is therefore one period whatever constant sits under the ring. The ring ends on the clock that accepts t3, so its outputs last t3 + 2 clocks.
+
+The measurement fails if t3 has not been accepted by sample 559, or if the count is below RING_MIN_CLOCKS (130) or above RING_MAX_CLOCKS (300). Otherwise the code is the number of thresholds T_k above the count, with T_k = round(30·P/(23 + 2k)) for k = 1 to 7, rounded half up, and P = RING_TYPICAL_CLOCKS. The ring's period scales with (12 + code)/15, and T_k is the count at which code k - 1 and code k bring the RC equally close to typical. The RTL derives the thresholds from P.
+
+| Count (P = 209) | Code |
+|---|---|
+| 251 to 300 | 0 |
+| 232 to 250 | 1 |
+| 216 to 231 | 2 |
+| 202 to 215 | 3 |
+| 190 to 201 | 4 |
+| 179 to 189 | 5 |
+| 169 to 178 | 6 |
+| 130 to 168 | 7 |
+
+A passed measurement loads its code into the held tuning code and clears TUNE_FAIL. A failed one keeps the previous tuning code and sets TUNE_FAIL. The offset code is held at the last decision of the search, so a calibration that fails in the ring still lands its offset code. A falling EN in any ring state keeps the previous tuning code and TUNE_FAIL. An EN that falls on the second-to-last ring clock still lands the new tuning code, because of the synchronizer. RST_N sets the tuning code to 3 and clears TUNE_FAIL.
+
+The parameters are written one per line as `parameter int NAME = value,` in logic/karvane_cal.sv, where the loop model reads them.
 
 DONE stays high until the next search starts, EN falls or RST_N is asserted.
 
@@ -256,8 +289,9 @@ The untrimmed window reads the closed loop before the search with the DAC at zer
 
 | Event | Result |
 |---|---|
-| RST_N low | State machine idle, held code zero, DONE low, FULL high, TUNE at code 3, the dither low and its sequence at the seed. |
+| RST_N low | State machine idle, held code zero, DONE low, FULL high, TUNE at code 3, TUNE_FAIL low, the dither low and its sequence at the seed. |
 | EN falls during a search | State machine idle, with the integrators in reset and FULL high. The held code keeps its previous value and the partial result is discarded. Because EN passes a two-flop synchronizer, an EN that falls within the last two clocks before the final decision still lets the search finish, and the new code is held. |
+| EN falls during the ring reset, kick or ring | State machine idle. The new offset code is held, and the tuning code and TUNE_FAIL keep their previous values. |
 | CAL rises while EN is low | Ignored and not remembered. |
 | CAL rises during start-up or during a search | Ignored. Only an edge seen in the run mode starts a search. |
 | CAL high when EN rises | No search until CAL falls and rises again. |
@@ -290,6 +324,7 @@ In the whole-circuit benches the logic runs under the d_cosim code model of ngsp
 | | | 16 | dither_p0 |
 | | | 17 | dither_n1 |
 | | | 18 | dither_n0 |
+| | | 19 | tune_fail |
 
 Note that d_cosim connects the first node of each bracketed list to the highest bit of the vector. List the nodes from the top bit down, as in this example:
 
@@ -297,15 +332,15 @@ Note that d_cosim connects the first node of each bracketed list to the highest 
 Aadc [clk_loop rst_n en cal comp] [d_clk d_rst_n d_en d_cal d_comp] pin_in
 .model pin_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
 Acal [d_comp d_cal d_en d_rst_n d_clk]
-+ [d_dn0 d_dn1 d_dp0 d_dp1 d_tune2 d_tune1 d_tune0 d_full d_done d_round d_sign d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++ [d_tune_fail d_dn0 d_dn1 d_dp0 d_dp1 d_tune2 d_tune1 d_tune0 d_full d_done d_round d_sign d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_force d_short d_reset]
 + karvane_cal_logic
 .model karvane_cal_logic d_cosim simulation="build/cosim/karvane_cal_cosim.so" delay=300p
 Adac [d_reset d_short d_force d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sign d_round d_done d_full d_tune2 d_tune1 d_tune0
-+ d_dp1 d_dp0 d_dn1 d_dn0]
++ d_dp1 d_dp0 d_dn1 d_dn0 d_tune_fail]
 + [l_reset l_short l_force l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_sign l_round l_done l_full l_tune2 l_tune1 l_tune0
-+ l_dp1 l_dp0 l_dn1 l_dn0] pin_out
++ l_dp1 l_dp0 l_dn1 l_dn0 l_tune_fail] pin_out
 .model pin_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=100p t_fall=100p
 ```
 
-Each dac_bridge output enters the transistors through a sky130_fd_sc_hd__buf_2 from the PDK, and FULL and TUNE carry a 20 fF wire estimate to the bank switches. The path in simulation= is taken from the directory that ngspice runs in. The d_cosim delay of 300 ps stands in for the clock-to-output delay of the flip-flops, and the bridges have 100 ps delays and edges because the XSPICE defaults are 1 ns.
+Each dac_bridge output enters the transistors through a sky130_fd_sc_hd__buf_2 from the PDK, and FULL and TUNE carry a 20 fF wire estimate to the bank switches. TUNE_FAIL drives only a 5 fF wire load in the harness. The path in simulation= is taken from the directory that ngspice runs in. The d_cosim delay of 300 ps stands in for the clock-to-output delay of the flip-flops, and the bridges have 100 ps delays and edges because the XSPICE defaults are 1 ns.

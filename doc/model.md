@@ -207,3 +207,29 @@ The search integrates on 3 of the 15 units of the first capacitor in its sign st
 On the whole capacitor, with the circuits of commit 2d57ecb (`signoff sim signoff/karvane.toml model --corner C -j 1 --out build/work_offset/model_new_C`), the same seeds gave ota1 terms of 1.81, 2.20 and 1.41 mV, ota2 terms of 2.27, 2.38 and 1.86 mV, a root sum of 3.04, 3.45 and 2.47 mV and trimmed offsets of 2.85, 3.18 and 3.09 mV. Before the offsets' signs were corrected (the design failure note on the model's offset signs), the sign-off run of 9a538e2 printed 4.76, 5.74 and 3.65 mV trimmed.
 
 On the whole capacitor the search weighed ota1's offset by about 0.47 and ota2's by about 0.56, so the two amplifiers set the trimmed offset, and on the 3 units both weights fall to about a tenth, which leaves the FORCE leg mismatch and the rounding as the largest terms. The calibration logic guide compares the model's search with each sample of the calibration bench at tt, and finds that each sample's own amplifier offsets explain its code, with no term common to the samples beyond the round unit. A longer integration would lighten both weights (to about 0.15 at 64 clocks), but the specification fixes the search at 32 clocks. The same guide gives the model's figures for the remedies, of which a smaller C1 during the search is the only one that brings the four tt samples under 1 mV.
+
+### RC tuning
+
+Both capacitor banks hold (12 + code) units per side with the same ratio, so the model takes the C1 and C2 that the block decks measure at code 3 and scales both by (12 + code)/15 for another code (`Loop.at_code`). The dither cell's capacitors are not in the banks, so its step Cd VDD / C2 grows as C2 shrinks, and the response tables, which are per volt of that step, are kept as measured.
+
+The ring runs on the same state equations as the loop, with the amplifiers' gain, unity-gain frequency and output resistance. With the bridge in FORCE and the input shorted, only the legs' pulse-width mismatch reaches the bridge mean, and the trim DAC, the kick and the Rfb1 mismatch enter the first summing node as currents. Each amplifier drives its output until its summing node sits at its offset, and the comparator decides on v2 plus its offset with its hysteresis. From reset at code 3 the DAC holds the searched code moved 16 LSB against its sign for 12 clocks and then returns to it, and COMP is taken half a clock before each logic clock. The count, the thresholds and the code follow the calibration logic guide exactly, and every ring parameter is read from the logic's source, so a change there reaches the model without an edit. `calibrate` runs the offset search at code 3, then the ring, and keeps the previous code when the ring fails.
+
+The amplifiers' finite bandwidth lengthens the ring by 1 to 2 % over 2π·sqrt(Rres·C1·R2·C2), because the summing-node conductances steal a share of about G/(2π·UGF·C) of each integrator's current. The offsets left after the search move the ring's centre but not its count, which changes by at most one clock between the mismatch seeds.
+
+The model bench runs CAL on the nominal die (no offsets) and on each mismatch seed, and judges sndr_db, mtpr_db and the ripple windows on the loop at the nominal die's code. Beside each it prints the same figure at code 3 with the suffix _untuned. The swing comparison stays at code 3, because the transistor run records the loop before CAL.
+
+The figures below come from the model, not from transistors (the calibration bench gives the transistor counts). They come from one run per corner, `signoff sim signoff/karvane.toml model --corner C --out build/work_model/C`, made one after another on the working tree before commit. The counts, codes and loop figures repeat those of earlier runs made while the second integrator's bank was being added, and only the transistor swing moved between them (2.8 to 5.6 % at tt).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 2π·sqrt(Rres·C1·R2·C2) at code 3 (clocks) | 206.6 | 253.5 | 162.8 |
+| Ring count, nominal die (clocks) | 209 | 256 | 166 |
+| Ring count, seeds 1 to 4 (clocks) | 210, 209, 210, 210 | 256, 256, 256, 256 | 165, 165, 165, 165 |
+| Tuning code and TUNE_FAIL, every die | 3, low | 0, low | 7, low |
+| SNDR, tuned and at code 3 (dB) | 67.1, 67.1 | 66.2, 64.2 | 66.9, 65.8 |
+| MTPR, tuned and at code 3 (dB) | 64.3, 64.3 | 62.9, 63.0 | 65.2, 60.9 |
+| Ripple windows tuned, median and least (dB) | 34.4, 32.1 | 46.3, 39.7 | 50.6, 41.2 |
+| Ripple windows at code 3, median and least (dB) | 34.4, 32.1 | 45.3, 36.8 | 48.2, 40.7 |
+| Swing difference at code 3, model_agreement (%) | 2.8 | 5.7 | 4.5 |
+
+Each figure is one draw of a chaotic loop (noise seed 1), so the tuned and untuned runs differ by the draw as well as by the code, and at tt they are the same run. Tuning gains 2.0 dB of SNDR at slow_cold and 1.0 dB at fast_hot, and 4.3 dB of MTPR at fast_hot. At fast_hot the count of 166 lies below the last threshold (169), and code 7 brings the period to 210 clocks against 199 at code 6.
