@@ -224,8 +224,8 @@ pending.
      - high
      - The ring is measured inside CAL, after the offset search, with the
        searched code on the DAC and the DAC input at zero.
-     - Calibration bench at every corner and sample (count, code, TUNE_FAIL).
-       Not built yet (rc_tuning in signoff/pending).
+     - Calibration bench at every corner and sample (count, code, TUNE_FAIL),
+       and the sqndr and ripple benches, which calibrate before they record.
    * - 2.7
      - The ring's first crossing falls inside the kick, so a count from rising
        edge to rising edge can last two periods and pass a 400-clock time-out.
@@ -233,20 +233,24 @@ pending.
      - The count runs from the first change of COMP after the kick to the next
        change in the same direction, accepts 130 to 300 clocks and gives up at
        560 with TUNE_FAIL, keeping the previous code.
-     - Logic bench cases and the calibration bench. Not built yet.
+     - Logic bench cases (count edges, the two-clock hold, the window, the
+       give-up, failure keeping the code) and the calibration bench. On
+       transistors the comparator can flip for one clock at a crossing, so a
+       change counts only once it has held for two clocks (design failure
+       note on comparator chatter).
    * - 2.8
      - Tuning at each EN would cost about 320 clocks in each of ten loop runs per
        corner.
      - high
      - Tuning runs only inside CAL, and the ledger books it.
-     - The ledger. Not built yet.
+     - The ledger.
    * - 2.9
      - Benches that do not calibrate would judge an untuned loop where tuning
        matters.
      - high
      - The sqndr and ripple benches raise CAL and record after DONE. The other
        loop benches judge the loop before CAL, at tuning code 3.
-     - Sqndr and ripple rows at every corner after CAL. Not built yet.
+     - Sqndr and ripple rows at every corner after CAL.
    * - 2.10
      - A one-unit C1 during the offset search needs a switch on the fixed part of
        the bank.
@@ -254,8 +258,10 @@ pending.
      - Both banks are (12·f + 4·b2 + 2·b1 + b0)·Cu with the 12-unit part behind
        its own switch, so the search can run on the 4-unit part.
      - Calibration bench (offset weights), int1_loop and int1_search_loop phase
-       margins with the first integrator's bank, which is built. The second
-       integrator's bank is not built yet (rc_tuning in signoff/pending).
+       margins with the first integrator's bank, and int1_loop and int2_loop at
+       all eight tuning codes. The second integrator's 12-unit part has no
+       switch, because only C1's size enters the offset search, and it keeps
+       the 12:15:19 ratio of the first bank.
    * - 17
      - Once the RC tuning sets the code, a search that integrates on the tuned
        part alone would run on 0 to 2 units at codes 0 to 2, and at code 0 the

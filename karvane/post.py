@@ -176,7 +176,9 @@ def tuning_figures(record, vdd):
     The logic clocks on the falling loop clock edge and reads the comparator's decision of the
     rising edge before it, so COMP is sampled an eighth of a clock ahead of each falling edge.
     The kick begins where RESET falls for the last time before DONE, and the ring's samples
-    start on the logic clock after the DAC returns from it and end where FORCE falls.
+    start on the logic clock after the DAC returns from it. They end on the clock that ends the
+    ring, which FORCE follows by the logic's delay, so the clock edge found on a coarse time
+    grid can come out after FORCE's own edge.
     """
     from karvane.model import count_ring, read_ring_parameters
 
@@ -193,7 +195,7 @@ def tuning_figures(record, vdd):
     if len(forces) == 0:
         raise RecordError("FORCE never fell between the kick and DONE")
     clocks = falling_edges(time, column(record, "clk"), vdd / 2)
-    clocks = clocks[(clocks > kick + (ring.kick_clocks + 0.5) * CLOCK_S) & (clocks < forces[0])]
+    clocks = clocks[(clocks > kick + (ring.kick_clocks + 0.5) * CLOCK_S) & (clocks < forces[0] + CLOCK_S / 4)]
     samples = [level_at(record, "comp", moment - COMP_SAMPLE_LEAD_CLOCKS * CLOCK_S, vdd) for moment in clocks]
     try:
         count, failed = count_ring(samples, ring)

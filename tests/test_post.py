@@ -59,7 +59,7 @@ def write_record(path, columns):
 
 
 def ring_columns(time, clock, period=209, phase=40, kick_clock=200, force_clock=None, done_clock=None,
-                 code=6, fail=0, chatter=()):
+                 code=6, fail=0, chatter=(), force_delay=0.55):
     """Logic nodes of a calibrated run whose ring has a known period, as the benches save them."""
     clocks = time / clock
     force_clock = force_clock or kick_clock + 13 + 2 * period + 4
@@ -74,7 +74,7 @@ def ring_columns(time, clock, period=209, phase=40, kick_clock=200, force_clock=
         "comp": 1.8 * comp,
         "reset": np.where((clocks < kick_clock + 0.55) | ((clocks > force_clock + 0.55) & (clocks < done_clock + 0.55)),
                           1.8, 0.0),
-        "force": np.where((clocks > 60) & (clocks < force_clock + 0.55), 1.8, 0.0),
+        "force": np.where((clocks > 60) & (clocks < force_clock + force_delay), 1.8, 0.0),
         "done": np.where(clocks > done_clock + 0.55, 1.8, 0.0),
         "tune2": high if code & 4 else zero, "tune1": high if code & 2 else zero, "tune0": high if code & 1 else zero,
         "tune_fail": high if fail else zero,
@@ -137,6 +137,15 @@ def test_ring_count_ignores_one_clock_chatter():
     figures = post.tuning_figures(record, 1.8)
     assert figures["ring_count_clocks"] == 200
     assert figures["ring_glitches"] == 2
+
+
+def test_ring_that_ends_as_force_falls():
+    time = np.arange(0, 1500 * post.CLOCK_S, post.CLOCK_S / 8)
+    # The third change comes on ring sample 236 and is accepted on sample 237, whose clock
+    # edge ends the ring, and FORCE crosses before that edge does on this grid
+    record = {"time": time, **ring_columns(time, post.CLOCK_S, period=200, phase=36, force_clock=200 + 13 + 237,
+                                           force_delay=0.40)}
+    assert post.tuning_figures(record, 1.8)["ring_count_clocks"] == 200
 
 
 def test_ring_outside_the_window_fails():

@@ -14,6 +14,7 @@ Karvane is the upstream line driver of an ADSL customer-premises modem in SKY130
 | CAL | in | Calibration start, on its rising edge |
 | RST_N | in | Power-on reset of the calibration logic, active low |
 | DONE | out | High once a calibration has finished and the loop runs with the new code |
+| TUNE_FAIL | out | High when the last RC measurement failed and the previous tuning code was kept |
 | VDD | supply | 1.8 V analog and logic supply |
 | VDDH | supply | 3.3 V bridge supply |
 | VSS | supply | Ground |
@@ -40,9 +41,9 @@ The filter passes 100 kHz with 0.37 dB of loss and attenuates the clock by 48 dB
 | Disabled | EN low | Both legs held low, 0 V differential, bias off |
 | Start-up | EN rises | Integrators held in reset and both legs switching together at half duty (FORCE) for 8 clocks |
 | Run | After start-up | Closed loop with the held trim code and the comparator dither |
-| Calibration | CAL rises in run | Input shorted, FORCE, a 252-clock search, then run with the new code and DONE high |
+| Calibration | CAL rises in run | Input shorted, FORCE, a 252-clock offset search and an RC measurement of about 330 clocks, then run with the new codes and DONE high |
 
-EN may rise only when both supplies are within their ranges. While VDD is absent, a hold in the VDDH domain keeps both legs low in either supply order, so the line carries no DC and no leg conducts through. A falling EN stops a calibration and keeps the previous code. RST_N clears the code to zero.
+EN may rise only when both supplies are within their ranges. While VDD is absent, a hold in the VDDH domain keeps both legs low in either supply order, so the line carries no DC and no leg conducts through. A falling EN stops a calibration and keeps the previous codes. RST_N clears the offset code to zero and sets the tuning code to 3.
 
 ## Dither
 
@@ -65,9 +66,21 @@ Calibrate once after start-up, with both supplies and the temperature at their o
 
 1. Hold the DAC input at zero (mid-code). The input short passes about 9 % of the input to the summing nodes, so any signal during the search is trimmed as offset.
 2. Raise CAL for at least three clocks while the loop runs. A rising edge while EN is low, or during start-up or a search, is ignored.
-3. Wait for DONE, 254 clocks (14.4 us) after CAL. The line then carries the trimmed loop.
+3. Wait for DONE, about 580 clocks (33 us) after CAL at tt and at most 830 clocks (47 us) when the RC measurement gives up. The line then carries the trimmed and tuned loop. Read TUNE_FAIL once DONE is high.
 
 The search shorts the input, switches both bridge legs together at half duty, and finds the sign and five magnitude bits from the MSB, each by resetting the integrators for 2 clocks, integrating for 32 clocks and reading the comparator. The sign step and bits 3 to 0 integrate on 3 of the 15 units of the first integrating capacitor, which cuts the weight of the amplifier offsets in the search about fivefold. The MSB step keeps the whole capacitor, so that its trial of 16 LSB leaves the second integrator within its swing. The calibration logic guide (calibration.md) has the sequence, the logic's ports and the accuracy of the search.
+
+## RC tuning
+
+The resonator's zeros and both loop coefficients move with 1/RC, which spreads by about ±22 % over the corners. Both integrating capacitors are therefore banks of (12 + 4·TUNE2 + 2·TUNE1 + TUNE0) equal units per side with the same ratio, so one 3-bit code scales both time constants together. The resistors are not tuned.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| C1 and C2 against code 3 | 0.800 | 0.867 | 0.933 | 1.000 | 1.067 | 1.133 | 1.200 | 1.267 |
+
+After the offset search, still inside CAL, the logic resets the integrators at code 3, kicks the first integrator with 16 LSB of the trim DAC for 12 clocks and lets the two integrators and the resonator ring with the bridge in FORCE and the input shorted. It counts one period of the comparator's output and picks the code that brings the period nearest to its typical 209 clocks. A count outside 130 to 300 clocks, or no count within 560 clocks, keeps the previous code and raises TUNE_FAIL. The ring period at code 3 and the code each corner picks are given under Results.
+
+Both codes hold for one temperature and one supply. Run CAL after start-up and again after a large change of temperature or supply, with the DAC input at zero throughout. Until the first CAL after RST_N the loop runs at code 3.
 
 ## Results
 
