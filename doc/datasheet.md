@@ -82,6 +82,22 @@ After the offset search, still inside CAL, the logic resets the integrators at c
 
 Both codes hold for one temperature and one supply. Run CAL after start-up and again after a large change of temperature or supply, with the DAC input at zero throughout. Until the first CAL after RST_N the loop runs at code 3.
 
+## Switching path
+
+The excess delay of the loop runs from the clock edge at the comparator to the bridge output's mid-swing. The table gives the delay to each stage's output on leg P, for a rising and a falling line edge, from the model bench's path deck in the clean-clone CI run of commit 3b785c2 (schematics, each stage's output taken at half its own supply).
+
+| Stage output, rise / fall (ns) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Comparator latch (COMP) | 0.4 / 0.7 | 0.7 / 0.9 | 0.4 / 0.5 |
+| Multiplexer with its decision delay (leg A) | 7.4 / 7.6 | 9.4 / 12.3 | 6.1 / 5.4 |
+| Level shifter (NG and PG) | 8.0 / 8.0 | 10.2 / 12.8 | 6.7 / 5.8 |
+| Driver, NMOS gate | 8.6 / 9.5 | 10.8 / 14.3 | 7.2 / 7.2 |
+| Driver, PMOS gate | 9.5 / 8.8 | 11.6 / 13.6 | 8.1 / 6.6 |
+| Bridge output (OUTP) | 9.2 / 9.3 | 11.4 / 14.1 | 7.8 / 7.0 |
+| Dead time of the leg | 0.5 / 0.3 | 0.7 / 0.4 | 0.4 / 0.1 |
+
+The multiplexer's decision delay, a current-limited inverter into a capacitor, sets most of the delay and all of its spread: 6.7 to 7.0 ns at tt, 8.7 to 11.4 ns at slow_cold and 4.9 to 5.7 ns at fast_hot. On the edge that the line current commutates, the output crosses mid-swing during the dead time, before the gate that turns the leg on.
+
 ## Results
 
 Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. All of them come from one clean-clone CI run of commit ff2d4c7 (`bash .ci/run`), with the comparator dither on, with the loop benches at a 1 ns largest time step.

@@ -2,11 +2,35 @@
 
 The sqndr row is judged on one 2048-clock record and the ripple row on one 4096-clock record at each corner. A one-bit loop is chaotic, so a record is one draw of the in-band noise, and a second draw with another starting phase can differ by several dB. This note keeps the spread of both figures over starting phases, so that you can judge the margin of a single sign-off figure.
 
-A starting phase is set by delaying the loop clock by whole clocks (`--at tclock=...`, 0, 10, 20 and 30 clocks), which moves the loop's first clock against the tone or the ripple and leaves the record window where it is. `make windows` runs all four phases of both benches at tt and slow_cold with the sign-off settings.
+A starting phase is set by delaying the loop clock by whole clocks (`--at tclock=...`, 0, 10, 20 and 30 clocks), which moves the loop's first clock against the tone or the ripple and leaves the record window where it is. `make windows` runs all four phases of the sqndr bench at every corner and of the ripple bench at tt and slow_cold with the sign-off settings.
+
+## SQNDR after CAL
+
+Since the RC tuning was built, the sqndr bench enables the loop, raises CAL after 46 clocks and starts its tone on clock 800, after DONE, so every window below judges the tuned loop. Phase 0 at tt and fast_hot is the clean-clone CI run of commit 3b785c2. The slow_cold and fast_hot phases were run with `signoff sim signoff/karvane.toml sqndr --corner CORNER --at tclock=0,5.661232e-07,1.1322464e-06,1.6983696e-06 -j 4` on the same circuits (runs in build/work_lead/windows_sqndr_CORNER, four simulations beside the CI run on 8 cores), and their phase 0 repeats the CI figure at fast_hot to the last digit. Every window picked the same code as the model (3, 0 and 7), with TUNE_FAIL low.
+
+| Corner | Phase 0 | Phase 1 | Phase 2 | Phase 3 | Median | Row |
+|---|---|---|---|---|---|---|
+| tt, code 3 | 69.6 | not run | not run | not run | | at least 64 |
+| slow_cold, code 0 | 68.2 | 64.6 | 65.3 | 66.7 | 66.0 | at least 64 |
+| fast_hot, code 7 | 62.1, miss | 63.8, miss | 66.4 | 66.4 | 65.1 | at least 64 |
+
+Tuning lifted the slow_cold median from 63.8 dB to 66.0 dB, and every slow_cold window now holds the row. At fast_hot two of four windows miss, the sign-off phase among them, so the sqndr row is unmet there (signoff/pending).
+
+The loop model gives the same picture on the same stimulus. `python3 scripts/spectrum_compare.py RUN MODEL_LOOP_JSON --seeds 1,2,3,4,5,6,7,8` runs the model of the CI run's block figures over eight 2048-clock windows of the sqndr tone (`--untuned` holds code 3):
+
+| Corner | Model windows at code 3, median (least to most) | Model windows tuned, median (least to most) |
+|---|---|---|
+| tt | 65.8 (64.0 to 69.4) | same code |
+| slow_cold | 63.1 (61.3 to 66.9) | 67.2 (62.9 to 69.0) |
+| fast_hot | 65.9 (63.8 to 69.2) | 65.7 (64.0 to 70.0) |
+
+The model's median clears the row by only 1.7 to 1.8 dB at tt and fast_hot over 2048 clocks, so single windows there miss by the draw in the model too, while its long record (sndr_db, 23 periods of a 30 kHz tone) reads 67.1 and 66.9 dB. Tuning does not help fast_hot in the model, because the ring already puts the resonator's RC within 1 % of typical there, and what sets fast_hot is the loop itself at VDDH 3.6 V with about 7 ns of delay.
+
+The same script prints the residual band by band in dBc. At fast_hot the transistor window of the sign-off phase lies above the model's eight windows in 40 to 60 kHz (-70.4 dBc against -79.3 dBc on average and -76.7 dBc at most) and near their top in 25 to 40 kHz and 120 to 138 kHz, while 60 to 100 kHz is quieter than the model. Phase 2 shows the same excess in 40 to 60 kHz (-73.3 against -82.3 dBc for seed 1). At tt the transistor window lies within the model's range in every band. The cause of the excess at the low end of the band at fast_hot has not been found.
 
 ## Ripple with the dither
 
-The ripple bench records 4096 clocks (32 ripple cycles) since the comparator dither was built. The table gives rejection_db for each starting phase, with floor_db, the larger of the two neighbouring bins, in parentheses. Phase 0 is the sign-off phase. The rows of the present cell come from the clean-clone CI run of commit ff2d4c7 (phase 0) and from `signoff sim signoff/karvane.toml ripple --corner CORNER --at tclock=... -j 1` on the circuits of commit ed79fb3, which are the same (phases 1 to 3, with up to eleven simulations at a time on 8 cores). The rows of the first cell, with a 26 mV dither and 40 kOhm edge resistors, were run the same way on commit 235317b, and its phase 3 was not run.
+The runs of this section and the next came before the RC tuning, with the loop recorded at code 3 and no CAL. The ripple bench records 4096 clocks (32 ripple cycles) since the comparator dither was built. The table gives rejection_db for each starting phase, with floor_db, the larger of the two neighbouring bins, in parentheses. Phase 0 is the sign-off phase. The rows of the present cell come from the clean-clone CI run of commit ff2d4c7 (phase 0) and from `signoff sim signoff/karvane.toml ripple --corner CORNER --at tclock=... -j 1` on the circuits of commit ed79fb3, which are the same (phases 1 to 3, with up to eleven simulations at a time on 8 cores). The rows of the first cell, with a 26 mV dither and 40 kOhm edge resistors, were run the same way on commit 235317b, and its phase 3 was not run.
 
 | Cell and corner | Phase 0 | Phase 1 | Phase 2 | Phase 3 | Median | Row |
 |---|---|---|---|---|---|---|
