@@ -100,33 +100,35 @@ The multiplexer's decision delay, a current-limited inverter into a capacitor, s
 
 ## Results
 
-Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. All of them come from one clean-clone CI run of commit ff2d4c7 (`bash .ci/run`), with the comparator dither on, with the loop benches at a 1 ns largest time step.
+Every figure below names its run and its source: the transistors with the first integrator (ota1, cmfb1 and integrator1_network) extracted from its layout with capacitance only and every other block as a schematic with junction areas and estimated wire loads, or the loop model with its parameters from block decks on the same netlists. All of them come from the clean-clone CI run of commit 3b785c2 (`bash .ci/run`), with the comparator dither on and the loop benches at a 1 ns largest time step. The sqndr and ripple benches calibrate first and judge the tuned loop, and the other loop benches record before CAL, at tuning code 3.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz | at least 64 dB | 65.7 | 64.6 | 66.2 | model, noise estimated from .noise, dither on |
-| MTPR, upstream multitone, 12 dB crest factor (stretch) | at least 55 dB | 65.0 | 64.2 | 63.0 | model, dither on |
-| In-band SQNDR at the line, -6 dBFS 34.5 kHz, one 2048-clock window | at least 64 dB | 66.3 | 64.2 | 64.9 | transistors |
-| Line gain error against 2, -6 dBFS 100 kHz | within 1 dB | -0.28 | -0.27 | -0.36 | transistors |
-| Ripple rejection, 50 mV 138 kHz on VDDH, half-scale DC input, one 4096-clock window | at least 40 dB | 50.5 | 40.5 | 54.8 | transistors |
-| Ripple rejection, same conditions over 16 windows of 4096 clocks | printed | 35.0 | 55.3 | 65.8 | model, dither on |
-| Offset after calibration, worst of four samples | at most 2 mV | 0.85 | 1.13 | 0.90 | transistors |
-| Offset before calibration, worst of four samples | printed | 7.90 | 7.45 | 7.86 | transistors |
-| Line DC after calibration, worst of four samples | at most 5 mV | 1.37 | 1.46 | 1.27 | transistors |
-| Efficiency, -6 dBFS 100 kHz | at least 30 % | 60.9 | 64.6 | 57.0 | transistors |
+| SNDR, -6 dBFS 30 kHz, 25 to 138 kHz, tuned | at least 64 dB | 67.1 | 66.2 | 66.9 | model, noise estimated from .noise, dither on |
+| SNDR, same, at code 3 | printed | 67.1 | 64.2 | 65.8 | model |
+| MTPR, upstream multitone, 12 dB crest factor, tuned (stretch) | at least 55 dB | 64.3 | 62.9 | 65.2 | model, dither on |
+| In-band SQNDR at the line, -6 dBFS 34.5 kHz, one 2048-clock window after CAL | at least 64 dB | 69.6 | 68.2 | 62.1, unmet | transistors |
+| Tuning code after CAL, and the ring count in clocks | printed | 3, 209 | 0, 257 | 7, 163 | transistors, sqndr bench |
+| Ring count in clocks, model | printed | 209 | 256 | 166 | model |
+| Line gain error against 2, -6 dBFS 100 kHz | within 1 dB | -0.28 | -0.25 | -0.34 | transistors |
+| Ripple rejection, 50 mV 138 kHz on VDDH, half-scale DC input, one 4096-clock window after CAL | at least 40 dB | 48.6 | 45.9 | 41.6 | transistors |
+| Offset after calibration, worst of four samples | at most 2 mV | 0.72 | 1.27 | 0.65 | transistors |
+| Offset before calibration, worst of four samples | printed | 7.90 | 7.89 | 7.80 | transistors |
+| Line DC after calibration, worst of four samples | at most 5 mV | 1.78 | 2.47 | 1.28 | transistors |
+| Efficiency, -6 dBFS 100 kHz | at least 30 % | 61.6 | 64.2 | 58.5 | transistors |
 | 1.8 V domain power, -6 dBFS 100 kHz | at most 4 mW at tt | 1.21 | | | transistors |
-| Integrator headroom to either rail, 0 dBFS 100 kHz | at least 250 mV | 555 | 587 | 466 (433 with VDD at 1.71 V) | transistors |
+| Integrator headroom to either rail, 0 dBFS 100 kHz | at least 250 mV | 572 | 578 | 479 (397 with VDD at 1.71 V) | transistors |
 | Peak VDDH current before EN, VDDH first and VDD first | at most 1 mA | 0.17, 0.16 | 0.25, 0.23 | 0.14, 0.12 | transistors |
-| First integrator phase margin, differential and common mode | at least 45 degrees | 55.8, 64.0 | 60.0, 67.1 | 52.8, 61.8 | extracted layout |
+| First integrator phase margin, differential and common mode, worst of the eight tuning codes | at least 45 degrees | 54.4, 63.5 | 59.1, 66.8 | 51.4, 61.3 | extracted layout |
 | First integrator phase margin in the search (FULL low), differential and common mode | at least 45 degrees | 67.3, 65.7 | 68.2, 68.3 | 66.3, 63.5 | extracted layout |
-| Second integrator phase margin, differential and common mode | at least 45 degrees | 76.8, 74.7 | 80.7, 76.4 | 72.3, 72.0 | schematic |
-| Second integrator swing, model against transistors | at most 10 % | 3.8 | 5.5 | 3.2 | model and transistors, dither on |
+| Second integrator phase margin, differential and common mode, worst of the eight tuning codes | at least 45 degrees | 72.0, 73.0 | 76.4, 75.2 | 67.5, 70.2 | schematic |
+| Second integrator swing, model against transistors, code 3 | at most 10 % | 2.8 | 5.7 | 4.5 | model and transistors, dither on |
 | Calibration logic: bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic bench and Icarus reset test |
-| Calibration logic flow: violations, slack slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.647 ns, 0.198 ns | | | OpenROAD flow on sky130hd |
+| Calibration logic flow: violations, slack slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.643 ns, 0.200 ns | | | OpenROAD flow on sky130hd |
 
 The corners are tt (27 C, VDD 1.8 V, VDDH 3.3 V, typical passives), slow_cold (ss, -40 C, 1.71 V, 3.0 V, high passives) and fast_hot (ff, 85 C, 1.89 V, 3.6 V, low passives).
 
-Every row holds at every corner and sample, and the run ended SIGNOFF PASS. The sqndr figures are single 2048-clock windows and the ripple figures single 4096-clock windows of a chaotic loop. The ripple row holds by 0.5 dB at slow_cold, where the median of four starting phases is 42.3 dB and one window misses 40 dB (the supply ripple note), and the sqndr window at slow_cold holds by 0.2 dB, so neither row has margin at slow_cold yet. The offset and line DC rows hold with margin at every corner. The project's pending list keeps the margins that are still missing.
+The run ended SIGNOFF FAIL on one row: the sqndr window at fast_hot, 62.1 dB. Over four starting phases after CAL the fast_hot windows read 62.1 to 66.4 dB (median 65.1) and the slow_cold windows 64.6 to 68.2 dB (median 66.0, up from 63.8 dB before the tuning), and the model's own windows at fast_hot spread over 64.0 to 70.0 dB (the record-window note). In the calibration bench one mismatch sample at fast_hot set TUNE_FAIL and kept code 3, and the other eleven picked the model's code. Both stay in the project's pending list.
 
 ## Supply currents
 

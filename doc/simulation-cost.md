@@ -4,6 +4,25 @@ A sign-off run is set by the cost of one simulated loop clock. Every whole-loop 
 
 ## Ledger
 
+The table below comes from the clean-clone CI run of commit 3b785c2 (`bash .ci/run` with HOME empty, 8 cores), the first with the RC tuning. It covers the spec check of signoff/karvane.toml (`python3 scripts/study.py ledger build/signoff/karvane/spec`).
+
+| Bench | Runs | Clocks per run | Clocks | CPU s | CPU s per clock | Longest run, CPU s |
+|---|---|---|---|---|---|---|
+| ripple | 3 | 5016 | 15048 | 20399 | 1.36 | 7023 |
+| sqndr | 3 | 2998 | 8994 | 16646 | 1.85 | 5826 |
+| calibration (4 samples at each corner) | 12 | 1240 | 14880 | 16382 | 1.10 | 2277 |
+| model, transistor run | 3 | 474 | 1422 | 3553 | 2.50 | 1289 |
+| fullscale (with fast_hot at VDD 1.71 V) | 4 | 474 | 1896 | 1170 | 0.62 | 319 |
+| tone | 3 | 474 | 1422 | 970 | 0.68 | 354 |
+| power_sequence_vdd | 3 | 347 | 1042 | 236 | 0.23 | 80 |
+| power_sequence_vddh | 3 | 347 | 1042 | 230 | 0.22 | 81 |
+| all loop transients | 34 | | 45746 | 59586 | 1.30 | 7023 (ripple at slow_cold) |
+| model block decks | 3 | | | 565 | | 192 |
+
+The whole run took 8,195 s (137 minutes): a spec check of 7,644 s and faults of 511 s. The tuning adds 800 clocks to each sqndr and ripple run, where CAL, the offset search and the ring must end before the stimulus starts, and 420 clocks to each calibration sample, whose trimmed window must follow the slowest ring. That is 9,840 clocks more than the run of commit ff2d4c7, 27 % in all. The cost per clock rose far more, from 0.83 to 1.30 CPU s, and most in the benches that ran first: four study simulations of the sqndr bench (the record-window note) ran beside the CI for its first 95 minutes. They were started at the lowest priority, but in a session group of their own, which the kernel's scheduler weighs equally with the CI's group, so they took about half of the machine's time (a CI simulation received 41 CPU minutes in its first 77). The CPU seconds per clock of the CI simulations beside them rose too, likely through shared cores and caches, but how much of the rise the studies explain has not been measured. The figures of this run therefore do not measure the cost of the tuned benches alone, and a run without other load has not been made.
+
+### Run of commit ff2d4c7
+
 The table below comes from the clean-clone CI run of commit ff2d4c7 (`bash .ci/run` with HOME empty, 8 cores), the first with the comparator dither and the ripple bench's 4096-clock record. It covers the spec check of signoff/karvane.toml (`python3 scripts/study.py ledger build/signoff/karvane/spec`).
 
 | Bench | Runs | Clocks per run | Clocks | CPU s | CPU s per clock | Longest run, CPU s |
