@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from karvane import measure
-from karvane.measure import MeasurementError, _record
+from karvane.measure import MeasurementError, _record, crossings
 from karvane.post import RecordError, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,15 +88,6 @@ class DeckError(RuntimeError):
 # Waveform measurements
 def _trace(time, value, least=2):
     return _record(time, value, least=least, uniform=False)
-
-
-def crossings(time, value, level, rising=True):
-    """Times at which a trace passes a level in one direction, by linear interpolation."""
-    time, value = _trace(time, value)
-    below = value < level
-    index = np.nonzero(below[:-1] & ~below[1:] if rising else ~below[:-1] & below[1:])[0]
-    start, stop = value[index], value[index + 1]
-    return time[index] + (level - start) * (time[index + 1] - time[index]) / (stop - start)
 
 
 def edge_delays(reference, edges, longest):

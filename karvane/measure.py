@@ -79,6 +79,15 @@ def gain_error_db(output_amplitude, input_amplitude, nominal_gain=2.0):
     return 20 * np.log10(output_amplitude / (nominal_gain * input_amplitude))
 
 
+
+def crossings(time, value, level, rising=True):
+    """Times at which a trace passes a level in one direction, by linear interpolation."""
+    time, value = _record(time, value, least=2, uniform=False)
+    below = value < level
+    index = np.nonzero(below[:-1] & ~below[1:] if rising else ~below[:-1] & below[1:])[0]
+    start, stop = value[index], value[index + 1]
+    return time[index] + (level - start) * (time[index + 1] - time[index]) / (stop - start)
+
 def time_mean(time, value, start=None, stop=None):
     """Mean over time of a record with any sampling, trapezoidal, between start and stop."""
     time, value = _record(time, value, least=2, uniform=False)

@@ -158,14 +158,6 @@ def ripple():
         report(name, value)
 
 
-def falling_edges(time, value, threshold):
-    """Times at which value falls through threshold, interpolated between samples."""
-    above = value > threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (value[index] - threshold) / (value[index] - value[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def level_at(record, name, moment, vdd):
     return int(np.interp(moment, column(record, "time"), column(record, name)) > vdd / 2)
 
@@ -185,16 +177,16 @@ def tuning_figures(record, vdd):
     ring = read_ring_parameters(RTL)
     time = column(record, "time")
     done = rising_edge(time, column(record, "done"), vdd / 2)
-    resets = falling_edges(time, column(record, "reset"), vdd / 2)
+    resets = measure.crossings(time, column(record, "reset"), vdd / 2, rising=False)
     resets = resets[resets < done - CLOCK_S / 2]
     if len(resets) == 0:
         raise RecordError("RESET never fell before DONE, so the ring cannot be found")
     kick = resets[-1]
-    forces = falling_edges(time, column(record, "force"), vdd / 2)
+    forces = measure.crossings(time, column(record, "force"), vdd / 2, rising=False)
     forces = forces[(forces > kick) & (forces < done)]
     if len(forces) == 0:
         raise RecordError("FORCE never fell between the kick and DONE")
-    clocks = falling_edges(time, column(record, "clk"), vdd / 2)
+    clocks = measure.crossings(time, column(record, "clk"), vdd / 2, rising=False)
     clocks = clocks[(clocks > kick + (ring.kick_clocks + 0.5) * CLOCK_S) & (clocks < forces[0] + CLOCK_S / 4)]
     samples = [level_at(record, "comp", moment - COMP_SAMPLE_LEAD_CLOCKS * CLOCK_S, vdd) for moment in clocks]
     try:
