@@ -281,12 +281,17 @@ def decision_offsets():
     return (first + STEP_CLOCKS * np.arange(len(SEARCH_STEPS))) * CLOCK_S - DECISION_LEAD_S
 
 
+def probe_margin(name):
+    """Phase margin of the loop gain from one probe record's Tian parts."""
+    record = read_record(folder() / name)
+    frequency = column(record, "frequency")
+    parts = [column(record, f"re_{part}") + 1j * column(record, f"im_{part}") for part in ("vx", "vy", "iy")]
+    return measure.phase_margin_deg(frequency, measure.loop_gain(*parts))
+
+
 def loop():
     for mode in ("dm", "cm"):
-        record = read_record(folder() / f"probe_{mode}.txt")
-        frequency = column(record, "frequency")
-        parts = [column(record, f"re_{name}") + 1j * column(record, f"im_{name}") for name in ("vx", "vy", "iy")]
-        report(f"pm_{mode}_deg", measure.phase_margin_deg(frequency, measure.loop_gain(*parts)))
+        report(f"pm_{mode}_deg", probe_margin(f"probe_{mode}.txt"))
 
 
 def loop_codes():
@@ -294,10 +299,7 @@ def loop_codes():
     margins = {}
     for mode in ("dm", "cm"):
         for code in range(8):
-            record = read_record(folder() / f"probe_{mode}_code{code}.txt")
-            frequency = column(record, "frequency")
-            parts = [column(record, f"re_{name}") + 1j * column(record, f"im_{name}") for name in ("vx", "vy", "iy")]
-            margins[mode, code] = measure.phase_margin_deg(frequency, measure.loop_gain(*parts))
+            margins[mode, code] = probe_margin(f"probe_{mode}_code{code}.txt")
 
     # Report only once every code has been read
     for mode in ("dm", "cm"):
