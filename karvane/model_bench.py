@@ -429,9 +429,9 @@ def model_figures(options, folder, header, netlist, vdd, vddh, transistor):
         print(f"model bench: block decks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", flush=True)
         seeds = [int(seed) for seed in options.mismatch_seeds.split(",") if seed]
         figures = blocks.measure(folder / "blocks", header, netlist, vdd, vddh, seeds=seeds)
-        (folder / "model_loop.json").write_text(json.dumps({**figures, "vdd": vdd, "vddh": vddh}, indent=1))
         loop = loop_from_blocks(figures, vdd, vddh)
         plain = without_dither(loop)
+
         # Switching path, stage by stage from the clock at the comparator
         for edge in ("rise", "fall"):
             for stage, _ in blocks.PATH_STAGES:
