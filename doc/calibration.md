@@ -32,7 +32,7 @@ The dither bit s[n] is bit 0 of a 23-bit LFSR of x^23 + x^18 + 1 (seed 0x4F1BD3)
 
 ## Modes
 
-When EN rises, the logic holds the integrators in reset and the bridge in FORCE for 8 clocks, so the summing nodes reach their operating common mode before the loop closes. The loop then runs with the held code on the trim DAC. With EN low the logic is disabled and only keeps the integrators in reset. From the EN pin to the start of the run there are about 10 clocks, because of the synchronizer.
+With EN low the logic is disabled and only keeps the integrators in reset. The bridge multiplexer takes EN straight from the pin, while the logic sees it through its two-flop synchronizer and raises FORCE on the third falling clock edge after EN rises, 2 to 3 clocks after the pin. Until then the integrators are held in reset and both legs follow the comparator, which reads the reset integrators and can hold one decision, so the line can carry a short pulse when the driver is enabled. From that edge the logic holds the integrators in reset and the bridge in FORCE for 8 clocks, so the summing nodes reach their operating common mode before the loop closes. The loop then runs with the held code on the trim DAC. From the EN pin to the start of the run there are about 10 clocks, because of the synchronizer.
 
 | Mode | Clocks | reset_int | short_input | force_bridge | trim, sign | round | done | full | tune | dither |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -39,7 +39,7 @@ The filter passes 100 kHz with 0.37 dB of loss and attenuates the clock by 48 dB
 | Mode | How it is entered | Line |
 |---|---|---|
 | Disabled | EN low | Both legs held low, 0 V differential, bias off |
-| Start-up | EN rises | Integrators held in reset and both legs switching together at half duty (FORCE) for 8 clocks |
+| Start-up | EN rises | Integrators held in reset. EN enables the legs at once, but FORCE begins only 2 to 3 clocks after EN rises, because of the logic's synchronizer. Until then both legs follow the comparator, which reads the reset integrators and can hold one decision, so the line can carry a short pulse when the driver is enabled. Then both legs switch together at half duty (FORCE) for 8 clocks |
 | Run | After start-up | Closed loop with the held trim code and the comparator dither |
 | Calibration | CAL rises in run | Input shorted, FORCE, a 252-clock offset search and an RC measurement of about 330 clocks, then run with the new codes and DONE high |
 
