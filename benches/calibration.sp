@@ -15,9 +15,10 @@ Rvddh vddhsrc VDDH 0.2
 * and ends one clock before SHORT, which follows CAL by 2.5 clocks.
 .param tcal=16.02129u
 
-* Whole run of 1240 clocks
+* Run of at most 1240 clocks
 * The ring lasts up to 1.5 periods after the kick, 390 clocks at slow_cold, so the trimmed
-* window still ends inside the run at every corner.
+* window still ends inside the run at every corner. The run stops 290 clocks after DONE rises,
+* 8 clocks after the trimmed window ends, so a corner whose ring ends early simulates no more.
 .save v(OUTP) v(OUTN) v(LINEP) v(LINEN) v(SHORT) v(DONE) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(SIGN)
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 .save v(CLK) v(COMP) v(RESET) v(FORCE) v(TUNE2) v(TUNE1) v(TUNE0) v(TUNE_FAIL)
@@ -27,7 +28,23 @@ Rvddh vddhsrc VDDH 0.2
 
 .control
 set num_threads=1
+* Pause when SHORT rises, then when it falls at the end of the ring, then when DONE rises 8
+* clocks later; DONE is low in between, so its first rise after the ring is the one that counts.
+* A pause changes no time step before it, but the closed loop after the pause at DONE can
+* take another draw of its trimmed window. A run whose DONE never rises goes on to the end.
+stop when v(SHORT) > 0.9
 run
+delete all
+stop when v(SHORT) < 0.9
+resume
+delete all
+stop when v(DONE) > 0.9
+resume
+let tend = time[length(time) - 1] + 290 * 56.61232n
+set tend = "$&tend"
+delete all
+stop when time > $tend
+resume
 rusage all
 let outp = v(OUTP)
 let outn = v(OUTN)

@@ -116,7 +116,7 @@ Before the low-threshold reset switches, the 2-clock step reset left 15 to 30 mV
 
 ### Calibration bench
 
-The calibration bench (benches/calibration.sp, bench calibration of the sign-off configuration) runs the whole loop for 820 clocks with the DAC at zero. The loop closes 12.5 clocks after EN, CAL rises at clock 283, and the logic raises SHORT at clock 285.5 and DONE at clock 537.5. Every window is placed from the SHORT and DONE edges that the record shows.
+The calibration bench (benches/calibration.sp, bench calibration of the sign-off configuration) runs the whole loop with the DAC at zero for at most 1240 clocks, and stops 290 clocks after DONE rises, 8 clocks after the trimmed window ends. The loop closes 12.5 clocks after EN, CAL rises at clock 283, and the logic raises SHORT at clock 285.5. DONE follows the ring, at clocks 858.5 to 867.5 at tt, 914.5 to 941.5 at slow_cold and 636.5 to 793.5 at fast_hot in the clean-clone CI run of commit 89214d6. Every window is placed from the SHORT and DONE edges that the record shows.
 
 | Figure | Window or moment |
 |---|---|
@@ -127,7 +127,7 @@ The calibration bench (benches/calibration.sp, bench calibration of the sign-off
 | offset_mv, offset_signed_mv, line_dc_mv | Bridge mean over 2 and line voltage, triangular window of 2×128 clocks from 26 clocks after DONE |
 | trim_code, code_error_lsb | Held code with its sign, and the code plus the untrimmed offset in LSB of 1 mV |
 
-In the settle reset each OTA works as a follower, so its output reads its own offset for the sample, with the sign of the block decks' offsets (the input that would give the output its imbalance). The window before SHORT starts 16 clocks after the loop closes. In the loop model, started from reset with DC inputs within ±6 mV, a window from the first clock and one from 64 clocks later read the same mean error over 60 draws (0.05 and -0.04 mV), with 0.3 mV rms each. The window after DONE waits 26 clocks, because the 8 clocks of the finish reset leave the bridge at one state and the line filter rings out from there. Worked out on the line filter alone, eight such clocks put about 28 mA into the line, and the rest of that ring moves the line DC of a later window by 0.06 mV after 26 clocks and by 0.04 mV after 32 clocks. The bench used to run 910 clocks, with CAL at clock 330, the untrimmed window ending 14 clocks before SHORT and the trimmed window 32 clocks after DONE. It now runs 90 clocks (10 %) fewer.
+In the settle reset each OTA works as a follower, so its output reads its own offset for the sample, with the sign of the block decks' offsets (the input that would give the output its imbalance). The window before SHORT starts 16 clocks after the loop closes. In the loop model, started from reset with DC inputs within ±6 mV, a window from the first clock and one from 64 clocks later read the same mean error over 60 draws (0.05 and -0.04 mV), with 0.3 mV rms each. The window after DONE waits 26 clocks, because the 8 clocks of the finish reset leave the bridge at one state and the line filter rings out from there. Worked out on the line filter alone, eight such clocks put about 28 mA into the line, and the rest of that ring moves the line DC of a later window by 0.06 mV after 26 clocks and by 0.04 mV after 32 clocks. Before the RC tuning the bench ran 820 clocks, cut from 910, with CAL at clock 330, the untrimmed window ending 14 clocks before SHORT and the trimmed window 32 clocks after DONE.
 
 Both lengths were run at tt on the same netlists and samples, with the first integrator extracted (with its trim reference in 10 µm fingers, the drawn LSB of 36.2 nA) and a 1 ns largest step. Each is read with its own windows. The 910-clock run repeats the worst figures of the sign-off run of 9a538e2 (2.49 mV trimmed, 5.10 mV untrimmed, 4.88 mV line DC). The runs were `signoff sim signoff/karvane.toml calibration --corner tt -j 4 --out build/work_offset/cal_tt` and the 910-clock deck of commit 13861db, with the integrator outputs saved, as a scratch bench in build/work_offset/cal910_tt.
 

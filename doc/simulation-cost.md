@@ -4,6 +4,27 @@ A sign-off run is set by the cost of one simulated loop clock. Every whole-loop 
 
 ## Ledger
 
+The table below comes from the clean-clone CI run of commit 89214d6 (`bash .ci/run` with HOME empty, 8 cores, with nothing else running), on the circuits and benches of commit 3b785c2. It covers the spec check of signoff/karvane.toml (`python3 scripts/study.py ledger build/signoff/karvane/spec`).
+
+| Bench | Runs | Clocks per run | Clocks | CPU s | CPU s per clock | Longest run, CPU s |
+|---|---|---|---|---|---|---|
+| calibration (4 samples at each corner) | 12 | 1240 | 14880 | 23250 | 1.56 | 2331 |
+| ripple | 3 | 5016 | 15048 | 17505 | 1.16 | 6472 |
+| sqndr | 3 | 2998 | 8994 | 9986 | 1.11 | 3605 |
+| fullscale (with fast_hot at VDD 1.71 V) | 4 | 474 | 1896 | 2841 | 1.50 | 780 |
+| tone | 3 | 474 | 1422 | 2015 | 1.42 | 736 |
+| model, transistor run | 3 | 474 | 1422 | 1675 | 1.18 | 635 |
+| power_sequence_vddh | 3 | 347 | 1042 | 650 | 0.62 | 218 |
+| power_sequence_vdd | 3 | 347 | 1042 | 543 | 0.52 | 190 |
+| all loop transients | 34 | | 45746 | 58467 | 1.28 | 6472 (ripple at slow_cold) |
+| model block decks | 3 | | | 458 | | 158 |
+
+The whole run took 8,845 s (147 minutes): a spec check of 7,611 s and faults of 1,192 s, with the build and the tests in the rest. The spec check kept the 8 cores about 98 % busy, so it is set by the sum of its CPU time and not by its longest run. The faults took 1,192 s because sign-off ran the Rfb2 fault's three model benches two at a time, about 600 s each, most of it in the model bench's transistor run (1,772 CPU s of transients and 704 CPU s of block decks, `python3 scripts/study.py ledger build/signoff/karvane/faults`). On the machine that ran the project's CI for this commit, the spec check took 6,852 s, and the run reached CI's limit of 7,200 s during the faults check, so it did not finish.
+
+To finish on that machine with some room, the spec check needs to lose about a quarter of its CPU time. The ripple record cannot give it back: the first 2048 clocks of the windows of this run, read by the bench's own measure (karvane.post.calibrated_record with the 120-clock settle, and karvane.measure.fundamental at 138 kHz, on each corner's ripple_nodes.txt), give 43.7, 46.8 and 33.8 dB at tt, slow_cold and fast_hot, against 48.6, 45.9 and 41.6 dB over the whole 4096 clocks. The line's quantization noise in the ripple's frequency bin sets these figures, so a 2048-clock record would miss the 40 dB row at fast_hot.
+
+### Run of commit 3b785c2
+
 The table below comes from the clean-clone CI run of commit 3b785c2 (`bash .ci/run` with HOME empty, 8 cores), the first with the RC tuning. It covers the spec check of signoff/karvane.toml (`python3 scripts/study.py ledger build/signoff/karvane/spec`).
 
 | Bench | Runs | Clocks per run | Clocks | CPU s | CPU s per clock | Longest run, CPU s |
@@ -71,6 +92,7 @@ Each lever below was shown against the spread of the figures that it touches.
 
 | Lever | Saving | Figures it touches, and the check |
 |---|---|---|
+| Calibration bench stops 290 clocks after DONE, 8 clocks after its trimmed window, instead of running 1240 clocks at every corner | 1366 of the 14880 calibration clocks (9 %) at the DONE clocks of the CI run of 89214d6: about 80 per sample at tt, 20 at slow_cold and 150 to 310 at fast_hot | Every figure read before DONE repeats the CI run of 89214d6 to the last digit on the four samples at tt and the four at fast_hot (`signoff sim signoff/karvane.toml calibration --corner tt -j 4`, and the same at fast_hot, eight runs at once), because a pause changes no time step before it. The closed loop after the pause at DONE repeated its trimmed window in six samples and took another draw in two: tt sample 2 read 0.021 mV offset and 0.461 mV line DC against 0.064 and 0.636, and tt sample 3 0.208 and 1.092 mV against 0.340 and 1.117, within the ±0.3 mV spread of one 2×128-clock window (the calibration logic guide). These runs took 1,249 to 1,355 CPU s at tt and 1,005 to 1,186 at fast_hot, against 1,501 to 1,776 and 1,770 to 2,028 in that CI run. Slow_cold was not run. |
 | Calibration bench from 910 to 820 clocks (CAL at clock 283, the trimmed window 26 clocks after DONE) | 10 % of the calibration clocks | The four tt samples keep their codes, and the second integrator at the six decisions agrees within 0.4 mV. The closed-loop windows move by up to 0.47 mV, the spread of one 2×128-clock window (the calibration logic guide). |
 | Model bench starts its transistor run beside the block decks and the model records | wall time of the model bench, and of the Rfb2 fault, from about 5 to 2.5 minutes at tt | The figures repeat exactly (int2_swing_error_pct 4.6268 % at tt, the sign-off run's figure). |
 | The drawn integrator's sign-off beside the whole loop's in CI | its 2 minutes of wall time | none |
