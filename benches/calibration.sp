@@ -31,7 +31,9 @@ set num_threads=1
 * Pause when SHORT rises, then when it falls at the end of the ring, then when DONE rises 8
 * clocks later; DONE is low in between, so its first rise after the ring is the one that counts.
 * A pause changes no time step before it, but the closed loop after the pause at DONE can
-* take another draw of its trimmed window. A run whose DONE never rises goes on to the end.
+* take another draw of its trimmed window. A run whose DONE never rises goes on to the end,
+* and the resume after it starts the transient again from zero, so that run costs twice its
+* time before the post rejects it for the missing DONE.
 stop when v(SHORT) > 0.9
 run
 delete all
